@@ -1,0 +1,60 @@
+LOGIC_RTL = rtl/phase_encoder.sv rtl/ring_counter.sv rtl/adc_logic.sv
+CORNERS = tt,ss_cold,ff_hot
+
+.PHONY: all tables logic gates test logic-test logic-report pytest convert signoff clean
+
+all: tables logic gates
+
+# gm/id and delay tables for sizing
+tables: build/tables/delay_tt.csv
+
+build/tables/delay_tt.csv: scripts/gmid_tables.py
+	python3 scripts/gmid_tables.py --out build/tables --corners $(CORNERS)
+
+# logic for the co-simulation
+logic: build/logic/adc_logic.vvp
+
+build/logic/adc_logic.vvp: $(LOGIC_RTL)
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -s adc_logic -o $@ $(LOGIC_RTL)
+
+# logic as sg13g2 cells for the power bench
+gates: build/logic/adc_logic_gates.spice
+
+build/logic/adc_logic_gates.v: scripts/synth_logic.tcl $(LOGIC_RTL)
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth_logic.tcl
+
+build/logic/adc_logic_gates.spice: build/logic/adc_logic_gates.v scripts/logic_to_spice.py
+	python3 scripts/logic_to_spice.py $< $@
+
+# tests of the logic and of the measurement code
+test: logic-test pytest
+
+logic-test: $(LOGIC_RTL) tests/logic/code_test.sv tests/logic/reset_test.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -s code_test -o build/logic/code_test.vvp $(LOGIC_RTL) tests/logic/code_test.sv
+	vvp -n build/logic/code_test.vvp
+	iverilog -g2012 -Wall -s reset_test -o build/logic/reset_test.vvp $(LOGIC_RTL) tests/logic/reset_test.sv
+	vvp -n build/logic/reset_test.vvp
+
+# the same tests printing their figures without a verdict, for signoff
+logic-report: $(LOGIC_RTL) tests/logic/code_test.sv tests/logic/reset_test.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -s code_test -o build/logic/code_test.vvp $(LOGIC_RTL) tests/logic/code_test.sv
+	vvp -n build/logic/code_test.vvp +report
+	iverilog -g2012 -Wall -s reset_test -o build/logic/reset_test.vvp $(LOGIC_RTL) tests/logic/reset_test.sv
+	vvp -n build/logic/reset_test.vvp +report
+
+pytest:
+	python3 -m pytest -q tests
+
+# the channel at the typical corner, with its codes
+convert: logic
+	signoff sim signoff/adc.toml convert --corner tt
+
+signoff: all
+	signoff run signoff/adc.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+.subckt latch VDD VSS INP INN LAT Q QB
+
+* input pair and tail
+xtail tail LAT VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 4x the pair, so the pair sets the gain
+xinp sidep INP tail VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, under 1 fF on each ring phase
+xinn siden INN tail VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ equal to xinp
+
+* regeneration
+xnoutn outn outp sidep VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ wider than the pair for fast regeneration
+xnoutp outp outn siden VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ equal to xnoutn
+xpoutn outn outp VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ regenerates the high side
+xpoutp outp outn VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ equal to xpoutn
+
+* precharge while LAT is low
+xpreoutn outn LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum, 1 ns of reset is ample
+xpreoutp outp LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum
+xpresidep sidep LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ clears the memory of the last decision
+xpresiden siden LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum
+
+* nand sr latch
+xnq1 Q outn nq VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stacked pair drives one buf_1
+xnq2 nq QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
+xpq1 Q outn VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ about equal rise and fall
+xpq2 Q QB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
+xnqb1 QB outp nqb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ mirror of the q side
+xnqb2 nqb Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
+xpqb1 QB outp VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
+xpqb2 QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
+
+* wire loads
+cw_tail tail VSS 1f
+cw_sidep sidep VSS 1f
+cw_siden siden VSS 1f
+cw_outp outp VSS 1.5f
+cw_outn outn VSS 1.5f
+cw_q Q VSS 2f
+cw_qb QB VSS 2f
+.ends

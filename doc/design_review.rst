@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work started. Each fault below was shown with a
+failing case and fixed in the plan, and the table gives the part of the design that carries the fix
+and the run that covers it. Where the covering part is not built yet, the row of signoff/pending
+that holds it is named instead. R13 was found in a second reading of the plan and is fixed in the
+logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In test mode the window rose 0.7 ns after CLK and fell with CLK, so the ring ran 49.3 ns and
+       the count came out 5 to 8 codes short. Moving only the falling edge made LAT capture a
+       running ring.
+     - blocks test_mode
+     - Both WIN edges come from one tap of the clkgen delay chain. LAT, DONE and the end of
+       conversion follow WIN from later taps of the same chain. EN falls half a stage delay after
+       WIN in test mode.
+     - testmode bench (row test_mode, three windows, EN width printed); clkgen_block prints the
+       window width error
+   * - R2
+     - A ring phase carried from one conversion to the next makes each code the difference of two
+       truncated readings, which costs about 1.4 dB of SNDR.
+     - costs sndr margin
+     - RING_RST holds the ring in its start state and clears both counters from 55 ns until 0.3 ns
+       after the next rising edge of CLK.
+     - tests/logic/code_test.sv counts from cleared counters; rows sndr and sndr_stretch are
+       pending until the model exists
+   * - R3
+     - After its crossing, the early side's source left saturation and kicked the gate line that it
+       shares with the late side, bowing both ends of the transfer curve by 2 to 3 LSB.
+     - can block agreement
+     - In vtc each side's current is steered into a dummy node near the trip level after its own
+       crossing, so both sources stay saturated until the ramp ends.
+     - sweep bench prints endpoint_error_codes; row agreement is pending until the model exists
+   * - R4
+     - A StrongARM sign arbiter armed for tens of ns leaks enough to decide on its own mismatch.
+     - can block function
+     - The arbiter in tdc_gate is a cross-coupled NAND mutex with a metastability filter.
+     - convert bench with the -2 and +2 LSB levels (rows function_tt and function); the ff_hot
+       mismatch run of these levels is not built yet
+   * - R5
+     - Decoupling the ring's starve lines froze their supply-proportional share during a step, and
+       the ring kept its uncompensated supply sensitivity for about 18 ns.
+     - blocks supply_step at ss_cold
+     - The starve lines in gro are not decoupled, and a kit poly resistor across the supply sets a
+       share of the starve current.
+     - step bench prints ring_period_change_pct beside shift_pct (row supply_step); gro_block prints
+       step_period_change_pct
+   * - R6
+     - With the trip at 0.40 V the -FS input crossed 1.2 ns after the ramp start at ss_cold, and at
+       0.30 V the source stack had no headroom at ff_hot.
+     - costs noise and range margin
+     - Trip 0.36 V below VDD at tt, sources in weak to moderate inversion, C_S 500 fF with a 7 uA
+       ramp.
+     - noise bench prints each share (row noise); convert bench prints the earliest and latest
+       crossing times
+   * - R7
+     - The logic's power at the ring rate was budgeted at 30 uW, where the cell energies give about
+       90 uW.
+     - costs power margin
+     - Logic budget 90 uW, total 179 uW.
+     - power bench, with the logic as sg13g2 transistors, prints logic_power_uw (row power)
+   * - R8
+     - A write from the CLK domain into the ring domain is timed against the nearest ph0 edge and
+       fails setup at both library corners.
+     - blocks the flow rows
+     - The only write into the ring domain is the RING_RST clear, released while the ring is held.
+       CLK, DONE and RING_RST are asynchronous to PH0 and PH3.
+     - rows flow_* are pending until the flow script exists
+   * - R9
+     - ph0 and ph6 freeze together, so one counter on ph0 and one on ph6 can both see a half edge.
+     - costs sndr
+     - Counter B counts ph3. The logic takes the counter whose edges are at least 1.5 positions
+       from the captured phase.
+     - tests/logic/code_test.sv stops the ring in mid-edge of PH0 and PH3
+   * - R10
+     - TEST applied at the capture edge turned the window before a mode change into the wrong
+       format, a full-scale spike in the receive data.
+     - wrong word at each mode change
+     - TEST is registered into TEST_Q by a kit flip-flop at the rising edge of CLK that opens the
+       window, and the logic captures TEST_Q with the phase state at DONE.
+     - tests/logic/code_test.sv toggles TEST between windows
+   * - R11
+     - A ring in a three-wave mode counts about 1500 phases, which wrap to a plausible test word.
+     - a bad part passes test
+     - The counters are seven bits with a sticky overflow, the test word saturates at 1023, and a
+       phase state that is not a thermometer code with one boundary gives 1023.
+     - tests/logic/code_test.sv drives a three-wave count and invalid states; the same cases
+       through the model are pending (row logic_bench)
+   * - R12
+     - The power bench with the logic as transistors is the longest single run of CI.
+     - costs CI time
+     - Power is averaged over two conversions after one that is not judged.
+     - CPU time of every bench and the wall time of CI are recorded in the README
+   * - R13
+     - The ring stops near position 6, where ph0 is falling. Its buffer has just crossed the
+       threshold when the hold pair pulls ph0 back high, so counter A sees a second rising edge
+       and the code is 12 high. The rule of R9 allowed counter A there because only its rising
+       edge was considered.
+     - costs sndr, about 1% of conversions
+     - Both edges of a counted phase are avoided: counter A is used where the captured position F
+       mod 6 is 2, 3 or 4, and counter B where it is 5, 0 or 1.
+     - tests/logic/code_test.sv stops the ring in mid-edge on the rising and the falling edge of PH0
+       and PH3 and checks the word; the rebounding phase in a transistor run is not built yet

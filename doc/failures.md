@@ -1,0 +1,105 @@
+# Design failures
+
+Each entry gives what failed, its cause and its fix. Entries stay when the fix is in, so that the
+same slip is not made twice. Open entries say so.
+
+## vtc
+
+**Ring bias current at half its value.** IRING came out at 4.5 uA instead of 10 uA. Above about
+14 um per finger the kit's model gives less current per width, so a single wide finger in the
+mirror was weak. The mirror devices are now split into 2.86 um fingers, which keeps the current per
+width constant across the mirror.
+
+**Crossings 6.5 ns late.** The detector's input PMOS (4/1 um) put its gate charge on VX. It was cut
+to 1.4/0.7 um and the trip was set again through its length.
+
+**Late side moved by the early side.** Both detectors shared one NMOS starve line. The early side's
+first stage kicked it and moved the late side's crossing by up to 230 ps, about 2 LSB. Each detector
+now has its own line, and the interaction is 23 ps.
+
+**Memory into the next conversion.** The detector starve lines, decoupled by a MIM capacitor and
+8 um2 of gate, recovered too slowly and left 0.1 ns of memory. The MIM was removed and the gates cut
+to 4 um2. The memory is now 6 ps.
+
+**Dummy node above the trip.** The steering dummy sat at 0.95 V, above the trip, and left the
+cascode 0.1 V. Its follower was moved into its own well with a long diode on its gate line, and the
+dummy now sits at 0.77 V.
+
+**Input switch too slow.** A 6/12 um transmission gate gave a 3.0 ns track time constant at
+mid-scale at ss_cold. It is now 30/60 um, for 0.93 ns.
+
+**Resonance on the cascode line.** The impedance of the IREF pin peaked at 130 MHz with a Q of
+about 60. The vcas decoupling was raised to 1 pF, which brings the Q to about 4. The cause is
+still open.
+
+**Noise share 25 times too large.** The noise bench read onoise_total as a power, but it is an rms
+voltage in this setup. It is squared before the shares are added.
+
+**Offset estimate too low.** Six seeds in plain ngspice with only the MOS mismatch section gave a
+sigma of 1.9 mV, but the 30 samples of signoff give 6.86 mV at tt. Three of the 30 samples sit near
+-17 mV with TP about 1.2 ns late. Open.
+
+## gro
+
+**Ring too slow with small input devices.** The starve NMOS stayed in triode at a VDS of 0.12 V. One
+header and one footer are now shared by the two inverters of a stage, and the input and enable
+devices are wider.
+
+**Hold pair fighting the drive.** The cross-coupled pair took 18 uA from the starved inverters. It now
+has its own tail devices, biased from the starve lines at about a tenth of their current.
+
+**Held phases drifting.** After EN fell, the floating shared rails of a stage shared charge onto the
+held phases, and the weak tails of the hold pair restored them slowly or not at all. The drift was
+up to 260 mV and latch words came out at the wrong position. The tails are now switched fully on
+while EN is low, and the drift is 0.4 mV.
+
+**Supply sensitivity made worse by the resistor share.** The current-starved inverters are not
+current limited, because the starve devices sit in triode behind the input and enable devices, so
+the period falls with VDD at a fixed starve current. Adding the rppd share made it worse (about
+-2.9% for 20 mV). The share is now taken off the PMOS line, which gives 2.4% at tt against the 1%
+target. Open, together with the 2.9 ns period at ss_cold, which has the same cause.
+
+## tdc_gate
+
+**Name clash in the netlist.** The NOR2 named en and the EN driver both gave the device name xnenb.
+The driver was renamed.
+
+**EN late and uneven.** Four NOR2 stages with 2 um series PMOS give about 400 ps from TP or TN to EN
+and a 15 ps mismatch between them, and the half-stage delay with the extra inverter extends EN by
+100 to 125 ps instead of 50 ps. Open.
+
+## clkgen
+
+**LAT and DONE inverted.** Both were buffered through two inverters from their taps, so they rose
+after the rising edge of CLK instead of after the falling edge. The latches captured a running ring
+and the logic a cleared one, which gave words of 512 and 1023. Each now has three inverters.
+
+**Window width wrong by 51 ps.** Measured with ngspice's default trapezoidal step control, the WIN
+width differed from the CLK high time by 51 ps, against 4.5 ps with a 20 ps step limit. Every
+simulation now runs with method=gear and reltol=1e-4 (6 ps).
+
+**Switch drivers too weak.** The wide input switches of the vtc load PHI with about 140 fF and PHI_B
+with about 280 fF. The drivers were enlarged, and PHI_B now has its own buffer.
+
+## Logic and co-simulation
+
+**Counters counting twice.** With a threshold band on the input bridges, every edge passed through an
+unknown state, which Icarus takes as two rising edges. Both thresholds are now at VDD/2.
+
+**Reset never applied.** The co-simulation passes an input on only when it changes, so a RST_N low
+from t=0 reset nothing and the first word was unknown. Every bench now takes RST_N low after t=0.
+
+**Relative path to the Icarus image.** ngspice runs in the run folder, so a relative path failed. The
+cell names the image through $ROOT.
+
+**First words gated on the wrong edge of RING_RST.** With RING_RST high during reset, the first judged
+word would have been 0. The enabling flop now sets on the falling edge of RING_RST.
+
+**Synthesis.** The kit has no flip-flop without a reset, so dfflibmap left such flops unmapped. They are
+legalised to a flop with its reset tied inactive. A false undriven DOUT from check -assert went away
+once the Liberty cells were read as black boxes.
+
+## Benches
+
+**Comparisons in .control.** In ngspice control lines `>` redirects output, so `let x = a > b` wrote
+a file. Comparisons use gt and lt.
