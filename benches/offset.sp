@@ -1,6 +1,7 @@
 offset bench
 
 .include cells/vtc.spice
+.include cells/tdc_gate.spice
 
 vdd vdd 0 {vdd}
 iref iref 0 5u
@@ -26,9 +27,15 @@ rinn inns vinn 500
 
 xdut vdd 0 vinp vinn iref phr phi phi_b phh_b rmp rmp_b tp tn iring vtc
 
-* stand-ins for the tdc_gate inputs, to be replaced by the cell
-ctp tp 0 10f
-ctn tn 0 10f
+* the crossing detectors drive their real next stage
+vwin wins 0 pulse(0 {vdd} 10.65n 100p 100p 50n 100n)
+rwin wins win 100
+vtestq test_q 0 0
+xgate vdd 0 tp tn win test_q en en_b sign tdc_gate
+* enable load of the ring
+cen en 0 70f
+cenb en_b 0 95f
+csign sign 0 3f
 xringload iring iring 0 0 sg13_lv_nmos w=1.2u l=1u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 .control

@@ -6,10 +6,9 @@ power bench: whole channel with the logic as sg13g2 cells, +FS input
 .param vcm=0.6 fs=0.25
 
 * the logic has its own source only to print its share
-* supplies ramp up from zero, because the operating point of the gate-level counters does not converge
-vdd vdd 0 pwl(0 0 5n {vdd})
-vddl vddl 0 pwl(0 0 5n {vdd})
-iref iref 0 pwl(0 0 5n 5u)
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+iref iref 0 5u
 
 vinp inps 0 {vcm+fs/2}
 vinn inns 0 {vcm-fs/2}
@@ -19,7 +18,7 @@ rinn inns inn 500
 vclk clks 0 pulse(0 {vdd} 100n 100p 100p 49.9n 100n)
 rclk clks clk 100
 * reset falls after t=0, because the co-simulated flops act only on an edge
-vrst rsts 0 pwl(0 0 5n {vdd} 6n {vdd} 6.1n 0 50n 0 50.1n {vdd})
+vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 50n 0 50.1n {vdd})
 rrst rsts rst_n 100
 vtest test 0 0
 

@@ -9,8 +9,8 @@ xcasbias vcas vcas VDD VDD sg13_lv_pmos w=1u l=3u ng=1 ad=0.34p as=0.34p pd=2.68
 xcassink vcas nbias VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ half of xnbias, 1 uA
 
 * nmos line
-xfeed nfeed IREF VDD VDD sg13_lv_pmos w=5.72u l=2.35u ng=2 ad=1.087p as=1.945p pd=6.48u ps=12.8u $ two units, 2 uA
-xfeedcas nbias vcas nfeed VDD sg13_lv_pmos w=2.86u l=0.5u ng=2 ad=0.5434p as=0.9724p pd=3.62u ps=7.08u $ cascode, same density as the ramp cascode
+* no cascode on this feed: vcas comes from nbias, and a feed cascoded by vcas would make a loop with a stable zero-current state at power-up
+xfeed nbias IREF VDD VDD sg13_lv_pmos w=5.72u l=2.35u ng=2 ad=1.087p as=1.945p pd=6.48u ps=12.8u $ two units, 2 uA; long l keeps the error from its larger vds small
 xnbias nbias nbias VSS VSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ weak inversion, keeps the sinks saturated at 0.1 V
 
 * dummy follower gate line

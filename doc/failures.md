@@ -39,6 +39,13 @@ voltage in this setup. It is squared before the shares are added.
 sigma of 1.9 mV, but the 30 samples of signoff give 6.86 mV at tt. Three of the 30 samples sit near
 -17 mV with TP about 1.2 ns late. Open.
 
+**Bias loop with a zero-current state.** The feed of the NMOS bias line was cascoded by vcas, which
+is itself set by that line, so the bias had a stable state with no current. With the supply ramped
+from zero in 5 ns the channel did not convert for the first 250 ns: the decoupling of IREF and vcas
+to VDD held them near VDD, and only the 5 uA reference and a 1 uA sink pulled them down. The feed
+cascode was removed, so the bias follows from IREF alone. The bias still takes about 100 ns to settle
+after a fast supply ramp.
+
 ## gro
 
 **Ring too slow with small input devices.** The starve NMOS stayed in triode at a VDS of 0.12 V. One
@@ -100,6 +107,15 @@ legalised to a flop with its reset tied inactive. A false undriven DOUT from che
 once the Liberty cells were read as black boxes.
 
 ## Benches
+
+**Operating point of the power bench.** With the logic as sg13g2 transistors and the bias loop of the
+vtc still in place, the operating point failed after gmin and source stepping. Without the loop it
+converges by source stepping. Starting from zero (uic) is no way round it, because the decoupling
+capacitors then start with no voltage across them and hold the bias lines at VDD for hundreds of ns.
+
+**Second transient with the co-simulation.** After `reset` the co-simulated logic reloaded with no
+ports, so the second run of the step bench had no logic. The step bench runs one transient, stops
+after the reference conversions, places the step on VDD with alter and resumes.
 
 **Comparisons in .control.** In ngspice control lines `>` redirects output, so `let x = a > b` wrote
 a file. Comparisons use gt and lt.
