@@ -11,12 +11,17 @@ tables: build/tables/delay_tt.csv
 build/tables/delay_tt.csv: scripts/gmid_tables.py
 	python3 scripts/gmid_tables.py --out build/tables --corners $(CORNERS)
 
-# logic for the co-simulation
-logic: build/logic/adc_logic.vvp
+# logic for the co-simulation, a Verilator library loaded by d_cosim
+NGSPICE_SOURCES = $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngspice/scripts/src
+VERILATED = build/logic/verilated
 
-build/logic/adc_logic.vvp: $(LOGIC_RTL)
-	mkdir -p build/logic
-	iverilog -g2012 -Wall -s adc_logic -o $@ $(LOGIC_RTL)
+logic: build/logic/adc_logic.so
+
+build/logic/adc_logic.so: $(LOGIC_RTL) scripts/adc_logic.vlt
+	rm -rf $(VERILATED) && mkdir -p $(VERILATED)
+	cd $(VERILATED) && ngspice vlnggen $(abspath scripts/adc_logic.vlt) $(abspath $(LOGIC_RTL)) > vlnggen.log 2>&1
+	test -f $(VERILATED)/_obj_dir/Vlng__ALL.a || { tail -20 $(VERILATED)/vlnggen.log; exit 1; }
+	g++ --shared $(addprefix $(VERILATED)/_obj_dir/,verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a) -pthread -o $@
 
 # logic as sg13g2 cells for the power bench
 gates: build/logic/adc_logic_gates.spice

@@ -5,7 +5,7 @@ adc_logic co-simulation with ideal phases
 vvdd vdd 0 {vdd}
 
 * control, as clkgen times them
-* RST_N falls after t=0, because Icarus misses a reset that is low from the start
+* RST_N falls after t=0, because the co-simulated flops miss a reset that is low from the start
 vclk clk 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)
 vrst_n rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 20n 0 20.1n {vdd})
 vdone done 0 pulse(0 {vdd} 53n 100p 100p 49.9n 100n)

@@ -3,19 +3,19 @@
 
 * inputs
 * one threshold without a band, because an input passing through an unknown
-* state would give two posedges in Icarus and double-count the ring
+* state can give two edges and double-count the ring
 abridge_in [%vd(CLK VSS) %vd(RST_N VSS) %vd(DONE VSS) %vd(RING_RST VSS) %vd(PH0 VSS) %vd(PH3 VSS)
 + %vd(Q5 VSS) %vd(Q4 VSS) %vd(Q3 VSS) %vd(Q2 VSS) %vd(Q1 VSS) %vd(Q0 VSS) %vd(SIGN VSS) %vd(TEST_Q VSS)]
 + [clk_d rst_n_d done_d ring_rst_d ph0_d ph3_d q5_d q4_d q3_d q2_d q1_d q0_d sign_d test_q_d] logic_input
 .model logic_input adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 
-* logic, ports in the order of the module, vectors msb first
-* ivlng sets every input to 0 before the flops wait on their edges, so a bench
-* must bring RST_N low after t=0; held low from t=0 it never resets the logic
+* logic as a Verilator library, ports in the order of the module, vectors msb first
+* The Icarus bridge (ivlng) deadlocked in about one run of twenty, so Verilator is used.
+* Every input starts at 0 and the flops act only on edges, so a bench must bring RST_N
+* low after t=0; held low from t=0 it never resets the logic.
 acosim [clk_d rst_n_d done_d ring_rst_d ph0_d ph3_d q5_d q4_d q3_d q2_d q1_d q0_d sign_d test_q_d]
 + [dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] logic_image
-.model logic_image d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/logic/adc_logic.vvp"]
+.model logic_image d_cosim simulation="$ROOT/build/logic/adc_logic.so" delay=100p
 
 * outputs
 abridge_out [dout0_d dout1_d dout2_d dout3_d dout4_d dout5_d dout6_d dout7_d dout8_d dout9_d]

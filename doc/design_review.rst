@@ -51,8 +51,9 @@ logic.
      - Decoupling the ring's starve lines froze their supply-proportional share during a step, and
        the ring kept its uncompensated supply sensitivity for about 18 ns.
      - blocks supply_step at ss_cold
-     - The starve lines in gro are not decoupled, and a kit poly resistor across the supply sets a
-       share of the starve current.
+     - The starve lines in gro are not decoupled. A kit poly resistor across the supply sets a
+       current that is taken off the PMOS starve line, because the first-cut stages speed up with
+       VDD at a fixed starve current. The first cut still misses the 1% target.
      - step bench prints ring_period_change_pct beside shift_pct (row supply_step); gro_block prints
        step_period_change_pct
    * - R6

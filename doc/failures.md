@@ -91,13 +91,23 @@ with about 280 fF. The drivers were enlarged, and PHI_B now has its own buffer.
 ## Logic and co-simulation
 
 **Counters counting twice.** With a threshold band on the input bridges, every edge passed through an
-unknown state, which Icarus takes as two rising edges. Both thresholds are now at VDD/2.
+unknown state, which the logic simulator takes as two rising edges. Both thresholds are now at VDD/2.
 
 **Reset never applied.** The co-simulation passes an input on only when it changes, so a RST_N low
 from t=0 reset nothing and the first word was unknown. Every bench now takes RST_N low after t=0.
 
-**Relative path to the Icarus image.** ngspice runs in the run folder, so a relative path failed. The
+**Relative path to the logic image.** ngspice runs in the run folder, so a relative path failed. The
 cell names the image through $ROOT.
+
+**Deadlock of the Icarus bridge.** One run of about twenty stopped for good with no CPU time: the
+main thread of ngspice and the threads of the Icarus bridge (ivlng) all waited on condition
+variables. The race is in the bridge, not in the logic, and it struck at random (two copies of the
+same deck ran through). The logic is now a Verilator library, which d_cosim calls without threads.
+The Icarus tests of the RTL stay in Icarus.
+
+**Operating point at the corners.** The operating point of the whole channel failed at ss_cold and
+ff_hot after gmin and source stepping. With a 1 Tohm shunt on every node (rshunt=1e12, 1 pA at 1 V)
+it converges by source stepping.
 
 **First words gated on the wrong edge of RING_RST.** With RING_RST high during reset, the first judged
 word would have been 0. The enabling flop now sets on the falling edge of RING_RST.
