@@ -82,4 +82,22 @@ cw_ph0d PH0_D VSS 5f
 cw_ph3d PH3_D VSS 5f
 cw_signd SIGN_D VSS 5f
 cw_testd TEST_Q_D VSS 5f
+cw_clk CLK VSS 2f
+cw_test TEST VSS 2f
+cw_rst_n RST_N VSS 2f
+cw_vinp VINP VSS 2f
+cw_vinn VINN VSS 2f
+cw_iref IREF VSS 2f
+cw_qb0 QB0 VSS 1f
+cw_qb1 QB1 VSS 1f
+cw_qb2 QB2 VSS 1f
+cw_qb3 QB3 VSS 1f
+cw_qb4 QB4 VSS 1f
+cw_qb5 QB5 VSS 1f
+cw_q0_d Q0_D VSS 1f
+cw_q1_d Q1_D VSS 1f
+cw_q2_d Q2_D VSS 1f
+cw_q3_d Q3_D VSS 1f
+cw_q4_d Q4_D VSS 1f
+cw_q5_d Q5_D VSS 1f
 .ends adc_front

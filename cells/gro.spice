@@ -170,4 +170,41 @@ cw_iring IRING VSS 5f
 cw_vbp vbp VSS 3f
 cw_en EN VSS 10f
 cw_en_b EN_B VSS 10f
+cw_vr vr VSS 2f
+cw_sp0 sp0 VSS 1f
+cw_ep0 ep0 VSS 1f
+cw_en0 en0 VSS 1f
+cw_sn0 sn0 VSS 1f
+cw_xp0 xp0 VSS 0.5f
+cw_xn0 xn0 VSS 0.5f
+cw_sp1 sp1 VSS 1f
+cw_ep1 ep1 VSS 1f
+cw_en1 en1 VSS 1f
+cw_sn1 sn1 VSS 1f
+cw_xp1 xp1 VSS 0.5f
+cw_xn1 xn1 VSS 0.5f
+cw_sp2 sp2 VSS 1f
+cw_ep2 ep2 VSS 1f
+cw_en2 en2 VSS 1f
+cw_sn2 sn2 VSS 1f
+cw_xp2 xp2 VSS 0.5f
+cw_xn2 xn2 VSS 0.5f
+cw_sp3 sp3 VSS 1f
+cw_ep3 ep3 VSS 1f
+cw_en3 en3 VSS 1f
+cw_sn3 sn3 VSS 1f
+cw_xp3 xp3 VSS 0.5f
+cw_xn3 xn3 VSS 0.5f
+cw_sp4 sp4 VSS 1f
+cw_ep4 ep4 VSS 1f
+cw_en4 en4 VSS 1f
+cw_sn4 sn4 VSS 1f
+cw_xp4 xp4 VSS 0.5f
+cw_xn4 xn4 VSS 0.5f
+cw_sp5 sp5 VSS 1f
+cw_ep5 ep5 VSS 1f
+cw_en5 en5 VSS 1f
+cw_sn5 sn5 VSS 1f
+cw_xp5 xp5 VSS 0.5f
+cw_xn5 xn5 VSS 0.5f
 .ends

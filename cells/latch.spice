@@ -35,4 +35,6 @@ cw_outp outp VSS 1.5f
 cw_outn outn VSS 1.5f
 cw_q Q VSS 2f
 cw_qb QB VSS 2f
+cw_nq nq VSS 1f
+cw_nqb nqb VSS 1f
 .ends

@@ -98,4 +98,24 @@ cw_m_tp m_tp VSS 1f
 cw_m_tn m_tn VSS 1f
 cw_f_tn f_tn VSS 1f
 cw_sign SIGN VSS 2f
+cw_any_mid any_mid VSS 0.5f
+cw_tp_d1 tp_d1 VSS 1f
+cw_tp_d tp_d VSS 1f
+cw_tn_d1 tn_d1 VSS 1f
+cw_tn_d tn_d VSS 1f
+cw_win_d1 win_d1 VSS 1f
+cw_win_d win_d VSS 1f
+cw_both_m1 both_m1 VSS 1f
+cw_both_m2 both_m2 VSS 1f
+cw_both both VSS 1f
+cw_conv_mid conv_mid VSS 0.5f
+cw_run_mid run_mid VSS 0.5f
+cw_win_x_b win_x_b VSS 1f
+cw_winx_mid winx_mid VSS 0.5f
+cw_en_mid en_mid VSS 0.5f
+cw_mtp_mid mtp_mid VSS 0.5f
+cw_mtn_mid mtn_mid VSS 0.5f
+cw_f_tp f_tp VSS 1f
+cw_sign_b sign_b VSS 1f
+cw_f_tp_b f_tp_b VSS 1f
 .ends

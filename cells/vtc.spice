@@ -123,4 +123,12 @@ cw_nbias nbias VSS 3f
 cw_starvep starvep VSS 2f
 cw_starven starven VSS 2f
 cw_iring IRING VSS 5f
+cw_nmaster nmaster VSS 2f
+cw_nstarvefeedp nstarvefeedp VSS 1f
+cw_nstarvefeedn nstarvefeedn VSS 1f
+cw_nring nring VSS 2f
+cw_srcp srcp VSS 2f
+cw_norp norp VSS 0.5f
+cw_srcn srcn VSS 2f
+cw_norn norn VSS 0.5f
 .ends
