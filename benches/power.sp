@@ -37,6 +37,10 @@ cd7 dout7 0 10f
 cd8 dout8 0 10f
 cd9 dout9 0 10f
 
+* the operating point of this deck fails at some corners with the default Newton start;
+* it converges by gmin stepping with a 10 Gohm shunt on every node (0.1 nA at 1 V)
+.option rshunt=1e10 noopiter
+
 .control
 save clk vdd vddl vdd#branch vddl#branch dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
 tran 0.1n 420n

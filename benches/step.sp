@@ -63,13 +63,14 @@ set wr_singlescale
 set wr_vecnames
 wrdata bus.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 
-* ring period over the 10 cycles after the step, and over the same cycles of the reference
-meas tran period_ref trig v(xdut.xfront.ph0) val=$&half rise=1 td=$&t_ref targ v(xdut.xfront.ph0) val=$&half rise=11 td=$&t_ref
-meas tran period_step trig v(xdut.xfront.ph0) val=$&half rise=1 td=$&t_step targ v(xdut.xfront.ph0) val=$&half rise=11 td=$&t_step
+* ring period over the 5 cycles after the step, and over the same cycles of the reference;
+* 5 cycles still end before the second crossing at ss_cold, where the period is longest
+meas tran period_ref trig v(xdut.xfront.ph0) val=$&half rise=1 td=$&t_ref targ v(xdut.xfront.ph0) val=$&half rise=6 td=$&t_ref
+meas tran period_step trig v(xdut.xfront.ph0) val=$&half rise=1 td=$&t_step targ v(xdut.xfront.ph0) val=$&half rise=6 td=$&t_step
 meas tran v_after find v(vdd) at=610n
 let step_mv = (v_after - v0)*1e3
 let first_crossing_ns = t_first*1e9
-let ring_period_ns = period_ref/10*1e9
+let ring_period_ns = period_ref/5*1e9
 let ring_period_change_pct = 100*(period_step - period_ref)/period_ref
 echo "step_mv = $&step_mv"
 echo "first_crossing_ns = $&first_crossing_ns"

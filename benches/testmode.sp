@@ -27,6 +27,10 @@ cd7 dout7 0 10f
 cd8 dout8 0 10f
 cd9 dout9 0 10f
 
+* the operating point of this deck fails at some corners with the default Newton start;
+* it converges by gmin stepping with a 10 Gohm shunt on every node (0.1 nA at 1 V)
+.option rshunt=1e10 noopiter
+
 .control
 save clk vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 xdut.xfront.ph0 xdut.xfront.en
 tran 0.1n 530n
@@ -34,7 +38,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata bus.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 
-* ring period over 25 cycles and enable width in each judged window
+* ring period over 18 cycles and enable width in each judged window; 18 cycles fit in the
+* window at ss_cold, where the period is longest
 let half = 0.5*v(vdd)[0]
 let k = 2
 let widest = 0
@@ -43,8 +48,8 @@ while k <= 4
   meas tran t_clk when v(clk)=$&half rise=$&k
   meas tran t_clk_fall when v(clk)=$&half fall=$&k
   let t_start = t_clk + 3n
-  meas tran period trig v(xdut.xfront.ph0) val=$&half rise=1 td=$&t_start targ v(xdut.xfront.ph0) val=$&half rise=26 td=$&t_start
-  let ring_period = period/25
+  meas tran period trig v(xdut.xfront.ph0) val=$&half rise=1 td=$&t_start targ v(xdut.xfront.ph0) val=$&half rise=19 td=$&t_start
+  let ring_period = period/18
   echo $&ring_period >> periods.txt
   meas tran t_en_rise when v(xdut.xfront.en)=$&half rise=$&k
   meas tran t_en_fall when v(xdut.xfront.en)=$&half fall=$&k

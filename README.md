@@ -58,7 +58,32 @@ not a thermometer code with one boundary gives 1023 in either mode. The first wo
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/adc.toml` at commit 070f40b (its spec/table.md),
+on the schematic with estimated wire loads, except where a row names another run. No block is drawn
+yet, so no figure is from an extracted layout. Rows that are not met stand in signoff/pending with
+their reason.
+
+| Row | Limit | Worst | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|
+| function_tt: bad codes, whole channel (transistors) | at most 0 | 0 codes | tt | 0 | 0 | met |
+| function: bad codes, every corner (transistors) | at most 0 | 0 codes | tt | 0 | 0 | met |
+| span: codes of the 17-level sweep | at least 256 | 202 codes | ss_cold | 202 | 337 | missed |
+| monotonic: steps that do not rise | at most 0 | 0 steps | tt | 0 | 0 | met |
+| supply_step: code shift from a 20 mV step, share of span | at most 1.2 | 1.98 % | ss_cold | 0.89 | 1.98 | missed |
+| noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.710 mV | ff_hot | 0.633 | 0.710 | met |
+| offset: sigma over 30 mismatch samples | at most 7.8 | 6.04 mV | tt | 6.04 | 6.04 | met |
+| power at 10 MS/s, logic as transistors | at most 250 | 161 uW | tt | | | met (`signoff sim` of the power bench after the operating point was mended; analog 118 uW, logic 43 uW) |
+| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 1.82 codes | ff_hot | 1.23 | 1.82 | missed (tt 1.58 from this run; ss_cold and ff_hot from `signoff sim` after the operating point was mended) |
+| sndr, agreement (model) | | | | | | not built |
+| logic_bench, logic_reset (RTL around the model) | | | | | | not built |
+| flow rows (OpenROAD flow of the logic) | | | | | | not built |
+| rtl_code_rules: failed code checks in Icarus (project row) | at most 0 | 0 | | | | met |
+| rtl_reset: unknown output bits after reset in Icarus (project row) | at most 0 | 0 | | | | met |
+
+At tt the convert bench gives the words 371, 441, 509, 514, 583 and 653 for -250, -125, -3.9,
++3.9, +125 and +250 mV, and the earliest and latest crossings are 11.0 and 28.8 ns after the rising
+edge of CLK. The ring period in the channel is 1.53 ns at tt, and EN stays high 127 ps longer than
+CLK in test mode, against the half stage delay (about 64 ps) of the plan.
 
 ## Running
 
@@ -94,4 +119,20 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and signoff.
 
 ## Run times
 
-RUN_TIMES
+CPU time of each ngspice run in `signoff run` at commit 070f40b, one thread a run on a machine with
+8 cores. Block benches are not run by signoff, because no row uses them.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| convert | 696 s | 571 s | 684 s |
+| sweep | 1518 s | 1380 s | 1630 s |
+| step | 623 s | 505 s | 619 s |
+| testmode | 858 s | 27 s (stopped at its operating point) | 25 s (stopped at its operating point) |
+| noise | 2 s | 2 s | 2 s |
+| offset, 30 samples | 495 s | | |
+| power | 1686 s (`signoff sim`) | | |
+
+The whole `signoff run` took 27 minutes of wall time at that commit (its spec check 1631 s), with the
+power run and the test-mode runs at ss_cold and ff_hot stopping early at their operating point, which
+has been mended since. The power bench alone takes 28 minutes, so CI takes longer than its 30-minute
+aim. CI_TIME

@@ -129,3 +129,11 @@ after the reference conversions, places the step on VDD with alter and resumes.
 
 **Comparisons in .control.** In ngspice control lines `>` redirects output, so `let x = a > b` wrote
 a file. Comparisons use gt and lt.
+
+**Ring period measured past the window.** At ss_cold the ring period is 2.2 ns, so the 25 cycles of
+the test-mode bench and the 10 cycles of the step bench ran past the end of the ring's run and
+printed 4.2 ns and 10 ns. They now measure 18 and 5 cycles.
+
+**Bench lengths.** The test-mode bench stopped at 430 ns, before the word of its third window, and the
+first step bench before the word of its last conversion. Each bench now runs to 20 ns after the
+edge that shows its last word.
