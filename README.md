@@ -58,9 +58,9 @@ not a thermometer code with one boundary gives 1023 in either mode. The first wo
 
 ## Results
 
-The figures below come from `signoff run signoff/adc.toml` at commit 070f40b (its spec/table.md),
-on the schematic with estimated wire loads, except where a row names another run. No block is drawn
-yet, so no figure is from an extracted layout. Rows that are not met stand in signoff/pending with
+The figures below come from `signoff run signoff/adc.toml` in the CI run of commit d5f5b0a (its
+spec/table.md), on the schematic with estimated wire loads. No block is drawn yet, so no figure is
+from an extracted layout. Rows that are not met stand in signoff/pending with
 their reason.
 
 | Row | Limit | Worst | Where | Least | Greatest | Status |
@@ -72,8 +72,8 @@ their reason.
 | supply_step: code shift from a 20 mV step, share of span | at most 1.2 | 1.98 % | ss_cold | 0.89 | 1.98 | missed |
 | noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.710 mV | ff_hot | 0.633 | 0.710 | met |
 | offset: sigma over 30 mismatch samples | at most 7.8 | 6.04 mV | tt | 6.04 | 6.04 | met |
-| power at 10 MS/s, logic as transistors | at most 250 | 161 uW | tt | | | met (`signoff sim` of the power bench after the operating point was mended; analog 118 uW, logic 43 uW) |
-| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 1.82 codes | ff_hot | 1.23 | 1.82 | missed (tt 1.58 from this run; ss_cold and ff_hot from `signoff sim` after the operating point was mended) |
+| power at 10 MS/s, logic as transistors | at most 250 | 161 uW | tt | | | met (analog 118 uW, logic 43 uW) |
+| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 1.32 codes | tt | 1.09 | 1.32 | missed |
 | sndr, agreement (model) | | | | | | not built |
 | logic_bench, logic_reset (RTL around the model) | | | | | | not built |
 | flow rows (OpenROAD flow of the logic) | | | | | | not built |
@@ -82,8 +82,9 @@ their reason.
 
 At tt the convert bench gives the words 371, 441, 509, 514, 583 and 653 for -250, -125, -3.9,
 +3.9, +125 and +250 mV, and the earliest and latest crossings are 11.0 and 28.8 ns after the rising
-edge of CLK. The ring period in the channel is 1.53 ns at tt, and EN stays high 127 ps longer than
-CLK in test mode, against the half stage delay (about 64 ps) of the plan.
+edge of CLK. The ring period in the channel is 1.52 ns at tt (2.23 ns at ss_cold, 1.15 ns at ff_hot),
+and EN stays high 127 ps longer than CLK in test mode, against the half stage delay (about 64 ps) of
+the plan. After the 20 mV supply step the ring period falls 2.5% at tt and 3.9% at ss_cold.
 
 ## Running
 
@@ -101,7 +102,8 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 signoff/pending, which CI prints. `.ci/run` installs what it uses, builds everything, runs signoff
 on every configuration in signoff/ and then `make test`.
 
-The project needs ngspice 45 (with OSDI and d_cosim), Icarus Verilog 13, Yosys with read_slang,
+The project needs ngspice 45 (with OSDI and d_cosim), Verilator 5 and g++ for the co-simulated logic,
+Icarus Verilog 13 for the logic tests, Yosys with read_slang,
 the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and signoff.
 
 ## Files
@@ -119,20 +121,19 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and signoff.
 
 ## Run times
 
-CPU time of each ngspice run in `signoff run` at commit 070f40b, one thread a run on a machine with
-8 cores. Block benches are not run by signoff, because no row uses them.
+CPU time of each ngspice run in `signoff run` in the CI run of commit d5f5b0a, one thread a run on a
+machine with 8 cores. Block benches are not run by signoff, because no row uses them.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert | 696 s | 571 s | 684 s |
-| sweep | 1518 s | 1380 s | 1630 s |
-| step | 623 s | 505 s | 619 s |
-| testmode | 858 s | 27 s (stopped at its operating point) | 25 s (stopped at its operating point) |
+| convert | 641 s | 566 s | 666 s |
+| sweep | 1554 s | 1380 s | 1633 s |
+| step | 610 s | 500 s | 650 s |
+| testmode | 831 s | 670 s | 1072 s |
 | noise | 2 s | 2 s | 2 s |
-| offset, 30 samples | 495 s | | |
-| power | 1686 s (`signoff sim`) | | |
+| offset, 30 samples | 457 s | | |
+| power | 1919 s | | |
 
-The whole `signoff run` took 27 minutes of wall time at that commit (its spec check 1631 s), with the
-power run and the test-mode runs at ss_cold and ff_hot stopping early at their operating point, which
-has been mended since. The power bench alone takes 28 minutes, so CI takes longer than its 30-minute
-aim. CI_TIME
+`.ci/run` took 2697 s of wall time (45 minutes) in a fresh clone of that commit, over its 30-minute
+aim. The power bench, with the logic as 3,054 transistors, starts after the other benches have taken
+the cores and sets the wall time.
