@@ -36,20 +36,21 @@ build/logic/adc_logic_gates.spice: build/logic/adc_logic_gates.v scripts/logic_t
 # tests of the logic and of the measurement code
 test: logic-test pytest
 
-logic-test: $(LOGIC_RTL) tests/logic/code_test.sv tests/logic/reset_test.sv
+# both tests are compiled afresh every time, so a patched copy of the RTL is never judged by an old image
+define logic_tests
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -s code_test -o build/logic/code_test.vvp $(LOGIC_RTL) tests/logic/code_test.sv
-	vvp -n build/logic/code_test.vvp
+	vvp -n build/logic/code_test.vvp $(1)
 	iverilog -g2012 -Wall -s reset_test -o build/logic/reset_test.vvp $(LOGIC_RTL) tests/logic/reset_test.sv
-	vvp -n build/logic/reset_test.vvp
+	vvp -n build/logic/reset_test.vvp $(1)
+endef
+
+logic-test: $(LOGIC_RTL) tests/logic/code_test.sv tests/logic/reset_test.sv
+	$(call logic_tests)
 
 # the same tests printing their figures without a verdict, for signoff
 logic-report: $(LOGIC_RTL) tests/logic/code_test.sv tests/logic/reset_test.sv
-	mkdir -p build/logic
-	iverilog -g2012 -Wall -s code_test -o build/logic/code_test.vvp $(LOGIC_RTL) tests/logic/code_test.sv
-	vvp -n build/logic/code_test.vvp +report
-	iverilog -g2012 -Wall -s reset_test -o build/logic/reset_test.vvp $(LOGIC_RTL) tests/logic/reset_test.sv
-	vvp -n build/logic/reset_test.vvp +report
+	$(call logic_tests,+report)
 
 pytest:
 	python3 -m pytest -q tests
