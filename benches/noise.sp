@@ -24,9 +24,9 @@ xringload iring iring 0 0 sg13_lv_nmos w=1.2u l=1u ng=1 ad=0.408p as=0.408p pd=3
 
 * probes that hold vx: open while sampling, current sense for the sources, short for the detectors
 vholdp holdp 0 dc 0.6 ac 1
-rsensep holdp xdut.vxp 1e15 noisy=0
+rsensep holdp xdut.xsidep.vx 1e15 noisy=0
 vholdn holdn 0 dc 0.6 ac 1
-rsensen holdn xdut.vxn 1e15 noisy=0
+rsensen holdn xdut.xsiden.vx 1e15 noisy=0
 
 * replica of one side's sampling capacitor at this corner
 vcref cref 0 dc 0 ac 1
@@ -61,9 +61,9 @@ alter vphr dc = $supply
 alter vphi dc = $supply
 alter vphhb dc = $supply
 alter vrmpb dc = $supply
-noise v(xdut.botp, xdut.vxp) vinps dec 10 1e3 1e11
+noise v(xdut.xsidep.bot, xdut.xsidep.vx) vinps dec 10 1e3 1e11
 set sampling_p = "$&onoise_total"
-noise v(xdut.botn, xdut.vxn) vinns dec 10 1e3 1e11
+noise v(xdut.xsiden.bot, xdut.xsiden.vx) vinns dec 10 1e3 1e11
 set sampling_n = "$&onoise_total"
 
 * ramp state with vx held at mid-ramp
@@ -80,7 +80,7 @@ alter rsensen = $rsense
 
 * sources, difference of the two sense currents, weighted by the window
 * Noise of the shared gate line is common to both sides and cancels in the difference, as it does in TP-TN.
-noise v(xdut.vxp, xdut.vxn) vholdp dec 20 1e3 1e10
+noise v(xdut.xsidep.vx, xdut.xsiden.vx) vholdp dec 20 1e3 1e10
 setplot previous
 let f = frequency
 let n = length(f)
@@ -92,16 +92,16 @@ set q2 = "$&q2"
 alter rsensep = 1m
 alter rsensen = 1m
 dc vholdp $lo $hi 1m
-meas dc trip when v(xdut.detp)=$half cross=1
+meas dc trip when v(xdut.xsidep.det)=$half cross=1
 set trip = "$&trip"
 alter vholdp dc = $trip
 alter vholdn dc = $trip
-noise v(xdut.detp) vholdp dec 20 1e3 1e11
+noise v(xdut.xsidep.det) vholdp dec 20 1e3 1e11
 set total = "$&onoise_total"
 setplot previous
 let v2 = ($total*inoise_spectrum[0]/onoise_spectrum[0])^2
 set det_p = "$&v2"
-noise v(xdut.detn) vholdn dec 20 1e3 1e11
+noise v(xdut.xsiden.det) vholdn dec 20 1e3 1e11
 set total = "$&onoise_total"
 setplot previous
 let v2 = ($total*inoise_spectrum[0]/onoise_spectrum[0])^2

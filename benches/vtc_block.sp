@@ -34,7 +34,7 @@ vring iring ringd 0
 xringload ringd ringd 0 0 sg13_lv_nmos w=1.2u l=1u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 .control
-save v(vdd) v(rmp) v(tp) v(tn) v(xdut.vxp) v(xdut.vxn) i(vdd) i(vring)
+save v(vdd) v(rmp) v(tp) v(tn) v(xdut.xsidep.vx) v(xdut.xsiden.vx) i(vdd) i(vring)
 tran 20p 180n
 let supply = v(vdd)[0]
 let half = 0.5*supply
@@ -44,8 +44,8 @@ meas tran t_tp when v(tp)=half rise=1
 meas tran t_tn when v(tn)=half rise=1
 meas tran t_tp2 when v(tp)=half rise=2
 meas tran t_tn2 when v(tn)=half rise=2
-meas tran vxp_trip find v(xdut.vxp) when v(tp)=half rise=1
-meas tran vxn_trip find v(xdut.vxn) when v(tn)=half rise=1
+meas tran vxp_trip find v(xdut.xsidep.vx) when v(tp)=half rise=1
+meas tran vxn_trip find v(xdut.xsiden.vx) when v(tn)=half rise=1
 meas tran tp_max max v(tp) from=10n to=110n
 meas tran tp_min min v(tp) from=10n to=110n
 meas tran tn_max max v(tn) from=10n to=110n

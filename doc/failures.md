@@ -28,16 +28,48 @@ dummy now sits at 0.77 V.
 **Input switch too slow.** A 6/12 um transmission gate gave a 3.0 ns track time constant at
 mid-scale at ss_cold. It is now 30/60 um, for 0.93 ns.
 
-**Resonance on the cascode line.** The impedance of the IREF pin peaked at 130 MHz with a Q of
-about 60. The vcas decoupling was raised to 1 pF, which brings the Q to about 4. The cause is
-still open.
+**Resonance on the bias lines.** The impedance of the IREF pin peaked at 130 MHz with a Q of about
+60, and 4 after 1 pF more on vcas. The master was cascoded by vcas, and vcas comes from nbias, which
+the master's own gate sets, so the three lines formed a loop. The master is now a plain diode,
+5% narrower per unit because it sees about 0.4 V more drain voltage than the cascoded mirrors. The
+lines are now fed forward only, and vtc_bias shows no peaking on IREF, vcas or nbias at tt, ss_cold
+and ff_hot.
 
 **Noise share 25 times too large.** The noise bench read onoise_total as a power, but it is an rms
 voltage in this setup. It is squared before the shares are added.
 
 **Offset estimate too low.** Six seeds in plain ngspice with only the MOS mismatch section gave a
-sigma of 1.9 mV, but the 30 samples of signoff give 6.86 mV at tt. Three of the 30 samples sit near
--17 mV with TP about 1.2 ns late. Open.
+sigma of 1.9 mV, but the 30 samples of signoff give 6 to 7 mV at tt. The kit also draws absolute
+width and length errors, which the six seeds left out.
+
+**Offset gain folded by the late side.** Over 30 samples the fitted gain of the offset bench ran from
+59 to 90 ps/mV, and the samples with the largest skew read largest. The detector's edge left the
+vtc about 1 ns long, and tdc_gate's input kick, when the other side had fired, stalled the late
+side's first stage by up to 90 ps. A vtc loaded by capacitors alone showed 3 ps. Two inverters now
+buffer each detector output, and the late side moves by at most 10 ps.
+
+**Offset set by the starve lines.** With the folding gone the sigma read 7.8 mV. Runs with mismatch
+on one group at a time put 4 mV on the detector load and its starve line (1u/4u NMOS at gm/id about
+10, one 1 uA feed unit), 2 mV on the detector PMOS and 1.5 mV on the inverters. The load and the
+starve diode are now 1u/12u, the feed has four units of area for one of current, and the detector
+PMOS is 2.8u/0.7u.
+
+**Bow at ss_cold from the ramp start.** The 17-level sweep of vtc_sweep bowed 530 ps at ss_cold and
+4 ps at tt. At -FS the early side started only 50 mV under the trip, inside the range where the
+detector's first stage already moves, and the jump of VX at the ramp start had kicked det above VDD.
+The detector PMOS was widened, which moves the trip about 45 mV towards VDD, and det is held at VDD
+until 300 ps after the ramp start. The bow is 8 ps at ss_cold. The latest crossing at ff_hot is now
+36.9 ns against 30 ns, and the ramp's cascode is close to triode near the trip at ff_hot, because
+the trip moves 160 mV between ss_cold and ff_hot. Open.
+
+**Cascode drain tied to TP.** In the side subcircuit the cascode drain was named out, which SPICE
+reads as the port OUT, so the ramp ran into the detector output and never crossed. Internal nodes
+of a subcircuit must not share a name with a port in any case.
+
+**Bias kick at the ramp start.** The cascode drains jump from the dummy level to VX at the ramp
+start, and through the sources' gate-drain capacitance this moves IREF by 69 uV at tt and 110 uV at
+ss_cold. The lines settle without ringing, but IREF stays outside 50 uV (0.1% of ramp current) for
+5.3 ns at tt and 8.5 ns at ss_cold against 5 ns. Open.
 
 **Bias loop with a zero-current state.** The feed of the NMOS bias line was cascoded by vcas, which
 is itself set by that line, so the bias had a stable state with no current. With the supply ramped
