@@ -2,6 +2,35 @@ gate block testbench
 
 .include cells/tdc_gate.spice
 .include cells/gro.spice
+.include cells/latch.spice
+
+* what the ring drives in adc_front: latches, buffers of PH0 and PH3, wires between blocks
+.subckt ring_load VDD VSS EN EN_B IRING VBP LAT PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11
+xlatch0 VDD VSS PH0 PH6 LAT q0 qb0 latch
+xlatch1 VDD VSS PH1 PH7 LAT q1 qb1 latch
+xlatch2 VDD VSS PH2 PH8 LAT q2 qb2 latch
+xlatch3 VDD VSS PH3 PH9 LAT q3 qb3 latch
+xlatch4 VDD VSS PH4 PH10 LAT q4 qb4 latch
+xlatch5 VDD VSS PH5 PH11 LAT q5 qb5 latch
+xbuf0 b0 PH0 VDD VSS sg13g2_buf_1
+xbuf3 b3 PH3 VDD VSS sg13g2_buf_1
+cw_en EN VSS 10f
+cw_enb EN_B VSS 10f
+cw_iring IRING VSS 8f
+cw_vbp VBP VSS 8f
+cw_ph0 PH0 VSS 3f
+cw_ph1 PH1 VSS 3f
+cw_ph2 PH2 VSS 3f
+cw_ph3 PH3 VSS 3f
+cw_ph4 PH4 VSS 3f
+cw_ph5 PH5 VSS 3f
+cw_ph6 PH6 VSS 3f
+cw_ph7 PH7 VSS 3f
+cw_ph8 PH8 VSS 3f
+cw_ph9 PH9 VSS 3f
+cw_ph10 PH10 VSS 3f
+cw_ph11 PH11 VSS 3f
+.ends ring_load
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -25,12 +54,18 @@ vtn tn_s 0 pwl(0 0 20n 0 20.1n {vdd} 54n {vdd} 54.1n 0 110n 0 110.1n {vdd} 154n 
 + 265.02n 0 265.12n {vdd} 284n {vdd} 284.1n 0 295n 0 295.1n {vdd} 314n {vdd} 314.1n 0)
 rtn tn_s tn 100
 
-xdut vdd vss tp tn win test_q en en_b sign tdc_gate
-xring vdd vss en en_b rst iring p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 gro
-vrst rst 0 0
+xdut vdd vss tp tn win test_q iring vbp en en_b sign tdc_gate
+xring vdd vss en en_b rst iring vbp p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 gro
+xload vdd vss en en_b iring vbp lat p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 ring_load
+vlat lat 0 0
+* ring held between windows, as RING_RST does in the channel
+vrst rst_s 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 60n 0 60.1n {vdd} 100.4n {vdd} 100.5n 0 160n 0 160.1n {vdd}
++ 200.4n {vdd} 200.5n 0 255n 0 255.1n {vdd} 260.4n {vdd} 260.5n 0 285n 0 285.1n {vdd} 290.4n {vdd} 290.5n 0
++ 315n 0 315.1n {vdd} 320.4n {vdd} 320.5n 0)
+rrst rst_s rst 100
 xsignbuf sign_out sign vdd vss sg13g2_buf_1
 
-.save v(vdd) v(tp) v(tn) v(win) v(en) v(en_b) v(sign) v(test_q)
+.save v(p0) v(vdd) v(tp) v(tn) v(win) v(en) v(en_b) v(sign) v(test_q)
 
 .control
 set num_threads=1
@@ -62,6 +97,16 @@ meas tran en_fall_2 when v(en)=$&thr fall=1 td=105n
 let en_extension_tn_first_ps = (en_fall_2 - tp_second)*1e12 - en_delay_tn_ps
 echo "en_extension_tn_first_ps = $&en_extension_tn_first_ps"
 
+* the same extensions in ring stage delays, period from the first window
+meas tran r2 when v(p0)=$&thr rise=2
+meas tran r6 when v(p0)=$&thr rise=6
+let stage_delay_ps = (r6 - r2)/4/12*1e12
+let en_extension_stages = en_extension_ps/stage_delay_ps
+let en_extension_tn_first_stages = en_extension_tn_first_ps/stage_delay_ps
+echo "stage_delay_ps = $&stage_delay_ps"
+echo "en_extension_stages = $&en_extension_stages"
+echo "en_extension_tn_first_stages = $&en_extension_tn_first_stages"
+
 * EN_B against EN
 meas tran enb_fall when v(en_b)=$&thr fall=1 td=5n
 let en_skew_ps = abs(enb_fall - en_rise_tp)*1e12
@@ -88,6 +133,8 @@ let test_win_width_ns = (win_fall_4 - win_rise_4)*1e9
 let test_en_extension_ps = (test_en_width_ns - test_win_width_ns)*1e3
 echo "test_en_width_ns = $&test_en_width_ns"
 echo "test_en_extension_ps = $&test_en_extension_ps"
+let test_en_extension_stages = test_en_extension_ps/stage_delay_ps
+echo "test_en_extension_stages = $&test_en_extension_stages"
 
 * sign with 20 ps between the crossings, read before TP and TN fall
 meas tran vsign_tp_first find v(sign) at=283n

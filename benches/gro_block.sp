@@ -3,14 +3,50 @@ gro block testbench
 .include cells/gro.spice
 .include cells/latch.spice
 
+* what the ring drives in adc_front: latches, buffers of PH0 and PH3, wires between blocks
+.subckt ring_load VDD VSS EN EN_B IRING VBP LAT PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11
+xlatch0 VDD VSS PH0 PH6 LAT q0 qb0 latch
+xlatch1 VDD VSS PH1 PH7 LAT q1 qb1 latch
+xlatch2 VDD VSS PH2 PH8 LAT q2 qb2 latch
+xlatch3 VDD VSS PH3 PH9 LAT q3 qb3 latch
+xlatch4 VDD VSS PH4 PH10 LAT q4 qb4 latch
+xlatch5 VDD VSS PH5 PH11 LAT q5 qb5 latch
+xbuf0 b0 PH0 VDD VSS sg13g2_buf_1
+xbuf3 b3 PH3 VDD VSS sg13g2_buf_1
+xqbuf0 qo0 q0 VDD VSS sg13g2_buf_1
+xqbuf1 qo1 q1 VDD VSS sg13g2_buf_1
+xqbuf2 qo2 q2 VDD VSS sg13g2_buf_1
+xqbuf3 qo3 q3 VDD VSS sg13g2_buf_1
+xqbuf4 qo4 q4 VDD VSS sg13g2_buf_1
+xqbuf5 qo5 q5 VDD VSS sg13g2_buf_1
+cw_en EN VSS 10f
+cw_enb EN_B VSS 10f
+cw_iring IRING VSS 8f
+cw_vbp VBP VSS 8f
+cw_ph0 PH0 VSS 3f
+cw_ph1 PH1 VSS 3f
+cw_ph2 PH2 VSS 3f
+cw_ph3 PH3 VSS 3f
+cw_ph4 PH4 VSS 3f
+cw_ph5 PH5 VSS 3f
+cw_ph6 PH6 VSS 3f
+cw_ph7 PH7 VSS 3f
+cw_ph8 PH8 VSS 3f
+cw_ph9 PH9 VSS 3f
+cw_ph10 PH10 VSS 3f
+cw_ph11 PH11 VSS 3f
+.ends ring_load
+
 * supplies
 vgro vdd_ring 0 {vdd}
 vload vdd 0 {vdd}
 vbias vdd_bias 0 {vdd}
 vstep vdd_step 0 pwl(0 {vdd} 5n {vdd} 5.1n {vdd+0.02})
+vdown vdd_down 0 pwl(0 {vdd} 5n {vdd} 5.1n {vdd-0.02})
 vss vss 0 0
 iring vdd_bias iring 10u
 iring_step vdd_bias iring_step 10u
+iring_down vdd_bias iring_down 10u
 
 * ring reset, enable and latch strobe
 vrst rst_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 31n 0 31.1n {vdd} 33n {vdd} 33.1n 0 39n 0 39.1n {vdd} 41n {vdd} 41.1n 0
@@ -27,35 +63,17 @@ vlat lat_s 0 pwl(0 0 28n 0 28.1n {vdd} 30n {vdd} 30.1n 0 37n 0 37.1n {vdd} 38n {
 rlat lat_s lat 100
 
 * ring under test with its channel loads
-xring vdd_ring vss en enb rst iring p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 gro
-xlatch0 vdd vss p0 p6 lat q0 qb0 latch
-xlatch1 vdd vss p1 p7 lat q1 qb1 latch
-xlatch2 vdd vss p2 p8 lat q2 qb2 latch
-xlatch3 vdd vss p3 p9 lat q3 qb3 latch
-xlatch4 vdd vss p4 p10 lat q4 qb4 latch
-xlatch5 vdd vss p5 p11 lat q5 qb5 latch
-xbuf0 b0 p0 vdd vss sg13g2_buf_1
-xbuf3 b3 p3 vdd vss sg13g2_buf_1
-xqbuf0 qo0 q0 vdd vss sg13g2_buf_1
-xqbuf1 qo1 q1 vdd vss sg13g2_buf_1
-xqbuf2 qo2 q2 vdd vss sg13g2_buf_1
-xqbuf3 qo3 q3 vdd vss sg13g2_buf_1
-xqbuf4 qo4 q4 vdd vss sg13g2_buf_1
-xqbuf5 qo5 q5 vdd vss sg13g2_buf_1
+xring vdd_ring vss en enb rst iring vbp p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 gro
+xload vdd vss en enb iring vbp lat p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 ring_load
 
-* copy on a stepped supply
-xstep vdd_step vss en enb rst iring_step s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 gro
-xslatch0 vdd_step vss s0 s6 lat sq0 sqb0 latch
-xslatch1 vdd_step vss s1 s7 lat sq1 sqb1 latch
-xslatch2 vdd_step vss s2 s8 lat sq2 sqb2 latch
-xslatch3 vdd_step vss s3 s9 lat sq3 sqb3 latch
-xslatch4 vdd_step vss s4 s10 lat sq4 sqb4 latch
-xslatch5 vdd_step vss s5 s11 lat sq5 sqb5 latch
-xsbuf0 sb0 s0 vdd_step vss sg13g2_buf_1
-xsbuf3 sb3 s3 vdd_step vss sg13g2_buf_1
+* copies on a supply stepped up and down
+xstep vdd_step vss en enb rst iring_step vbp_step s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 gro
+xsload vdd_step vss en enb iring_step vbp_step lat s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 ring_load
+xdown vdd_down vss en enb rst iring_down vbp_down d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 gro
+xdload vdd_down vss en enb iring_down vbp_down lat d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 ring_load
 
 .save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(s0)
-+ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(en) v(vdd) i(vgro) i(ven) i(venb)
++ v(d0) v(xload.q0) v(xload.q1) v(xload.q2) v(xload.q3) v(xload.q4) v(xload.q5) v(en) v(vdd) i(vgro) i(ven) i(venb)
 
 .control
 set num_threads=1
@@ -138,7 +156,7 @@ end
 foreach stop 29.5n 37.9n 45.9n 54.9n
   let word = 0
   let k = 0
-  foreach node q0 q1 q2 q3 q4 q5
+  foreach node xload.q0 xload.q1 xload.q2 xload.q3 xload.q4 xload.q5
     meas tran vq find v($node) at=$stop
     if vq gt thr
       let word = word + weights[k]
@@ -158,5 +176,10 @@ let pref = (tref_last - tstep_first)
 let pstep = (sstep_last - sstep_first)
 let step_period_change_pct = abs(pstep - pref)/pref*100
 echo "step_period_change_pct = $&step_period_change_pct"
+meas tran dstep_first when v(d0)=$&thr rise=1 td=5.1n
+meas tran dstep_last when v(d0)=$&thr rise=$&cycles td=5.1n
+let pdown = (dstep_last - dstep_first)
+let step_down_period_change_pct = abs(pdown - pref)/pref*100
+echo "step_down_period_change_pct = $&step_down_period_change_pct"
 .endc
 .end

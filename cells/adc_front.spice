@@ -11,8 +11,8 @@
 
 xclkgen VDD VSS CLK TEST RST_N PHR PHI PHI_B PHH_B RMP RMP_B WIN LAT DONE RING_RST TEST_Q clkgen
 xvtc VDD VSS VINP VINN IREF PHR PHI PHI_B PHH_B RMP RMP_B TP TN IRING vtc
-xgate VDD VSS TP TN WIN TEST_Q EN EN_B SIGN tdc_gate
-xgro VDD VSS EN EN_B RING_RST IRING PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 gro
+xgate VDD VSS TP TN WIN TEST_Q IRING VBP EN EN_B SIGN tdc_gate
+xgro VDD VSS EN EN_B RING_RST IRING VBP PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 gro
 
 * phase latches, one per stage
 xlatch0 VDD VSS PH0 PH6 LAT Q0 QB0 latch
@@ -52,22 +52,23 @@ cw_ringrst RING_RST VSS 10f
 cw_testq TEST_Q VSS 5f
 cw_tp TP VSS 4f
 cw_tn TN VSS 4f
-cw_en EN VSS 6f
-cw_enb EN_B VSS 6f
+cw_en EN VSS 10f
+cw_enb EN_B VSS 10f
 cw_sign SIGN VSS 3f
-cw_iring IRING VSS 5f
+cw_iring IRING VSS 8f
+cw_vbp VBP VSS 8f
 cw_ph0 PH0 VSS 3f
-cw_ph1 PH1 VSS 2f
-cw_ph2 PH2 VSS 2f
+cw_ph1 PH1 VSS 3f
+cw_ph2 PH2 VSS 3f
 cw_ph3 PH3 VSS 3f
-cw_ph4 PH4 VSS 2f
-cw_ph5 PH5 VSS 2f
-cw_ph6 PH6 VSS 2f
-cw_ph7 PH7 VSS 2f
-cw_ph8 PH8 VSS 2f
-cw_ph9 PH9 VSS 2f
-cw_ph10 PH10 VSS 2f
-cw_ph11 PH11 VSS 2f
+cw_ph4 PH4 VSS 3f
+cw_ph5 PH5 VSS 3f
+cw_ph6 PH6 VSS 3f
+cw_ph7 PH7 VSS 3f
+cw_ph8 PH8 VSS 3f
+cw_ph9 PH9 VSS 3f
+cw_ph10 PH10 VSS 3f
+cw_ph11 PH11 VSS 3f
 cw_q0 Q0 VSS 2f
 cw_q1 Q1 VSS 2f
 cw_q2 Q2 VSS 2f

@@ -1,35 +1,47 @@
-.subckt tdc_gate VDD VSS TP TN WIN TEST_Q EN EN_B SIGN
+* half a ring stage: starve devices as in gro_stage, enables held on
+.subckt tdc_half VDD VSS VBN VBP IN OUT
+xhead top VBP VDD VDD sg13_lv_pmos w=27u l=0.3u ng=9 ad=4.59p as=5.1p pd=31.68u ps=35.2u $ the ring's header
+xpen ptop VSS top VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=1.7p pd=9.36u ps=11.7u
+xpin OUT IN ptop ptop sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
+xnin OUT IN nbot VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnen nbot VDD bot VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
+xfoot bot VBN VSS VSS sg13_lv_nmos w=6.75u l=0.3u ng=9 ad=1.1475p as=1.275p pd=9.72u ps=10.8u $ the ring's footer
+xnload VSS OUT VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u $ with the gate it drives, about half a phase
+xpload VDD OUT VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
+cw_top top VSS 0.5f
+cw_ptop ptop VSS 0.5f
+cw_nbot nbot VSS 0.5f
+cw_bot bot VSS 0.5f
+cw_out OUT VSS 1f
+.ends tdc_half
+
+.subckt tdc_gate VDD VSS TP TN WIN TEST_Q IRING VBP EN EN_B SIGN
 
 * first crossing
 xnanya any_b TP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ parallel nmos, equal delay from TP and TN
 xnanyb any_b TN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpanya any_mid TP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pmos only matter when TP and TN fall
-xpanyb any_b TN any_mid VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-* half-stage delays
-xntpd1 tp_d1 TP VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long l, two of them make about 50 ps
-xptpd1 tp_d1 TP VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xntpd2 tp_d tp_d1 VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xptpd2 tp_d tp_d1 VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xntnd1 tn_d1 TN VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copy of the TP delay
-xptnd1 tn_d1 TN VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xntnd2 tn_d tn_d1 VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xptnd2 tn_d tn_d1 VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xnwind1 win_d1 WIN VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ copy of the TP delay
-xpwind1 win_d1 WIN VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xnwind2 win_d win_d1 VSS VSS sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xpwind2 win_d win_d1 VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* two pmos stacks with swapped order, so either input first leaves the same charge on any_b
+xpanya1 any_m1 TP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpanya2 any_b TN any_m1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpanyb1 any_m2 TN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpanyb2 any_b TP any_m2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * second crossing
 * two nand stacks with swapped order, so the last input to arrive sees the same stack from either side
-xpbotha both_b tp_d VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ standard gate sizes
-xpbothb both_b tn_d VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnbotha1 both_b tp_d both_m1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnbotha2 both_m1 tn_d VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnbothb1 both_b tn_d both_m2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnbothb2 both_m2 tp_d VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnboth both both_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpboth both both_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpbotha both_b TP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ standard gate sizes
+xpbothb both_b TN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnbotha1 both_b TP both_m1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnbotha2 both_m1 TN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnbothb1 both_b TN both_m2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnbothb2 both_m2 TP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* half-stage delays
+* each is half a ring stage, a starved inverter with the ring's header and footer on the ring's own bias
+* lines and about half a phase of load, so the extension follows the ring at every corner
+xhalfboth VDD VSS IRING VBP both_b both tdc_half
+xhalfwin VDD VSS IRING VBP WIN win_late_b tdc_half
+xnwinb win_b WIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpwinb win_b WIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * enable logic
 xnconva conv any_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -40,14 +52,16 @@ xnruna run_b TEST_Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p p
 xnrunb run_b conv VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpruna run_mid TEST_Q VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xprunb run_b conv run_mid VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnwinxa win_x_b WIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnwinxb win_x_b win_d VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpwinxa winx_mid WIN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpwinxb win_x_b win_d winx_mid VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnena en_int win_x_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnenb en_int run_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpena en_mid win_x_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xpenb en_int run_b en_mid VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* en_int is low once the delayed window is over or the run is over; the window half is an and of WIN
+* inverted and its half-stage copy, so that the late edge of either mode passes one rising replica
+* output and one nmos stack
+xnena en_int win_b en_m VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the single nmos for the series pair
+xnenb en_m win_late_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnenc en_int run_b VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u $ sets the conversion extension to half a stage at tt
+xpena en_p win_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpenb en_p win_late_b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpenc en_int run_b en_p VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * drivers
 * EN_B goes through an always-on transmission gate in place of an inverter, so both outputs switch together
@@ -98,21 +112,17 @@ cw_m_tp m_tp VSS 1f
 cw_m_tn m_tn VSS 1f
 cw_f_tn f_tn VSS 1f
 cw_sign SIGN VSS 2f
-cw_any_mid any_mid VSS 0.5f
-cw_tp_d1 tp_d1 VSS 1f
-cw_tp_d tp_d VSS 1f
-cw_tn_d1 tn_d1 VSS 1f
-cw_tn_d tn_d VSS 1f
-cw_win_d1 win_d1 VSS 1f
-cw_win_d win_d VSS 1f
+cw_any_m1 any_m1 VSS 0.5f
+cw_any_m2 any_m2 VSS 0.5f
+cw_win_late_b win_late_b VSS 1f
+cw_win_b win_b VSS 1f
 cw_both_m1 both_m1 VSS 1f
 cw_both_m2 both_m2 VSS 1f
 cw_both both VSS 1f
 cw_conv_mid conv_mid VSS 0.5f
 cw_run_mid run_mid VSS 0.5f
-cw_win_x_b win_x_b VSS 1f
-cw_winx_mid winx_mid VSS 0.5f
-cw_en_mid en_mid VSS 0.5f
+cw_en_m en_m VSS 0.5f
+cw_en_p en_p VSS 0.5f
 cw_mtp_mid mtp_mid VSS 0.5f
 cw_mtn_mid mtn_mid VSS 0.5f
 cw_f_tp f_tp VSS 1f

@@ -1,0 +1,100 @@
+gate and ring test-mode count testbench
+
+.include cells/tdc_gate.spice
+.include cells/gro.spice
+.include cells/latch.spice
+
+* what the ring drives in adc_front: latches, buffers of PH0 and PH3, wires between blocks
+.subckt ring_load VDD VSS EN EN_B IRING VBP LAT PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11
+xlatch0 VDD VSS PH0 PH6 LAT q0 qb0 latch
+xlatch1 VDD VSS PH1 PH7 LAT q1 qb1 latch
+xlatch2 VDD VSS PH2 PH8 LAT q2 qb2 latch
+xlatch3 VDD VSS PH3 PH9 LAT q3 qb3 latch
+xlatch4 VDD VSS PH4 PH10 LAT q4 qb4 latch
+xlatch5 VDD VSS PH5 PH11 LAT q5 qb5 latch
+xbuf0 b0 PH0 VDD VSS sg13g2_buf_1
+xbuf3 b3 PH3 VDD VSS sg13g2_buf_1
+cw_en EN VSS 10f
+cw_enb EN_B VSS 10f
+cw_iring IRING VSS 8f
+cw_vbp VBP VSS 8f
+cw_ph0 PH0 VSS 3f
+cw_ph1 PH1 VSS 3f
+cw_ph2 PH2 VSS 3f
+cw_ph3 PH3 VSS 3f
+cw_ph4 PH4 VSS 3f
+cw_ph5 PH5 VSS 3f
+cw_ph6 PH6 VSS 3f
+cw_ph7 PH7 VSS 3f
+cw_ph8 PH8 VSS 3f
+cw_ph9 PH9 VSS 3f
+cw_ph10 PH10 VSS 3f
+cw_ph11 PH11 VSS 3f
+.ends ring_load
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbias vdd_bias 0 {vdd}
+iring vdd_bias iring 10u
+
+* one test window of exactly 50 ns, the ring held until 1 ns
+vwin win_s 0 pwl(0 0 2n 0 2.1n {vdd} 52n {vdd} 52.1n 0)
+rwin win_s win 100
+vtest test_s 0 {vdd}
+rtest test_s test_q 100
+vtp tp 0 0
+vtn tn 0 0
+vrst rst_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+rrst rst_s rst 100
+vlat lat 0 0
+
+xgate vdd vss tp tn win test_q iring vbp en en_b sign tdc_gate
+xring vdd vss en en_b rst iring vbp p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 gro
+xload vdd vss en en_b iring vbp lat p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 ring_load
+
+.save v(vdd) v(win) v(en) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+tran 5p 56n
+
+meas tran vsupply find v(vdd) at=1n
+let thr = vsupply/2
+
+* window and enable
+meas tran win_rise when v(win)=$&thr rise=1
+meas tran win_fall when v(win)=$&thr fall=1
+meas tran en_rise when v(en)=$&thr rise=1
+meas tran en_fall when v(en)=$&thr fall=1
+let win_width_ns = (win_fall - win_rise)*1e9
+let en_extension_ps = ((en_fall - en_rise) - (win_fall - win_rise))*1e12
+echo "win_width_ns = $&win_width_ns"
+echo "en_extension_ps = $&en_extension_ps"
+
+* ring period inside the window
+meas tran r3 when v(p0)=$&thr rise=3
+meas tran r33 when v(p0)=$&thr rise=33
+let period_ns = (r33 - r3)/30*1e9
+let stage_delay_ps = period_ns*1e3/12
+let en_extension_stages = en_extension_ps/stage_delay_ps
+echo "period_ns = $&period_ns"
+echo "stage_delay_ps = $&stage_delay_ps"
+echo "en_extension_stages = $&en_extension_stages"
+
+* every phase step makes exactly one phase rise
+let steps = 0
+foreach node p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11
+  let high = v($node) gt thr
+  let last = length(high) - 1
+  let edges = high[1,last] gt high[0,last-1]
+  let rises = mean(edges)*length(edges)
+  let steps = steps + rises
+end
+let expected = 12*50/period_ns
+let count_error = steps - expected
+echo "count = $&steps"
+echo "count_expected = $&expected"
+echo "count_error = $&count_error"
+.endc
+.end

@@ -64,7 +64,50 @@ while EN is low, and the drift is 0.4 mV.
 current limited, because the starve devices sit in triode behind the input and enable devices, so
 the period falls with VDD at a fixed starve current. Adding the rppd share made it worse (about
 -2.9% for 20 mV). The share is now taken off the PMOS line, which gives 2.4% at tt against the 1%
-target. Open, together with the 2.9 ns period at ss_cold, which has the same cause.
+target. Superseded by the entries below.
+
+**Starve devices acting as switches.** The 9/0.13 um headers and footers of the first cut set the
+stage delay through their strength, so the period was 1.52, 2.23 and 1.15 ns at tt, ss_cold and
+ff_hot. They are now 0.3 um long mirrors of IRING, 27 um and 6.75 um wide, in a stage subcircuit
+placed six times. The period in gro_block is 1.12, 1.48 and 1.02 ns at tt, ss_cold and ff_hot.
+
+**Enable shorted inside the stage.** The internal node en of the new stage subcircuit is the same
+net as the port EN, because SPICE names are not case sensitive, so the NMOS enable had its drain on
+its gate. The internal nodes are now top, ptop, nbot and bot.
+
+**Share in the wrong direction again.** With IRING at a fixed 20 uA and no rppd, the ring was 1.9%
+faster for +20 mV (q trial deck, tt), so a share that grows with VDD must be subtracted. The rppd
+current is mirrored off the IRING diode, which leaves about 5 uA in the diode at tt.
+
+**Stage limited by its input devices at ss_cold.** During an edge at ss_cold the header keeps only
+0.09 V across it and the footer 0.09 V, so the edge current is set by the input devices, whose
+gates see little overdrive at 1.08 V, and not by the mirrors. The period moves only about 0.4 times
+as much as the starve current (IRING 8 and 12 uA in the q trial deck, tt). The rppd share therefore
+cannot cancel the VDD dependence, and the period changes by 3.4% after a 20 mV step at ss_cold
+(gro_block) against 1%. Wider inputs (3/1.5 um) raised the exponent to only 0.54 at a higher
+current, and a hold pair four times stronger made the ring slower with the same sensitivity. Wider
+enable devices and headers, with the input PMOS in their own well on ptop, brought the period at
+ss_cold from 1.82 to 1.59 ns at the same bias (q trial deck) but left the sensitivity. Open.
+
+**Held phase drifting after a stop in mid-edge.** At ss_cold a stop caught a stage in mid-edge,
+and the 0.15 um hold pair had not resolved it 2 ns later, so the drift read 458 mV (gro_block).
+The hold switches are now twice as wide and the pair PMOS 0.3 um. A 0.6/0.3 um pair made the ring
+15% slower at ss_cold, because the pair works against each edge until its midpoint. The later runs
+did not stop in mid-edge, so the resolution time of the new pair is not yet measured.
+
+**Running current twice the target.** The ring takes 235 uA at tt (gro_block) against about
+100 uA. Each phase carries about 11 fF (3 fF of wire, a buffer input or its dummy, a latch input,
+the next stage and the hold pair), which alone gives C VDD over the 93 ps stage delay, about
+140 uA. The rest is crowbar current through the shared header and footer while an input crosses
+mid-rail, and 15 uA of bias. Open.
+
+**Ring fast for the first nanoseconds of a run.** At ff_hot the start of the ring kicks the IRING
+line up by 27 mV through the footers, and the diode, which carries only about 3 uA there, takes
+some 20 ns to pull it back. The period is 0.99 ns over the first three cycles and 1.08 ns after
+20 ns (q trial deck), so a 50 ns test window counts 1.4 phases fewer than 12 x 50 ns over the
+period measured in the same run (gate_count). Four times the current in the PMOS line did not
+change it. The NMOS line needs a lower impedance, for example a mirror with gain between the
+IRING diode and the footers. Open.
 
 ## tdc_gate
 
@@ -73,7 +116,28 @@ The driver was renamed.
 
 **EN late and uneven.** Four NOR2 stages with 2 um series PMOS give about 400 ps from TP or TN to EN
 and a 15 ps mismatch between them, and the half-stage delay with the extra inverter extends EN by
-100 to 125 ps instead of 50 ps. Open.
+100 to 125 ps instead of 50 ps. The extension is fixed by the entries below.
+
+**TP first 18 ps slower than TN first.** In the first-crossing NOR the node between the series PMOS
+stayed on any_b when TP rose first and was cut off when TN rose first, so any_b had more charge to
+lose in one case (gate_block, tt). The NOR now has two PMOS stacks in swapped order, and the
+difference is 1.5 ps.
+
+**Half-stage delay that does not track the ring.** The fixed long-L inverters gave 127 ps of
+extension at tt. The delay is now tdc_half, a starved inverter with the ring's header and footer
+on the ring's own IRING and VBP lines, placed once on the second crossing and once on WIN.
+
+**Test-mode extension of 1.2 stages.** The first replica on WIN was driven through an inverter, fell
+through its footer and then rose win_x_b through two series PMOS, so EN stayed 121 ps past the
+window at tt (gate_block). WIN now drives the replica directly, and the window half of en_int is an
+AND-OR-invert gate, so the late edge in either mode is a rising replica output into an NMOS stack.
+The conversion extension then moved by 60 ps between a 0.5 um and a 1 um pull-down of en_int from
+run_b, because that edge is the slowest of the fall path, and it is set at 0.7 um.
+
+**SIGN slow to resolve at ss_cold.** With TN 20 ps ahead of TP, SIGN still read 0 at 0.45 ns after
+the crossings at ss_cold and 1 at 18 ns (gate_block), while tt resolved in time. DONE captures it
+about 20 ns later, so the word is right, but the resolution time of the mutex and its filter at
+ss_cold has not been measured. Open.
 
 ## clkgen
 
