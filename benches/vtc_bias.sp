@@ -1,31 +1,11 @@
 vtc bias lines
 
 .include cells/vtc.spice
-
-vdd vdd 0 {vdd}
-iref iref 0 dc 5u ac 1
-
-* one conversion, clk rises at 10 ns
-vphr phrs 0 pulse({vdd} 0 10.25n 100p 100p 53.6n 100n)
-rphr phrs phr 100
-vphi phis 0 pulse({vdd} 0 10.45n 100p 100p 53.7n 100n)
-rphi phis phi 100
-vphib phibs 0 pulse(0 {vdd} 10.45n 100p 100p 53.7n 100n)
-rphib phibs phi_b 100
-vphhb phhbs 0 pulse({vdd} 0 10.65n 100p 100p 53.2n 100n)
-rphhb phhbs phh_b 100
-vrmp rmps 0 pulse(0 {vdd} 10.65n 100p 100p 53.2n 100n)
-rrmp rmps rmp 100
-vrmpb rmpbs 0 pulse({vdd} 0 10.65n 100p 100p 53.2n 100n)
-rrmpb rmpbs rmp_b 100
+.include benches/vtc_fixture.spice
 
 * zero input, both crossings late
 vinp inps 0 dc 0.6
-rinp inps vinp 500
 vinn inns 0 dc 0.6
-rinn inns vinn 500
-
-xdut vdd 0 vinp vinn iref phr phi phi_b phh_b rmp rmp_b tp tn iring vtc
 
 ctp tp 0 10f
 ctn tn 0 10f
