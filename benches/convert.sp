@@ -1,13 +1,11 @@
 convert bench: whole channel, back-to-back conversions after reset
 
 .include cells/adc_channel.spice
+.include benches/channel_fixture.spice
 
 * differential levels of the judged conversions, volts
 .param vcm=0.6
 .param l0=0 l1=-0.25 l2=-0.125 l3=-0.0039 l4=0.0039 l5=0.125 l6=0.25
-
-vdd vdd 0 {vdd}
-iref iref 0 5u
 
 * each level is set 5 ns after the edge before its own, while the input switches are open
 vinp inps 0 pwl(0 {vcm+l0/2} 105n {vcm+l0/2} 106n {vcm+l1/2} 205n {vcm+l1/2} 206n {vcm+l2/2}
@@ -16,27 +14,11 @@ vinp inps 0 pwl(0 {vcm+l0/2} 105n {vcm+l0/2} 106n {vcm+l1/2} 205n {vcm+l1/2} 206
 vinn inns 0 pwl(0 {vcm-l0/2} 105n {vcm-l0/2} 106n {vcm-l1/2} 205n {vcm-l1/2} 206n {vcm-l2/2}
 + 305n {vcm-l2/2} 306n {vcm-l3/2} 405n {vcm-l3/2} 406n {vcm-l4/2} 505n {vcm-l4/2} 506n {vcm-l5/2}
 + 605n {vcm-l5/2} 606n {vcm-l6/2})
-rinp inps inp 500
-rinn inns inn 500
 
-vclk clks 0 pulse(0 {vdd} 100n 100p 100p 49.9n 100n)
-rclk clks clk 100
-* reset falls after t=0, because the co-simulated flops act only on an edge
-vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 50n 0 50.1n {vdd})
-rrst rsts rst_n 100
-vtest test 0 0
+vtest tests 0 0
+rtest tests test 100
 
 xdut vdd 0 inp inn iref clk rst_n test dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 adc_channel
-cd0 dout0 0 10f
-cd1 dout1 0 10f
-cd2 dout2 0 10f
-cd3 dout3 0 10f
-cd4 dout4 0 10f
-cd5 dout5 0 10f
-cd6 dout6 0 10f
-cd7 dout7 0 10f
-cd8 dout8 0 10f
-cd9 dout9 0 10f
 
 .control
 save clk vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 xdut.xfront.tp xdut.xfront.tn

@@ -2,44 +2,23 @@ power bench: whole channel with the logic as sg13g2 cells, +FS input
 
 .include cells/adc_front.spice
 .include build/logic/adc_logic_gates.spice
+.include benches/channel_fixture.spice
 
 .param vcm=0.6 fs=0.25
 
 * the logic has its own source only to print its share
-vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
-iref iref 0 5u
 
 vinp inps 0 {vcm+fs/2}
 vinn inns 0 {vcm-fs/2}
-rinp inps inp 500
-rinn inns inn 500
 
-vclk clks 0 pulse(0 {vdd} 100n 100p 100p 49.9n 100n)
-rclk clks clk 100
-* reset falls after t=0, because the co-simulated flops act only on an edge
-vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 50n 0 50.1n {vdd})
-rrst rsts rst_n 100
-vtest test 0 0
+vtest tests 0 0
+rtest tests test 100
 
 xfront vdd 0 inp inn iref clk rst_n test
 + clk_d rst_n_d done_d ring_rst_d ph0_d ph3_d q0_d q1_d q2_d q3_d q4_d q5_d sign_d test_q_d adc_front
 xlogic vddl 0 clk_d rst_n_d done_d ring_rst_d ph0_d ph3_d q0_d q1_d q2_d q3_d q4_d q5_d sign_d test_q_d
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 adc_logic_gates
-cd0 dout0 0 10f
-cd1 dout1 0 10f
-cd2 dout2 0 10f
-cd3 dout3 0 10f
-cd4 dout4 0 10f
-cd5 dout5 0 10f
-cd6 dout6 0 10f
-cd7 dout7 0 10f
-cd8 dout8 0 10f
-cd9 dout9 0 10f
-
-* the operating point of this deck fails at some corners with the default Newton start;
-* it converges by gmin stepping with a 10 Gohm shunt on every node (0.1 nA at 1 V)
-.option rshunt=1e10 noopiter
 
 .control
 save clk vdd vddl vdd#branch vddl#branch dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9

@@ -1,39 +1,25 @@
-step bench: -FS and +FS conversions, twice, with a 20 mV VDD step in the second +FS one
+step bench: -FS and +FS conversions, twice, with a VDD step in the second +FS one
 
 .include cells/adc_channel.spice
+.include benches/channel_fixture.spice
 
 .param vcm=0.6 fs=0.25
 
-* the step is placed by the control block once the first +FS conversion has shown its crossing
-vdd vdd 0 pwl(0 {vdd} 1 {vdd})
-iref iref 0 5u
+* supply step, placed on vdd by the control block once the first +FS conversion has shown its
+* crossing; a step down is run with --at vdd_step=-0.02
+.param vdd_step=0.02
+.csparam vdd_step={vdd_step}
 
 * -FS at conversions 1 and 3, +FS at 2 and 4
 vinp inps 0 pwl(0 {vcm} 105n {vcm} 106n {vcm-fs/2} 205n {vcm-fs/2} 206n {vcm+fs/2}
 + 305n {vcm+fs/2} 306n {vcm-fs/2} 405n {vcm-fs/2} 406n {vcm+fs/2})
 vinn inns 0 pwl(0 {vcm} 105n {vcm} 106n {vcm+fs/2} 205n {vcm+fs/2} 206n {vcm-fs/2}
 + 305n {vcm-fs/2} 306n {vcm+fs/2} 405n {vcm+fs/2} 406n {vcm-fs/2})
-rinp inps inp 500
-rinn inns inn 500
 
-vclk clks 0 pulse(0 {vdd} 100n 100p 100p 49.9n 100n)
-rclk clks clk 100
-* reset falls after t=0, because the co-simulated flops act only on an edge
-vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 50n 0 50.1n {vdd})
-rrst rsts rst_n 100
-vtest test 0 0
+vtest tests 0 0
+rtest tests test 100
 
 xdut vdd 0 inp inn iref clk rst_n test dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 adc_channel
-cd0 dout0 0 10f
-cd1 dout1 0 10f
-cd2 dout2 0 10f
-cd3 dout3 0 10f
-cd4 dout4 0 10f
-cd5 dout5 0 10f
-cd6 dout6 0 10f
-cd7 dout7 0 10f
-cd8 dout8 0 10f
-cd9 dout9 0 10f
 
 .tran 0.1n 630n
 
@@ -44,14 +30,14 @@ save clk vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 xdut.xf
 stop when time > 480n
 run
 let v0 = v(vdd)[0]
-let v1 = v0 + 0.02
+let v1 = v0 + vdd_step
 let half = 0.5*v0
 meas tran t_clk when v(clk)=$&half rise=3
 meas tran t_p when v(xdut.xfront.tp)=$&half rise=3
 meas tran t_n when v(xdut.xfront.tn)=$&half rise=3
 let t_first = min(t_p, t_n) - t_clk
 
-* 20 mV in 100 ps, 2 ns after the same crossing two conversions later
+* the step in 100 ps, 2 ns after the same crossing two conversions later
 let t_ref = t_clk + t_first + 2n
 let t_step = t_ref + 200n
 let t_top = t_step + 100p

@@ -1,11 +1,9 @@
 sweep bench: 17-level differential sweep over the full range
 
 .include cells/adc_channel.spice
+.include benches/channel_fixture.spice
 
 .param vcm=0.6 step=0.03125
-
-vdd vdd 0 {vdd}
-iref iref 0 5u
 
 * level i (from 0) is set 5 ns after the edge before its own conversion
 vinp inps 0 pwl(0 {vcm} 105n {vcm} 106n {vcm+(-0.25+0*step)/2} 205n {vcm+(-0.25+0*step)/2}
@@ -26,27 +24,11 @@ vinn inns 0 pwl(0 {vcm} 105n {vcm} 106n {vcm-(-0.25+0*step)/2} 205n {vcm-(-0.25+
 + 1206n {vcm-(-0.25+11*step)/2} 1305n {vcm-(-0.25+11*step)/2} 1306n {vcm-(-0.25+12*step)/2} 1405n {vcm-(-0.25+12*step)/2}
 + 1406n {vcm-(-0.25+13*step)/2} 1505n {vcm-(-0.25+13*step)/2} 1506n {vcm-(-0.25+14*step)/2} 1605n {vcm-(-0.25+14*step)/2}
 + 1606n {vcm-(-0.25+15*step)/2} 1705n {vcm-(-0.25+15*step)/2} 1706n {vcm-(-0.25+16*step)/2})
-rinp inps inp 500
-rinn inns inn 500
 
-vclk clks 0 pulse(0 {vdd} 100n 100p 100p 49.9n 100n)
-rclk clks clk 100
-* reset falls after t=0, because the co-simulated flops act only on an edge
-vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 50n 0 50.1n {vdd})
-rrst rsts rst_n 100
-vtest test 0 0
+vtest tests 0 0
+rtest tests test 100
 
 xdut vdd 0 inp inn iref clk rst_n test dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 adc_channel
-cd0 dout0 0 10f
-cd1 dout1 0 10f
-cd2 dout2 0 10f
-cd3 dout3 0 10f
-cd4 dout4 0 10f
-cd5 dout5 0 10f
-cd6 dout6 0 10f
-cd7 dout7 0 10f
-cd8 dout8 0 10f
-cd9 dout9 0 10f
 
 .control
 save clk vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9

@@ -1,35 +1,15 @@
 testmode bench: whole channel with TEST high, three windows judged
 
 .include cells/adc_channel.spice
+.include benches/channel_fixture.spice
 
-vdd vdd 0 {vdd}
-iref iref 0 5u
-vinp inp 0 0.6
-vinn inn 0 0.6
+vinp inps 0 0.6
+vinn inns 0 0.6
 
-vclk clks 0 pulse(0 {vdd} 100n 100p 100p 49.9n 100n)
-rclk clks clk 100
-* reset falls after t=0, because the co-simulated flops act only on an edge
-vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 50n 0 50.1n {vdd})
-rrst rsts rst_n 100
 vtest tests 0 {vdd}
 rtest tests test 100
 
 xdut vdd 0 inp inn iref clk rst_n test dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 adc_channel
-cd0 dout0 0 10f
-cd1 dout1 0 10f
-cd2 dout2 0 10f
-cd3 dout3 0 10f
-cd4 dout4 0 10f
-cd5 dout5 0 10f
-cd6 dout6 0 10f
-cd7 dout7 0 10f
-cd8 dout8 0 10f
-cd9 dout9 0 10f
-
-* the operating point of this deck fails at some corners with the default Newton start;
-* it converges by gmin stepping with a 10 Gohm shunt on every node (0.1 nA at 1 V)
-.option rshunt=1e10 noopiter
 
 .control
 save clk vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 xdut.xfront.ph0 xdut.xfront.en
@@ -65,9 +45,11 @@ end
 let en_extra_max_ps = widest*1e12
 let en_extra_min_ps = narrowest*1e12
 let ring_period_ns = ring_period*1e9
+let half_stage_ps = ring_period/24*1e12
 let en_width_ns = (t_en_fall - t_en_rise)*1e9
 echo "en_extra_max_ps = $&en_extra_max_ps"
 echo "en_extra_min_ps = $&en_extra_min_ps"
+echo "half_stage_ps = $&half_stage_ps"
 echo "ring_period_ns = $&ring_period_ns"
 echo "en_width_ns = $&en_width_ns"
 .endc

@@ -1,0 +1,26 @@
+* fixture of the whole-channel benches; the bench adds the input levels, TEST and the dut
+
+vdd vdd 0 pwl(0 {vdd} 1 {vdd})
+iref iref 0 5u
+
+rinp inps inp 500
+rinn inns inn 500
+
+vclk clks 0 pulse(0 {vdd} 100n 100p 100p 49.9n 100n)
+rclk clks clk 100
+
+* reset falls after t=0, because the co-simulated flops act only on an edge
+vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 50n 0 50.1n {vdd})
+rrst rsts rst_n 100
+
+* bus loads
+cd0 dout0 0 10f
+cd1 dout1 0 10f
+cd2 dout2 0 10f
+cd3 dout3 0 10f
+cd4 dout4 0 10f
+cd5 dout5 0 10f
+cd6 dout6 0 10f
+cd7 dout7 0 10f
+cd8 dout8 0 10f
+cd9 dout9 0 10f
