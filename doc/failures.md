@@ -82,11 +82,28 @@ after the rising edge of CLK instead of after the falling edge. The latches capt
 and the logic a cleared one, which gave words of 512 and 1023. Each now has three inverters.
 
 **Window width wrong by 51 ps.** Measured with ngspice's default trapezoidal step control, the WIN
-width differed from the CLK high time by 51 ps, against 4.5 ps with a 20 ps step limit. Every
-simulation now runs with method=gear and reltol=1e-4 (6 ps).
+width differed from the CLK high time by 51 ps, against 4.5 ps with a 20 ps step limit. The first cut
+then ran every simulation with method=gear and reltol=1e-4, which made a conversion cost 80 to 90 s.
+The XSPICE bridges already cut trtol to 1 in every whole-channel deck, so the default trapezoidal
+method with reltol=1e-3 and the 0.1 ns step limit of the benches keeps the window within 4 ps and
+the crossing difference within 1 ps of the gear 1e-4 run.
 
 **Switch drivers too weak.** The wide input switches of the vtc load PHI with about 140 fF and PHI_B
 with about 280 fF. The drivers were enlarged, and PHI_B now has its own buffer.
+
+**Delay chain a third of the channel.** The first cut took every event from a chain of 16
+two-inverter steps with a dummy inverter on each node, 200 of the channel's 650 devices, and every
+CLK edge ran through all of them. The events after the rising edge and the window now come from four
+long-gate inverters, and the events after the falling edge from five inverters that each delay only
+the falling CLK edge, through one long device, and pass the rising edge in a gate delay. clkgen has
+74 devices and the test flop, against 244.
+
+**Window width with unequal chain loads.** In the new chain the long-gate inverters pulled up about
+35% slower than they pulled down, and the first one-edge stage on a chain node slowed only its rising
+edge through Miller coupling, so WIN came out 39 ps narrower than CLK. The chain pmos is now 3.3
+times the nmos, the side loads hang on two tap inverters on neighbouring nodes, where their effects
+cancel, and the WIN driver's nmos is wider. The error is 3.7, 1.2 and 1.3 ps at tt, ss_cold and
+ff_hot (clkgen_block).
 
 ## Logic and co-simulation
 
@@ -106,8 +123,17 @@ same deck ran through). The logic is now a Verilator library, which d_cosim call
 The Icarus tests of the RTL stay in Icarus.
 
 **Operating point at the corners.** The operating point of the whole channel failed at ss_cold and
-ff_hot after gmin and source stepping. With a 1 Tohm shunt on every node (rshunt=1e12, 1 pA at 1 V)
-it converges by source stepping.
+ff_hot after gmin and source stepping, and a 1 Tohm shunt on every node (rshunt=1e12) let it
+converge by source stepping. The shunt is gone from every deck. Without it the channel converges at
+tt by plain Newton and at ff_hot by gmin stepping, but not at ss_cold. At 0 C even the latches or
+tdc_gate with the kit buffers alone need the transient operating point, the channel without the
+co-simulated logic converges only with ten times the default gmin, and with the logic it fails
+with any gmin and with the shunt. The present clkgen makes the difference, because the first-cut
+clkgen with the shunt converges by gmin stepping in the same deck. Open.
+
+**Bridge levels fixed at the typical supply.** The output bridge drove DOUT to 1.2 V and the input
+bridges switched at 0.6 V at every corner, so DOUT sat 120 mV above VDD at ss_cold. Both now take the
+corner's supply, and DOUT is 1.08 V high at ss_cold (logic_cosim).
 
 **First words gated on the wrong edge of RING_RST.** With RING_RST high during reset, the first judged
 word would have been 0. The enabling flop now sets on the falling edge of RING_RST.
@@ -126,6 +152,20 @@ capacitors then start with no voltage across them and hold the bias lines at VDD
 **Second transient with the co-simulation.** After `reset` the co-simulated logic reloaded with no
 ports, so the second run of the step bench had no logic. The step bench runs one transient, stops
 after the reference conversions, places the step on VDD with alter and resumes.
+
+**One fixture for the whole-channel benches.** convert, sweep, step, testmode and power repeated the
+supply, IREF, the clock through 100 ohm, the reset after t=0 and the bus loads. They now include
+benches/channel_fixture.spice and keep only their input levels, TEST and the dut. Its supply is a
+PWL source at a constant level, so that the step bench can alter it. The testmode bench now also
+drives its inputs through 500 ohm.
+
+**CPU time of a conversion.** A conversion cost 80 to 90 s at tt with method=gear and reltol=1e-4.
+Nearly all of it was device evaluation (about 88% of the analysis time, 7.7 ms an iteration), so the
+cost follows the device count times the iterations. Over the first 160 ns of a +FS/2 deck at tt the
+clkgen with 136 fewer devices took 66 s, and reltol=1e-3 took 41 s with the trapezoidal method and
+45 s with gear, with the crossing difference within 2 ps and the EN and WIN widths within 4 ps of
+the gear 1e-4 run. Raising the 0.1 ns step limit to 0.2 or 0.4 ns moved the crossing difference by
+5 and 15 ps, and trtol=7 (xtrtol) moved the EN width by 22 ps and WIN by up to 18 ps, so both stay.
 
 **Comparisons in .control.** In ngspice control lines `>` redirects output, so `let x = a > b` wrote
 a file. Comparisons use gt and lt.
