@@ -129,7 +129,9 @@ tt by plain Newton and at ff_hot by gmin stepping, but not at ss_cold. At 0 C ev
 tdc_gate with the kit buffers alone need the transient operating point, the channel without the
 co-simulated logic converges only with ten times the default gmin, and with the logic it fails
 with any gmin and with the shunt. The present clkgen makes the difference, because the first-cut
-clkgen with the shunt converges by gmin stepping in the same deck. Open.
+clkgen with the shunt converges by gmin stepping in the same deck. The testmode deck at ff_hot and
+the power deck at tt also fail without a shunt, so both keep their 10 Gohm shunt with gmin stepping
+from the start. Open.
 
 **Bridge levels fixed at the typical supply.** The output bridge drove DOUT to 1.2 V and the input
 bridges switched at 0.6 V at every corner, so DOUT sat 120 mV above VDD at ss_cold. Both now take the
