@@ -25,6 +25,10 @@ cdone done 0 10f
 cring ring_rst 0 30f
 ctestq test_q 0 5f
 
+* the whole-channel decks run with trtol=1, which their XSPICE bridges impose, and the window
+* width needs the same step control here
+.option trtol=1
+
 .control
 tran 0.1n 400n
 let half = 0.5*v(vdd)[0]

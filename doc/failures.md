@@ -102,8 +102,9 @@ the falling CLK edge, through one long device, and pass the rising edge in a gat
 35% slower than they pulled down, and the first one-edge stage on a chain node slowed only its rising
 edge through Miller coupling, so WIN came out 39 ps narrower than CLK. The chain pmos is now 3.3
 times the nmos, the side loads hang on two tap inverters on neighbouring nodes, where their effects
-cancel, and the WIN driver's nmos is wider. The error is 3.7, 1.2 and 1.3 ps at tt, ss_cold and
-ff_hot (clkgen_block).
+cancel, and the WIN driver's nmos is wider. The error is 4.9, 2.6 and 0.3 ps at tt, ss_cold and
+ff_hot (clkgen_block). The block bench sets trtol=1, as the bridges do in the whole-channel decks,
+because with the default of 7 the error at ff_hot was 17 ps.
 
 ## Logic and co-simulation
 
