@@ -25,6 +25,10 @@ xlogic vddl 0 clk_d rst_n_d done_d ring_rst_d ph0_d ph3_d q0_d q1_d q2_d q3_d q4
 * start converge, until the nodes that need it are found
 .option rshunt=1e10 noopiter
 
+* without XSPICE bridges trtol stays at 7, and the trapezoidal method stopped on a clkgen chain
+* node with a timestep too small; gear does not
+.option method=gear
+
 .control
 save clk vdd vddl vdd#branch vddl#branch dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
 tran 0.1n 420n

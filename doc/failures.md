@@ -130,7 +130,9 @@ tt by plain Newton and at ff_hot by gmin stepping, but not at ss_cold. At 0 C ev
 tdc_gate with the kit buffers alone need the transient operating point, the channel without the
 co-simulated logic converges only with ten times the default gmin, and with the logic it fails
 with any gmin and with the shunt. The present clkgen makes the difference, because the first-cut
-clkgen with the shunt converges by gmin stepping in the same deck. The testmode deck at ff_hot and
+clkgen with the shunt converges by gmin stepping in the same deck. At ff_hot the convert circuit
+converges by gmin stepping for mismatch samples 1 to 3 and with a 400 mV over-range input. The
+testmode deck at ff_hot and
 the power deck at tt also fail without a shunt, so both keep their 10 Gohm shunt with gmin stepping
 from the start. Open.
 
@@ -169,6 +171,10 @@ clkgen with 136 fewer devices took 66 s, and reltol=1e-3 took 41 s with the trap
 45 s with gear, with the crossing difference within 2 ps and the EN and WIN widths within 4 ps of
 the gear 1e-4 run. Raising the 0.1 ns step limit to 0.2 or 0.4 ns moved the crossing difference by
 5 and 15 ps, and trtol=7 (xtrtol) moved the EN width by 22 ps and WIN by up to 18 ps, so both stay.
+
+**Power bench stopped on a clkgen node.** With the trapezoidal method the power deck, which has no
+XSPICE bridges and so keeps trtol at 7, stopped at 219 ns with a timestep too small on the first
+node of the clkgen chain. The power deck runs with method=gear.
 
 **Comparisons in .control.** In ngspice control lines `>` redirects output, so `let x = a > b` wrote
 a file. Comparisons use gt and lt.
