@@ -9,8 +9,9 @@ rinn inns inn 500
 vclk clks 0 pulse(0 {vdd} 100n 100p 100p 49.9n 100n)
 rclk clks clk 100
 
-* reset falls after t=0, because the co-simulated flops act only on an edge
-vrst rsts 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 50n 0 50.1n {vdd})
+* reset is low at the operating point, where it defines the TEST_Q flop, and falls again after
+* t=0, because the co-simulated flops act only on an edge
+vrst rsts 0 pwl(0 0 0.5n 0 0.6n {vdd} 1n {vdd} 1.1n 0 50n 0 50.1n {vdd})
 rrst rsts rst_n 100
 
 * bus loads

@@ -40,6 +40,7 @@ meas tran t_phhb_fall when v(phh_b)=half fall=2
 meas tran t_win_rise when v(win)=half rise=2
 meas tran t_win_fall when v(win)=half fall=2
 meas tran t_lat_rise when v(lat)=half rise=2
+meas tran t_lat_fall when v(lat)=half fall=2
 meas tran t_done_rise when v(done)=half rise=2
 meas tran t_rmp_fall when v(rmp)=half fall=2
 meas tran t_phr_rise when v(phr)=half rise=2
@@ -56,6 +57,7 @@ let win_rise_ns = (t_win_rise - t_clk_rise)*1e9
 let win_fall_ns = (t_win_fall - t_clk_fall)*1e9
 let win_width_error_ps = abs((t_win_fall - t_win_rise) - (t_clk_fall - t_clk_rise))*1e12
 let lat_ns = (t_lat_rise - t_clk_fall)*1e9
+let lat_end_ns = (t_lat_fall - t_clk_fall)*1e9
 let done_ns = (t_done_rise - t_clk_fall)*1e9
 let ramp_off_ns = (t_rmp_fall - t_clk_fall)*1e9
 let reset_close_ns = (t_phr_rise - t_clk_fall)*1e9
@@ -72,6 +74,7 @@ echo "win_rise_ns = $&win_rise_ns"
 echo "win_fall_ns = $&win_fall_ns"
 echo "win_width_error_ps = $&win_width_error_ps"
 echo "lat_ns = $&lat_ns"
+echo "lat_end_ns = $&lat_end_ns"
 echo "done_ns = $&done_ns"
 echo "ramp_off_ns = $&ramp_off_ns"
 echo "reset_close_ns = $&reset_close_ns"

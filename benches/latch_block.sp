@@ -15,7 +15,11 @@ rinn inn_s inn 100
 vlat lat_s 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n 4)
 rlat lat_s lat 100
 
-xdut vdd vss inp inn lat q qb latch
+* ring reset after the last strobe, while LAT is low
+vrst rst_s 0 pwl(0 0 42n 0 42.1n {vdd} 43n {vdd} 43.1n 0)
+rrst rst_s rst 100
+
+xdut vdd vss inp inn lat rst q qb latch
 xbufq qo q vdd vss sg13g2_buf_1
 xbufqb qbo qb vdd vss sg13g2_buf_1
 
@@ -40,13 +44,18 @@ echo "resolve_neg_ps = $&resolve_neg_ps"
 * Q held after LAT falls, sampled late in each cycle
 meas tran vq_pos find v(q) at=24.9n
 meas tran vq_neg find v(q) at=34.9n
-meas tran vq_pos2 find v(q) at=44.9n
+meas tran vq_pos2 find v(q) at=41.5n
 let q_pos = vq_pos gt thr
 let q_neg = vq_neg gt thr
 let q_pos_second = vq_pos2 gt thr
 echo "q_pos = $&q_pos"
 echo "q_neg = $&q_neg"
 echo "q_pos_second = $&q_pos_second"
+
+* Q cleared by the reset
+meas tran vq_reset find v(q) at=44.9n
+let q_cleared = vq_reset lt thr
+echo "q_cleared = $&q_cleared"
 
 * input capacitance from the charge of a full-swing step with LAT low
 meas tran qinp integ i(vinp) from=49.9n to=52n

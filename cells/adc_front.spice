@@ -15,12 +15,12 @@ xgate VDD VSS TP TN WIN TEST_Q IRING VBP EN EN_B SIGN tdc_gate
 xgro VDD VSS EN EN_B RING_RST IRING VBP PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 gro
 
 * phase latches, one per stage
-xlatch0 VDD VSS PH0 PH6 LAT Q0 QB0 latch
-xlatch1 VDD VSS PH1 PH7 LAT Q1 QB1 latch
-xlatch2 VDD VSS PH2 PH8 LAT Q2 QB2 latch
-xlatch3 VDD VSS PH3 PH9 LAT Q3 QB3 latch
-xlatch4 VDD VSS PH4 PH10 LAT Q4 QB4 latch
-xlatch5 VDD VSS PH5 PH11 LAT Q5 QB5 latch
+xlatch0 VDD VSS PH0 PH6 LAT RING_RST Q0 QB0 latch
+xlatch1 VDD VSS PH1 PH7 LAT RING_RST Q1 QB1 latch
+xlatch2 VDD VSS PH2 PH8 LAT RING_RST Q2 QB2 latch
+xlatch3 VDD VSS PH3 PH9 LAT RING_RST Q3 QB3 latch
+xlatch4 VDD VSS PH4 PH10 LAT RING_RST Q4 QB4 latch
+xlatch5 VDD VSS PH5 PH11 LAT RING_RST Q5 QB5 latch
 
 * buffers to the logic
 xbclk CLK_D CLK VDD VSS sg13g2_buf_1

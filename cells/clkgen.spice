@@ -83,7 +83,10 @@ xwin1 e2 win1 VDD VSS clkgen_inv wp=1u l=0.4u $ same load on e2 as on n1
 xwin2 win1 WIN VDD VSS clkgen_inv wn=1.1u wp=1.5u $ tdc_gate inputs
 
 * latch strobe and capture
-xlat1 r1 lat1 VDD VSS clkgen_inv
+* LAT falls again before RING_RST rises, so the latches are precharged and cleared while the clock is
+* low and every latch node has a defined state at the operating point
+xlatr2 r2 r2n VDD VSS clkgen_inv
+xlat1 r1 r2n lat1 VDD VSS clkgen_nand2
 xlat2 lat1 LAT VDD VSS clkgen_inv wn=1u wp=2.5u $ six latch tails
 xdone f1 DONE VDD VSS clkgen_inv wn=0.6u wp=1.5u $ one kit buffer
 
@@ -118,6 +121,7 @@ cw_rmp1 rmp1 VSS 1f
 cw_rst0 rst0 VSS 1f
 cw_win1 win1 VSS 1f
 cw_lat1 lat1 VSS 1f
+cw_r2n r2n VSS 1f
 cw_testq_n testq_n VSS 1f
 cw_phr PHR VSS 5f
 cw_phi PHI VSS 5f

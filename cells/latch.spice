@@ -1,4 +1,4 @@
-.subckt latch VDD VSS INP INN LAT Q QB
+.subckt latch VDD VSS INP INN LAT RST Q QB
 
 * input pair and tail
 xtail tail LAT VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 4x the pair, so the pair sets the gain
@@ -26,6 +26,11 @@ xnqb1 QB outp nqb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 xnqb2 nqb Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
 xpqb1 QB outp VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
 xpqb2 QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
+
+* reset
+* Q is cleared while the ring is reset and LAT is low, so the latch never rests in a state
+* that the circuit does not set
+xnrst Q RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ twice the strength of xpq2, which holds a high Q
 
 * wire loads
 cw_tail tail VSS 1f

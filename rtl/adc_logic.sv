@@ -51,15 +51,25 @@ module adc_logic (
   logic [CountWidth-1:0] count_a_held, count_b_held;
   logic                  overflow_a_held, overflow_b_held;
 
-  always_ff @(posedge DONE) begin
-    state_held      <= Q;
-    sign_held       <= SIGN;
-    test_held       <= TEST_Q;
-    count_a_held    <= count_a;
-    count_b_held    <= count_b;
-    overflow_a_held <= overflow_a;
-    overflow_b_held <= overflow_b;
-  end
+  // the reset only gives these flops a defined state at power-up; captured keeps the word at zero
+  always_ff @(posedge DONE or negedge RST_N)
+    if (!RST_N) begin
+      state_held      <= '0;
+      sign_held       <= 1'b0;
+      test_held       <= 1'b0;
+      count_a_held    <= '0;
+      count_b_held    <= '0;
+      overflow_a_held <= 1'b0;
+      overflow_b_held <= 1'b0;
+    end else begin
+      state_held      <= Q;
+      sign_held       <= SIGN;
+      test_held       <= TEST_Q;
+      count_a_held    <= count_a;
+      count_b_held    <= count_b;
+      overflow_a_held <= overflow_a;
+      overflow_b_held <= overflow_b;
+    end
 
   // fine phase
   logic [3:0] phase;
