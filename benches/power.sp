@@ -20,11 +20,6 @@ xfront vdd 0 inp inn iref clk rst_n test
 xlogic vddl 0 clk_d rst_n_d done_d ring_rst_d ph0_d ph3_d q0_d q1_d q2_d q3_d q4_d q5_d sign_d test_q_d
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 adc_logic_gates
 
-* the operating point of this deck still fails without a shunt (at ff_hot for testmode, at tt for
-* power, after gmin and source stepping); a 10 Gohm shunt on every node and gmin stepping from the
-* start converge, until the nodes that need it are found
-.option rshunt=1e10 noopiter
-
 * without XSPICE bridges trtol stays at 7, and the trapezoidal method stopped on a clkgen chain
 * node with a timestep too small; gear does not
 .option method=gear

@@ -31,10 +31,27 @@ rtest tests test 100
 xdut vdd 0 inp inn iref clk rst_n test dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 adc_channel
 
 .control
-save clk vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
+save clk vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 xdut.xfront.tp xdut.xfront.tn xdut.xfront.ph0
 tran 0.1n 1930n
 set wr_singlescale
 set wr_vecnames
 wrdata bus.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+
+* crossing-time difference of each judged conversion, unrounded
+let half = 0.5*v(vdd)[0]
+let k = 2
+while k lt 19
+  meas tran t_p when v(xdut.xfront.tp)=$&half rise=$&k
+  meas tran t_n when v(xdut.xfront.tn)=$&half rise=$&k
+  let difference = t_p - t_n
+  echo $&difference >> crossings.txt
+  let k = k + 1
+end
+
+* ring period of the last (+FS) conversion over 10 cycles, from 2 ns after its first crossing
+let t_start = min(t_p, t_n) + 2n
+meas tran ring_ten trig v(xdut.xfront.ph0) val=$&half rise=1 td=$&t_start targ v(xdut.xfront.ph0) val=$&half rise=11 td=$&t_start
+let ring_period = ring_ten/10
+echo $&ring_period >> periods.txt
 .endc
 .end

@@ -11,11 +11,6 @@ rtest tests test 100
 
 xdut vdd 0 inp inn iref clk rst_n test dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 adc_channel
 
-* the operating point of this deck still fails without a shunt (at ff_hot for testmode, at tt for
-* power, after gmin and source stepping); a 10 Gohm shunt on every node and gmin stepping from the
-* start converge, until the nodes that need it are found
-.option rshunt=1e10 noopiter
-
 .control
 save clk vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 xdut.xfront.ph0 xdut.xfront.en
 tran 0.1n 530n

@@ -86,6 +86,23 @@ class Bus:
         return [self.word(first + index) for index in range(count)]
 
 
+def read_values(name, count, low, high):
+    """Numbers of a file written by the deck, one a line, each inside (low, high)."""
+    path = data_path(name)
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        values = [float(line) for line in lines]
+    except ValueError:
+        raise MeasureError(f"{path}: a line is not a number") from None
+    if len(values) != count or not all(low < value < high for value in values):
+        raise MeasureError(f"{path}: expected {count} values between {low:g} and {high:g}, one a line")
+    return values
+
+
 def printable(code):
     return UNKNOWN if code is None else code
 

@@ -1,24 +1,8 @@
 import argparse
 
-from measure.bus import Bus, MeasureError, data_path, printable, run
+from measure.bus import Bus, MeasureError, printable, read_values, run
 
 PHASES_PER_PERIOD = 12
-
-
-def read_periods(count):
-    path = data_path("periods.txt")
-    try:
-        with open(path) as handle:
-            lines = [line.strip() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    try:
-        periods = [float(line) for line in lines]
-    except ValueError:
-        raise MeasureError(f"{path}: a line is not a number") from None
-    if len(periods) != count or not all(0 < period < 1e-6 for period in periods):
-        raise MeasureError(f"{path}: expected {count} ring periods in seconds, one a line")
-    return periods
 
 
 def judge(window, periods, words):
@@ -35,7 +19,7 @@ def main():
     parser.add_argument("--count", type=int, default=3, help="judged windows")
     args = parser.parse_args()
 
-    periods = read_periods(args.count)
+    periods = read_values("periods.txt", args.count, 0, 1e-6)
     words = Bus("bus.txt").words(args.skip, args.count)
     for index, word in enumerate(words, start=1):
         print(f"word_{index} = {printable(word)}")

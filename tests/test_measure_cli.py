@@ -90,14 +90,61 @@ def test_convert_missing_and_garbled(tmp_path):
 
 # sweep
 
+def write_crossings(folder, differences, period=1.2e-9):
+    (folder / "crossings.txt").write_text("".join(f"{difference:.6e}\n" for difference in differences))
+    (folder / "periods.txt").write_text(f"{period:.6e}\n")
+
+
+def bowed_differences(bow_ps):
+    # 71.4 ps/mV, 100 ps a code at a 1.2 ns period, and a parabola peaking at bow_ps at mid-scale
+    return [(level * 71.4 + bow_ps * (1 - (level / 250) ** 2)) * 1e-12 for level in SWEEP_LEVELS]
+
+
 def test_sweep_ideal(tmp_path):
     codes = [ideal(level) for level in SWEEP_LEVELS]
     write_bus(tmp_path / "bus.txt", [0] + codes)
+    write_crossings(tmp_path, bowed_differences(0))
     status, figures = run(tmp_path, "measure.sweep", "--levels", levels_argument(SWEEP_LEVELS), "--skip", "1")
     assert status == 0
     assert figures["span_codes"] == codes[-1] - codes[0] == 356
     assert figures["reversals"] == 0
     assert figures["endpoint_error_codes"] <= 1.0
+    assert figures["bow_codes"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("bow_ps, period, codes", [(40, 1.2e-9, 0.4), (-40, 1.2e-9, 0.4), (40, 2.4e-9, 0.2)])
+def test_sweep_bow(tmp_path, bow_ps, period, codes):
+    write_bus(tmp_path / "bus.txt", [0] + [ideal(level) for level in SWEEP_LEVELS])
+    write_crossings(tmp_path, bowed_differences(bow_ps), period)
+    status, figures = run(tmp_path, "measure.sweep", "--levels", levels_argument(SWEEP_LEVELS), "--skip", "1")
+    assert status == 0
+    assert figures["bow_codes"] == pytest.approx(codes, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(30, -50), (-50, 30)])
+def test_sweep_bow_picks_largest(first, second):
+    differences = bowed_differences(0)
+    differences[3] += first * 1e-12
+    differences[11] += second * 1e-12
+    assert sweep.bow(SWEEP_LEVELS, differences, 1.2e-9) == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("crossings", [None, "1e-9\n" * 16, "1e-9\n" * 16 + "late\n", "1e-9\n" * 16 + "2e-6\n"])
+def test_sweep_bad_crossings(tmp_path, crossings):
+    write_bus(tmp_path / "bus.txt", [0] + [ideal(level) for level in SWEEP_LEVELS])
+    (tmp_path / "periods.txt").write_text("1.2e-9\n")
+    if crossings is not None:
+        (tmp_path / "crossings.txt").write_text(crossings)
+    status, _ = run(tmp_path, "measure.sweep", "--levels", levels_argument(SWEEP_LEVELS), "--skip", "1")
+    assert status != 0
+
+
+def test_sweep_missing_period(tmp_path):
+    write_bus(tmp_path / "bus.txt", [0] + [ideal(level) for level in SWEEP_LEVELS])
+    write_crossings(tmp_path, bowed_differences(0))
+    (tmp_path / "periods.txt").unlink()
+    status, _ = run(tmp_path, "measure.sweep", "--levels", levels_argument(SWEEP_LEVELS), "--skip", "1")
+    assert status != 0
 
 
 @pytest.mark.parametrize("first, second", [(3, -5), (-5, 3)])
