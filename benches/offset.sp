@@ -11,7 +11,7 @@ vinn inns 0 dc 0.6
 .include benches/gate_load.spice
 
 .control
-save v(vdd) v(tp) v(tn)
+save v(vdd) v(tp) v(tn) v(sign)
 op
 let half = 0.5*v(vdd)
 set half = "$&half"
@@ -27,6 +27,9 @@ foreach step -1 0 1
   meas tran t_tn when v(tn)=$half rise=1
   let skew = t_tp - t_tn
   set skew_$step = "$&skew"
+  meas tran v_sign find v(sign) at=44n
+  let sign_wrong = (abs(skew) gt 1p) * ((skew gt 0) ne (v_sign gt $half))
+  set sign_wrong_$step = "$&sign_wrong"
   destroy all
 end
 
@@ -43,6 +46,11 @@ let skew_zero_ps = y[1]*1e12
 echo "skew_zero_ps = $&skew_zero_ps"
 echo "gain_ps_mv = $&gain_ps_mv"
 echo "offset_mv = $&offset_mv"
+
+* SIGN against the order of the crossings, which mismatch may swap at these small inputs; an
+* exact tie, as in the run without mismatch at zero input, may go either way
+let sign_errors = $sign_wrong_-1 + $sign_wrong_0 + $sign_wrong_1
+echo "sign_errors = $&sign_errors"
 .endc
 
 .end

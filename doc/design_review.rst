@@ -112,3 +112,103 @@ logic.
        mod 6 is 2, 3 or 4, and counter B where it is 5, 0 or 1.
      - tests/logic/code_test.sv stops the ring in mid-edge on the rising and the falling edge of PH0
        and PH3 and checks the word; the rebounding phase in a transistor run is not built yet
+
+The first whole-channel cut was reviewed once it converted at every corner, with its netlists, its
+figures from CI and a few runs on its decks. The faults below were found there. The table gives
+the fix that is in the design now and the run that shows it; where the fix does not yet meet its
+target, the row of signoff/pending that holds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The ring's headers and footers were minimum-length switches, so the stage delay followed
+       device strength and VDD. The period was 1.52, 2.23 and 1.15 ns at tt, ss_cold and ff_hot,
+       and a 20 mV step moved it by 3.9% at ss_cold.
+     - blocks span and supply_step
+     - gro is one stage subcircuit placed six times, with long-L header and footer mirrors of
+       IRING and a kit poly resistor share. At ss_cold the header and footer still keep only about
+       0.09 V during an edge, so the period follows VDD through the input devices.
+     - gro_block prints the period and the period change after a step up and a step down; rows
+       span and supply_step; supply_step is in signoff/pending
+   * - R15
+     - EN stayed high 127 ps past the window against half a stage delay of about 64 ps, and the
+       test-mode count was 1.09 to 1.32 codes off.
+     - blocks test_mode
+     - The half-stage delay in tdc_gate is a starved inverter on the ring's own IRING and VBP
+       lines, placed on the second crossing and on WIN.
+     - gate_block prints the extension in stage delays, gate_count the count of a 50 ns window,
+       and the testmode bench half_stage_ps beside en_extra_max_ps; row test_mode
+   * - R16
+     - Three of 30 offset samples sat near -17 mV with TP 1.2 ns late.
+     - costs offset margin
+     - The slow detector edge let tdc_gate's input kick stall the late side's detector. Each
+       detector is now buffered by two inverters, and the starve lines and the detector PMOS were
+       enlarged for matching.
+     - row offset over 30 samples, each sample's figure in its run folder
+   * - R17
+     - The 17-level sweep was 1.1 codes from its end-point line at tt and 3.3 at ss_cold.
+     - blocks agreement
+     - The early side started inside the detector's active range and the VX jump at the ramp
+       start kicked the detector. The trip sits closer to VDD and the detector output is held at
+       VDD for 300 ps after the ramp start.
+     - vtc_sweep prints the bow in ps; the sweep bench prints bow_codes (row bow, at most 0.5 code)
+   * - R18
+     - The IREF line peaked with a Q of 60 at 130 MHz through the loop IREF, nbias, vcas and the
+       master's cascode.
+     - latent, ringing inside the crossing window
+     - The master is a plain diode, so the loop is open.
+     - vtc_bias (rows bias_peaking_iref and bias_peaking_vcas, at most 1.15, a Q of 1); it also
+       prints the settling of IREF after the ramp start, which is 5 to 9 ns against 5 ns
+   * - R19
+     - The operating point needed a shunt on every node and still failed at ff_hot.
+     - blocks runs at corners and samples
+     - The latches are precharged and cleared by RING_RST while CLK is low, LAT is a pulse, the
+       benches hold RST_N low at t=0 and the capture registers of the logic have a reset. The
+       whole channel still needs a 1 Gohm shunt and gmin stepping from the start.
+     - every whole-channel bench at every corner; signoff/pending lists the shunt
+   * - R20
+     - A conversion cost 80 to 90 s of CPU and CI took 45 minutes.
+     - blocks landing later
+     - clkgen has 108 devices in place of 244, and the decks run the trapezoidal method at a
+       relative tolerance of 1e-3, which moves crossings by under 1 ps and the window by 4 ps.
+     - CPU time of every bench and CI's wall time in the README
+   * - R21
+     - The logic's output bridge drove DOUT to 1.2 V at every corner.
+     - wrong load current at corners
+     - The bridge levels are set from the corner's supply.
+     - logic_cosim at ss_cold
+   * - R22
+     - A ring on its own rail leaves its source in triode at ss_cold or costs too much power.
+     - blocks power or supply_step
+     - The ring runs from VDD with a poly resistor share.
+     - gro_block at the three corners; rows power, span and supply_step
+   * - R23
+     - Six stages in ring order give a long wrap-around wire and about 4 fF on each phase.
+     - can block span extracted
+     - The phase wires are estimated at 3 fF each in adc_front for the interleaved order.
+     - span on the extracted gro, pending until gro is drawn
+   * - R24
+     - At 40 s a conversion the benches alone passed the CI budget.
+     - blocks the CI budget
+     - As R20.
+     - CPU table in the README
+   * - R25
+     - The end-point line of integer codes carries up to 1 code of rounding.
+     - the own row would not guard agreement
+     - The bow is taken from the unrounded crossing-time differences over the ring LSB of the
+       same run; the integer distance is printed without a limit.
+     - sweep bench, row bow
+   * - R26
+     - Wire estimates of nets between blocks sat inside the blocks and would be lost with a drawn
+       block's estimates.
+     - hides a span failure
+     - The estimates of PH0 to PH11, EN, EN_B, IRING and VBP are in adc_front; gro keeps only
+       its internal wire.
+     - span and test_mode on the extracted core, pending until gro is drawn

@@ -221,16 +221,21 @@ The Icarus tests of the RTL stay in Icarus.
 
 **Operating point at the corners.** The operating point of the whole channel failed at ss_cold and
 ff_hot after gmin and source stepping, and a 1 Tohm shunt on every node (rshunt=1e12) let it
-converge by source stepping. The shunt is gone from every deck. Without it the channel converges at
-tt by plain Newton and at ff_hot by gmin stepping, but not at ss_cold. At 0 C even the latches or
-tdc_gate with the kit buffers alone need the transient operating point, the channel without the
-co-simulated logic converges only with ten times the default gmin, and with the logic it fails
-with any gmin and with the shunt. The present clkgen makes the difference, because the first-cut
-clkgen with the shunt converges by gmin stepping in the same deck. At ff_hot the convert circuit
-converges by gmin stepping for mismatch samples 1 to 3 and with a 400 mV over-range input. The
-testmode deck at ff_hot and
-the power deck at tt also fail without a shunt, so both keep their 10 Gohm shunt with gmin stepping
-from the start. Open.
+converge by source stepping. Without any shunt the redesigned channel converges at tt by plain
+Newton and at ff_hot by gmin stepping, but not at ss_cold. Probe decks of parts of the channel
+(build-only trials, the op alone) showed that every block converges on its own at every corner,
+and that the vtc, gro, tdc_gate and latches together converge at every corner once LAT is low and
+the control lines are fixed. Three nodes without a state of their own were found and given one:
+the StrongARM latches were evaluating at the operating point with one side's node floating, so
+LAT is now a pulse that ends before RING_RST rises; the SR latches then rested at Q = QB = 0.59 V,
+so RING_RST now clears them; the TEST_Q flop and the logic's capture registers held no state with
+RST_N high, so the benches hold RST_N low at t=0 and the capture registers have a reset. With the
+clkgen driving the control lines the channel still failed at one corner or another, with or
+without a 1 Tohm or 10 Gohm shunt, a tenfold gmin, more gmin and source steps, a bench reference
+with finite compliance or a nodeset of the control lines, with "trouble with node" pointing at
+quiet nodes such as the reference mirror. A 1 Gohm shunt with gmin stepping from the start
+(rshunt=1e9 noopiter) converges the convert deck at all three corners, so it stands in
+signoff/adc.toml until the cause is found. Open.
 
 **Bridge levels fixed at the typical supply.** The output bridge drove DOUT to 1.2 V and the input
 bridges switched at 0.6 V at every corner, so DOUT sat 120 mV above VDD at ss_cold. Both now take the
