@@ -141,6 +141,86 @@ period measured in the same run (gate_count). Four times the current in the PMOS
 change it. The NMOS line needs a lower impedance, for example a mirror with gain between the
 IRING diode and the footers. Open.
 
+**Shared enable rails leak between stages.** One PMOS and one NMOS enable switch for all six
+stages, with the headers and footers on the two switched rails, left the ring stuck at reset (trial
+deck, ss_cold). With EN low the stage in transition drives its output through its own input device,
+the floating rail and the footers of the other stages into their low outputs, and the hold pair cannot
+win against a footer current. The rails must be cut inside each stage, or the starve gates switched.
+
+**Stage delay set by the input devices at ss_cold.** With IRING fixed at 10 uA and no share (trial
+deck, ss_cold), the header keeps 0.06 V and the enable 0.04 V during a rising edge, while the input
+PMOS sits in saturation at a VSG of 0.92 V. The output starts to move only once its input has fallen
+to about 0.3 V, and the current is set by the input device at nearly full gate drive, so it follows
+VDD. The variants below were run in the same deck at ss_cold, each against supplies 20 mV up and down:
+
+| Variant | Period | Up | Down | Running current |
+|---|---|---|---|---|
+| present stage | 1.38 ns | -4.0% | +4.4% | 177 uA |
+| inputs 1.4/0.7 um with their wells on VDD, enables twice as wide | 1.51 ns | -4.3% | +4.7% | 146 uA |
+| as above, header and footer half width | 1.81 ns | -3.9% | +4.3% | 124 uA |
+| inputs 3/1.5 um, enables twice as wide, IRING 6 uA | 1.34 ns | -3.5% | +3.9% | 213 uA |
+| inputs 4/2 um, enables twice as wide, IRING 4 uA | 1.60 ns | -3.2% | +3.3% | 200 uA |
+| as above, header and footer twice as wide at IRING 2 uA | 1.29 ns | -3.8% | +4.2% | 232 uA |
+| as above, enables four times as wide | 1.38 ns | -5.3% | +7.1% | 228 uA |
+| mirrors at 0.13 um length, same W/L | 1.84 ns | -2.7% | +3.0% | 134 uA |
+| mirrors at 0.13 um length, 1.5 times the W/L | 1.52 ns | -3.3% | +3.7% | 159 uA |
+| as above, enables 5/2 um | 1.63 ns | -3.3% | +3.7% | 150 uA |
+
+The figure follows the period and not the sizing: every stage near 1.4 ns at ss_cold moves by 3 to
+4% for 20 mV, and wider enables or headers, which add capacitance on the nodes that idle at VDD and
+dump their charge into the output at each edge, make it worse. The 4/2 um inputs also raised the
+running current to 318 uA at tt and 463 uA at ff_hot.
+
+**Clamped share too weak at ss_cold.** The rppd share is largest in relative terms at ff_hot,
+where the ring needs none, and smallest at ss_cold. It was replaced in the trial deck by a PMOS with
+its gate at a divider of VDD, in series with a clamp that mirrors the PMOS line, so the share follows
+VDD where the PMOS is weak and is held at a multiple of the line current where it is strong. With the
+present stage and IRING at 10 uA, against supplies 20 mV up and down:
+
+| Share | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| none | 1.38 ns, -4.0/+4.4% | not run | not run |
+| rppd share of the present ring | not run | 1.12 ns, -1.4/+1.6% | 1.03 ns, 0.0/+0.1% |
+| 1 um PMOS, gate at VDD/2, clamp of one line current | 1.42 ns, -3.6/+4.0% | 1.05 ns, -1.5/+1.7% | 0.92 ns, -0.7/+0.7% |
+| 4 um PMOS, gate at VDD/2, clamp of one line current | 1.47 ns, -3.3/+3.7% | 1.12 ns, -1.5/+1.6% | 0.96 ns, -0.9/+1.0% |
+| 4 um PMOS, gate at VDD/2, clamp of two line currents | 1.51 ns, -2.6/+3.1% | 1.31 ns, -0.5/+0.5% | 1.19 ns, -0.6/+0.6% |
+| 16 um PMOS, gate at VDD/2, clamp of two | 1.61 ns, -2.3/+2.7% | not run | not run |
+| 2 um PMOS, gate at 0.4 VDD, clamp of two | 1.60 ns, -2.3/+2.6% | not run | not run |
+| 8 or 16 um PMOS, gate at 0.4 VDD, clamp of two | 1.71 ns, -2.6/+2.9% | not run | not run |
+| 1.5 or 3 um PMOS, gate at 0.35 VDD, clamp of two | 1.64 to 1.70 ns, -2.3 to -2.5% | not run | not run |
+
+A stronger share slows the ring at ss_cold more than it cancels the supply dependence, because the
+period follows the line current with an exponent of about 0.4 there. The ring also drifted while
+running with the clamped share, 1.15 ns early and 1.21 ns late in the window at ff_hot, because the
+share loop moves the IRING line by 10 mV once the headers draw current.
+
+**Clamped share in the ring: step met at tt, count lost.** The present stage with the clamped share
+(4 um PMOS with its gate at VDD/2, clamp of two line currents) and the IRING diode narrowed to 1/27 of a footer gave
+in gro_block (trial configuration without rshunt):
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Period | 1.49 ns | 1.31 ns | 1.18 ns |
+| Period change after +20 mV / -20 mV | 2.66 / 3.15% | 0.21 / 0.23% | 0.51 / 0.52% |
+| Running current | 157 uA | 206 uA | 263 uA |
+| Hold drift | 1.9 mV | 0.4 mV | 0.3 mV |
+
+The tt and ff_hot columns were run with the 1/25 diode, which gave 1.51 ns and 2.59 / 3.08% at
+ss_cold. In gate_count, with the 1/27 diode, the count error was +1.60 codes at tt and +5.33 codes at
+ff_hot, against -0.40 and -1.39 for the present ring. The share loop moves the IRING
+line while the headers load the PMOS line after the start, and the line diode carries only about 3 uA
+at ff_hot once the clamp holds, so the period drifts across the window. The present ring was kept.
+
+**Held phase not resolved after a stop in mid-edge.** With the 1/25 diode the stop at 23 ns in
+gro_block caught a stage in mid-edge at ss_cold, and 2 to 5 ns later the phases still moved by
+350 mV. The hold pair is the one of the present ring, with its tails fully on while EN is low, so the
+present ring can show the same drift whenever a stop lands in an edge. Open.
+
+**IRING pin level not checked against the source.** In the trial deck with the present ring the
+IRING pin sits at 0.53, 0.64 and 0.40 V at tt, ss_cold and ff_hot, which leaves 0.67, 0.44 and 0.92 V
+across the vtc's cascoded source. The pin level follows the footers' gate-source voltage, which is
+highest at ss_cold. The source has not been simulated at these levels. Open.
+
 ## tdc_gate
 
 **Name clash in the netlist.** The NOR2 named en and the EN driver both gave the device name xnenb.
