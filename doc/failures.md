@@ -139,7 +139,7 @@ some 20 ns to pull it back. The period is 0.99 ns over the first three cycles an
 20 ns (q trial deck), so a 50 ns test window counts 1.4 phases fewer than 12 x 50 ns over the
 period measured in the same run (gate_count). Four times the current in the PMOS line did not
 change it. The NMOS line needs a lower impedance, for example a mirror with gain between the
-IRING diode and the footers. Open.
+IRING diode and the footers. The start kick is now cancelled through EN_B, as recorded further down.
 
 **Shared enable rails leak between stages.** One PMOS and one NMOS enable switch for all six
 stages, with the headers and footers on the two switched rails, left the ring stuck at reset (trial
@@ -220,6 +220,13 @@ present ring can show the same drift whenever a stop lands in an edge. Open.
 IRING pin sits at 0.53, 0.64 and 0.40 V at tt, ss_cold and ff_hot, which leaves 0.67, 0.44 and 0.92 V
 across the vtc's cascoded source. The pin level follows the footers' gate-source voltage, which is
 highest at ss_cold. The source has not been simulated at these levels. Open.
+
+**Start kick taken back through EN_B.** A 1.6 by 1.6 um MIM capacitor (about 4 fF) from IRING to
+EN_B takes back the charge that the footers put on the line at the start, and returns it at the stop.
+gate_count (trial configuration without rshunt) now gives count errors of -0.13, -0.07 and -0.31 codes
+at tt, ss_cold and ff_hot, against -0.40, +0.10 and -1.39 without it. 2.2 fF left -0.34 at ff_hot and
+-0.55 at tt, and 6.1 fF gave +0.58 at ff_hot. The line itself still has the impedance of a 3 to 5 uA
+diode, so a kick of another shape, such as a ring stopped in mid-edge, is not cancelled.
 
 ## tdc_gate
 
