@@ -55,11 +55,6 @@ xnsub IRING vr VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.
 xnline VBP IRING VSS VSS sg13_lv_nmos w=0.27u l=0.3u ng=1 ad=0.0918p as=0.0918p pd=1.22u ps=1.22u $ copy of the diode into the pmos line
 xpdiode VBP VBP VDD VDD sg13_lv_pmos w=1.08u l=0.3u ng=1 ad=0.3672p as=0.3672p pd=2.84u ps=2.84u $ 1/25 of a header
 
-* start kick
-* the footers pull about 4 fC onto IRING when the ring starts, which the diode takes some 20 ns to
-* remove, so the same charge is taken back through EN_B falling at the start and returned at the stop
-xcneutral IRING EN_B cap_cmim w=1.6u l=1.6u $ about 4 fF
-
 * stages, stage k drives PHk and PH(k+6)
 xs0 VDD VSS EN EN_B RING_RST VBP IRING PH5 PH11 PH0 PH6 gro_stage
 xs1 VDD VSS EN EN_B RING_RST VBP IRING PH6 PH0 PH1 PH7 gro_stage

@@ -139,7 +139,7 @@ some 20 ns to pull it back. The period is 0.99 ns over the first three cycles an
 20 ns (q trial deck), so a 50 ns test window counts 1.4 phases fewer than 12 x 50 ns over the
 period measured in the same run (gate_count). Four times the current in the PMOS line did not
 change it. The NMOS line needs a lower impedance, for example a mirror with gain between the
-IRING diode and the footers. The start kick is now cancelled through EN_B, as recorded further down.
+IRING diode and the footers. Open.
 
 **Shared enable rails leak between stages.** One PMOS and one NMOS enable switch for all six
 stages, with the headers and footers on the two switched rails, left the ring stuck at reset (trial
@@ -221,12 +221,16 @@ IRING pin sits at 0.53, 0.64 and 0.40 V at tt, ss_cold and ff_hot, which leaves 
 across the vtc's cascoded source. The pin level follows the footers' gate-source voltage, which is
 highest at ss_cold. The source has not been simulated at these levels. Open.
 
-**Start kick taken back through EN_B.** A 1.6 by 1.6 um MIM capacitor (about 4 fF) from IRING to
-EN_B takes back the charge that the footers put on the line at the start, and returns it at the stop.
-gate_count (trial configuration without rshunt) now gives count errors of -0.13, -0.07 and -0.31 codes
-at tt, ss_cold and ff_hot, against -0.40, +0.10 and -1.39 without it. 2.2 fF left -0.34 at ff_hot and
--0.55 at tt, and 6.1 fF gave +0.58 at ff_hot. The line itself still has the impedance of a 3 to 5 uA
-diode, so a kick of another shape, such as a ring stopped in mid-edge, is not cancelled.
+**Start kick taken back through EN_B, hold lost.** A 1.6 by 1.6 um MIM capacitor (about 4 fF) from
+IRING to EN_B takes back the charge that the footers put on the line at the start, and returns it at
+the stop. gate_count (trial configuration without rshunt) gave count errors of -0.13, -0.07 and -0.31
+codes at tt, ss_cold and ff_hot, against -0.40, +0.10 and -1.39 for the present ring. 2.2 fF left -0.34 at ff_hot and
+-0.55 at tt, and 6.1 fF gave +0.58 at ff_hot. gate_block gives an EN extension of 0.41, 0.44 and
+0.38 stages at tt, ss_cold and ff_hot. In gro_block the period change after the step was 1.50 / 1.68%,
+3.56 / 3.93% and 0.34 / 0.39%, as without it, but the settled early period moved the stop at 23 ns
+close to an edge at ss_cold, and the hold drift read 23.6 mV against 1.7 mV for the present ring in
+the same bench at the same corner. The capacitor was therefore not kept. It can go in once the hold pair resolves a stop
+in mid-edge quickly, because the line itself still has the impedance of a 3 to 5 uA diode.
 
 ## tdc_gate
 
