@@ -1,7 +1,7 @@
 LOGIC_RTL = rtl/phase_encoder.sv rtl/ring_counter.sv rtl/adc_logic.sv
 CORNERS = tt,ss_cold,ff_hot
 
-.PHONY: all tables logic gates test logic-test logic-report pytest convert signoff clean
+.PHONY: all tables logic gates test logic-test logic-report pytest convert signoff crossed step-down sign-mismatch clean
 
 all: tables logic gates
 
@@ -61,6 +61,19 @@ convert: logic
 
 signoff: all
 	signoff run signoff/adc.toml
+
+# runs outside CI, whose results are recorded in doc/corner_runs.md
+# block benches at the crossed corners
+crossed: all
+	signoff sim benches/crossed.toml clkgen_block vtc_block gro_block gate_count latch_block -j 4 --out build/crossed
+
+# the step bench with a 20 mV step down
+step-down: all
+	signoff sim signoff/adc.toml step --corner tt,ss_cold,ff_hot --at vdd_step=-0.02 -j 3 --out build/step_down
+
+# SIGN against the crossing order at -2, 0 and +2 mV over 30 mismatch samples at ff_hot
+sign-mismatch: all
+	signoff sim signoff/adc.toml offset --corner ff_hot --samples 30 -j 4 --out build/sign_mismatch
 
 clean:
 	rm -rf build

@@ -96,5 +96,7 @@ let count_error = steps - expected
 echo "count = $&steps"
 echo "count_expected = $&expected"
 echo "count_error = $&count_error"
+let count_error_codes = abs(count_error)
+echo "count_error_codes = $&count_error_codes"
 .endc
 .end

@@ -293,6 +293,19 @@ cancel, and the WIN driver's nmos is wider. The error is 4.9, 2.6 and 0.3 ps at 
 ff_hot (clkgen_block). The block bench sets trtol=1, as the bridges do in the whole-channel decks,
 because with the default of 7 the error at ff_hot was 17 ps.
 
+## latch
+
+**No decision on 5 mV at mid-supply at ss_cold.** latch_block strobes a pair 5 mV apart around
+VDD/2. At tt the latch decides in 1.4 to 1.5 ns, but at ss_cold and ff_hot Q did not change within
+the 10 ns strobe, because the input pair at 0.54 V of common mode is barely on at 0 C. A held ring
+phase sits at the rails once the hold pair has resolved it, so the case only arises when a stop in
+mid-edge is still unresolved at LAT. Open.
+
+**Latch state at the operating point.** With LAT high while CLK is low, the StrongARM was evaluating
+at the operating point with the off side's node floating, and the SR latch had no state of its own.
+LAT is now a pulse from 2 to 5 ns after the falling edge of CLK, and RING_RST clears Q through a
+0.5 um NMOS while the latch is precharged. latch_block checks that the reset clears Q.
+
 ## Logic and co-simulation
 
 **Counters counting twice.** With a threshold band on the input bridges, every edge passed through an
