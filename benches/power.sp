@@ -24,6 +24,10 @@ xlogic vddl 0 clk_d rst_n_d done_d ring_rst_d ph0_d ph3_d q0_d q1_d q2_d q3_d q4
 * node with a timestep too small; gear does not
 .option method=gear
 
+* the logic as transistors found no operating point with the channel's 1 Gohm shunt; a 100 Gohm
+* shunt with gmin stepping from the start converges
+.option rshunt=1e11 noopiter
+
 .control
 save clk vdd vddl vdd#branch vddl#branch dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
 tran 0.1n 420n

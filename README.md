@@ -9,8 +9,10 @@ Each side samples its input onto a 500 fF MIM capacitor by bottom-plate sampling
 bottom plate is switched to VDD and a cascoded PMOS current source of 7 uA charges the top plate
 until a crossing detector, which trips a fixed gate-source voltage below VDD, fires. The capacitor,
 the ramp and the threshold all move with VDD, so a step on the supply leaves the crossing times in
-place. A six-stage gated ring oscillator with 12 phases runs between the two crossings, and
-SystemVerilog logic turns its phase state and two coarse counters into the output word.
+place. A six-stage gated ring oscillator with 12 phases runs between the two crossings. Its stages
+are starved by long-L mirrors of a 10 uA current from the same reference as the ramps, so the time
+LSB follows the ramp slope over process. SystemVerilog logic turns the phase state and two coarse
+counters into the output word.
 
 ## Block diagram
 
@@ -58,33 +60,42 @@ not a thermometer code with one boundary gives 1023 in either mode. The first wo
 
 ## Results
 
-The figures below come from `signoff run signoff/adc.toml` in the CI run of commit d5f5b0a (its
-spec/table.md), on the schematic with estimated wire loads. No block is drawn yet, so no figure is
-from an extracted layout. Rows that are not met stand in signoff/pending with
-their reason.
+The figures below come from `signoff run signoff/adc.toml` in the work tree at commit 030362a, on
+the schematic with estimated wire loads, except test_mode, which was run afterwards with
+`signoff sim` on the present deck, whose own shunt option converges at ff_hot where the channel's
+1 Gohm shunt did not. The power deck did not converge in that run either and now carries its own
+shunt option. No block is drawn yet, so no figure is from an extracted layout. Rows that are not
+met stand in signoff/pending with their reason.
 
 | Row | Limit | Worst | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|
 | function_tt: bad codes, whole channel (transistors) | at most 0 | 0 codes | tt | 0 | 0 | met |
 | function: bad codes, every corner (transistors) | at most 0 | 0 codes | tt | 0 | 0 | met |
-| span: codes of the 17-level sweep | at least 256 | 202 codes | ss_cold | 202 | 337 | missed |
+| span: codes of the 17-level sweep | at least 256 | 324 codes | ss_cold | 324 | 384 | met |
 | monotonic: steps that do not rise | at most 0 | 0 steps | tt | 0 | 0 | met |
-| supply_step: code shift from a 20 mV step, share of span | at most 1.2 | 1.98 % | ss_cold | 0.89 | 1.98 | missed |
-| noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.710 mV | ff_hot | 0.633 | 0.710 | met |
-| offset: sigma over 30 mismatch samples | at most 7.8 | 6.04 mV | tt | 6.04 | 6.04 | met |
-| power at 10 MS/s, logic as transistors | at most 250 | 161 uW | tt | | | met (analog 118 uW, logic 43 uW) |
-| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 1.32 codes | tt | 1.09 | 1.32 | missed |
+| supply_step: code shift from a 20 mV step, share of span | at most 1.2 | 1.86 % | ss_cold | 0.53 | 1.86 | missed |
+| noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.664 mV | ff_hot | 0.564 | 0.664 | met |
+| offset: sigma over 30 mismatch samples | at most 7.8 | 3.27 mV | tt | 3.27 | 3.27 | met |
+| power at 10 MS/s, logic as transistors | at most 250 | | tt | | | not measured before the landing run |
+| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 6.84 codes | ff_hot | 0.41 | 6.84 | missed |
+| bow: unrounded crossing-time differences from their end-point line (project row) | at most 0.5 | 0.811 codes | ff_hot | 0.413 | 0.811 | missed |
+| bias_peaking_iref, bias_peaking_vcas: peaking of the vtc bias lines (project rows) | at most 1.15 | 1.00 | tt | 1.00 | 1.00 | met |
 | sndr, agreement (model) | | | | | | not built |
 | logic_bench, logic_reset (RTL around the model) | | | | | | not built |
 | flow rows (OpenROAD flow of the logic) | | | | | | not built |
 | rtl_code_rules: failed code checks in Icarus (project row) | at most 0 | 0 | | | | met |
 | rtl_reset: unknown output bits after reset in Icarus (project row) | at most 0 | 0 | | | | met |
 
-At tt the convert bench gives the words 371, 441, 509, 514, 583 and 653 for -250, -125, -3.9,
-+3.9, +125 and +250 mV, and the earliest and latest crossings are 11.0 and 28.8 ns after the rising
-edge of CLK. The ring period in the channel is 1.52 ns at tt (2.23 ns at ss_cold, 1.15 ns at ff_hot),
-and EN stays high 127 ps longer than CLK in test mode, against the half stage delay (about 64 ps) of
-the plan. After the 20 mV supply step the ring period falls 2.5% at tt and 3.9% at ss_cold.
+At tt the convert bench gives the words 320, 415, 509, 515, 608 and 704 for -250, -125, -3.9, +3.9,
++125 and +250 mV. The earliest and latest crossings are 16.0 and 34.0 ns after the rising edge of
+CLK at tt, 11.9 and 32.2 ns at ss_cold and 21.9 and 37.8 ns at ff_hot. The ring period in the
+channel is 1.12 ns at tt, 1.50 ns at ss_cold and 1.00 ns at ff_hot (step bench). After the 20 mV
+supply step it falls 2.1% at tt, 4.0% at ss_cold and 1.2% at ff_hot, which sets the supply_step
+miss. The vtc alone bows 5, 8 and 13 ps at tt, ss_cold and ff_hot (vtc_sweep), against about 50 to 70 ps
+in the channel.
+
+Runs outside CI are recorded in doc/corner_runs.md: the block benches at the crossed corners, the
+step bench with a step down, and SIGN against the crossing order over 30 mismatch samples at ff_hot.
 
 ## Running
 
@@ -95,6 +106,10 @@ Everything is built from source by make. The channel at the typical corner, with
 The tests of the logic (Icarus) and of the measurement code (pytest), as CI runs them:
 
     make test
+
+Runs outside CI, each a make target: `make crossed` (block benches at the crossed corners, from
+benches/crossed.toml), `make step-down` (the step bench with a 20 mV step down) and
+`make sign-mismatch` (the offset bench over 30 mismatch samples at ff_hot).
 
 Sign-off is `signoff run signoff/adc.toml` (or `make signoff`). It needs the signoff command, which
 is a tool of this project's flow and is not part of the repository. Its last line is the verdict,
@@ -111,9 +126,9 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and signoff.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block (vtc, clkgen, tdc_gate, gro, latch), adc_front and adc_channel above them, and the co-simulation cell of the logic |
-| benches/ | ngspice testbenches, one a row of the specification and one a block |
+| benches/ | ngspice testbenches, one a row of the specification and one a block, the fixtures that the whole-channel benches and the vtc benches share, and the crossed-corner configuration |
 | rtl/ | the conversion logic in SystemVerilog |
-| measure/ | Python measurement of words, span, reversals, step shift and test counts |
+| measure/ | Python measurement of words, span, reversals, bow, step shift and test counts |
 | scripts/ | gm/ID and delay tables, synthesis of the logic, gate netlist to SPICE |
 | tests/ | pytest tests, Icarus tests of the logic, planted faults, test inputs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -121,19 +136,19 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and signoff.
 
 ## Run times
 
-CPU time of each ngspice run in `signoff run` in the CI run of commit d5f5b0a, one thread a run on a
-machine with 8 cores. Block benches are not run by signoff, because no row uses them.
+Wall time of each ngspice run in the `signoff run` at commit 030362a, one thread a run, with the
+block benches of `make crossed` sharing the 8 cores, so the CPU time of a run is lower. Block
+benches are not run by signoff unless a row uses them.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert | 641 s | 566 s | 666 s |
-| sweep | 1554 s | 1380 s | 1633 s |
-| step | 610 s | 500 s | 650 s |
-| testmode | 831 s | 670 s | 1072 s |
-| noise | 2 s | 2 s | 2 s |
-| offset, 30 samples | 457 s | | |
-| power | 1919 s | | |
+| convert (7 conversions) | 434 s | 423 s | 414 s |
+| sweep (18 conversions) | 1057 s | 1033 s | 1061 s |
+| step (5 conversions) | 416 s | 387 s | 459 s |
+| testmode (4 windows) | 588 s | 450 s | |
+| noise | 2 s | 4 s | 2 s |
+| vtc_bias | 4 s | 4 s | 4 s |
+| offset, 30 samples | 2500 s in all | | |
 
-`.ci/run` took 2697 s of wall time (45 minutes) in a fresh clone of that commit, over its 30-minute
-aim. The power bench, with the logic as 3,054 transistors, starts after the other benches have taken
-the cores and sets the wall time.
+The whole run took 1588 s of wall time and 127 minutes of CPU. The power bench did not converge in
+that run and is not in the table.
