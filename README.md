@@ -61,11 +61,11 @@ not a thermometer code with one boundary gives 1023 in either mode. The first wo
 ## Results
 
 The figures below come from `signoff run signoff/adc.toml` in the work tree at commit 030362a, on
-the schematic with estimated wire loads, except test_mode, which was run afterwards with
-`signoff sim` on the present deck, whose own shunt option converges at ff_hot where the channel's
-1 Gohm shunt did not. The power deck did not converge in that run either and now carries its own
-shunt option. No block is drawn yet, so no figure is from an extracted layout. Rows that are not
-met stand in signoff/pending with their reason.
+the schematic with estimated wire loads. The testmode deck at ff_hot and the power deck did not
+converge in that run, so each now carries its own shunt option, and their figures come from
+`signoff sim` of those decks afterwards (the power run took 37 minutes of wall time on a loaded
+machine). No block is drawn yet, so no figure is from an extracted layout. Rows that are not met
+stand in signoff/pending with their reason.
 
 | Row | Limit | Worst | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ met stand in signoff/pending with their reason.
 | supply_step: code shift from a 20 mV step, share of span | at most 1.2 | 1.86 % | ss_cold | 0.53 | 1.86 | missed |
 | noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.664 mV | ff_hot | 0.564 | 0.664 | met |
 | offset: sigma over 30 mismatch samples | at most 7.8 | 3.27 mV | tt | 3.27 | 3.27 | met |
-| power at 10 MS/s, logic as transistors | at most 250 | | tt | | | not measured before the landing run |
+| power at 10 MS/s, logic as transistors | at most 250 | 193 uW | tt | | | met (analog 136 uW, logic 57 uW) |
 | test_mode: count against 12 x 50 ns over the ring period | at most 1 | 6.84 codes | ff_hot | 0.41 | 6.84 | missed |
 | bow: unrounded crossing-time differences from their end-point line (project row) | at most 0.5 | 0.811 codes | ff_hot | 0.413 | 0.811 | missed |
 | bias_peaking_iref, bias_peaking_vcas: peaking of the vtc bias lines (project rows) | at most 1.15 | 1.00 | tt | 1.00 | 1.00 | met |
