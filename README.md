@@ -152,3 +152,9 @@ benches are not run by signoff unless a row uses them.
 
 The whole run took 1588 s of wall time and 127 minutes of CPU. The power bench did not converge in
 that run and is not in the table.
+
+`.ci/run` took 2744 s of wall time (46 minutes) in a fresh clone of commit 652df9f with an empty
+HOME, over its 30-minute aim, and ended SIGNOFF OPEN with the planted logic fault caught. Its figures
+equal those above, power (193 uW) and test_mode included. The power bench, with the logic as
+transistors, started 19 minutes into the run, after the sweep and offset runs, and then ran for
+27 minutes, so it sets the wall time.
