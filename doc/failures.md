@@ -341,6 +341,19 @@ quiet nodes such as the reference mirror. A 1 Gohm shunt with gmin stepping from
 (rshunt=1e9 noopiter) converges the convert deck at all three corners, so it stands in
 signoff/adc.toml until the cause is found. Open.
 
+A further set of probe decks (op alone, no shunt, tt) narrowed it down. clkgen alone, the vtc with
+clkgen, and the vtc with the ring under ideal control lines each converge; clkgen, vtc and gro
+together fail. Solving that deck with a 1 Gohm and with a 1 Tohm shunt and comparing the node
+voltages shows ten nodes that move by 17 mV to 0.9 V between the two, so their state is set by
+leakage alone: five stack nodes inside the TEST_Q flop (sg13g2_dfrbp_1, with RESET_B and D low the
+series NMOS on both sides of each are off), the mid node of the PMOS stack in each vtc side's NOR
+(a PMOS passing a low), the stack mid nodes of the clkgen gates xrmp and xlat1, and nbot of ring
+stage 0 (an NMOS passing a high with EN low). A nodeset of all ten lets the same deck converge
+without a shunt; a nodeset of the flop's five alone, or of the other five alone, does not. Each
+needs a state in the circuit (stack order with the input that is on at rest next to the rail, a
+flop of the project's own without stacked reset devices, or a reset device), which for the NOR and
+the ring stage also changes the drawn vtc and gro. Not done yet, so the shunt stays.
+
 **Bridge levels fixed at the typical supply.** The output bridge drove DOUT to 1.2 V and the input
 bridges switched at 0.6 V at every corner, so DOUT sat 120 mV above VDD at ss_cold. Both now take the
 corner's supply, and DOUT is 1.08 V high at ss_cold (logic_cosim).
