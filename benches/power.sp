@@ -30,15 +30,16 @@ xlogic vddl 0 clk_d rst_n_d done_d ring_rst_d ph0_d ph3_d q0_d q1_d q2_d q3_d q4
 
 .control
 save clk vdd vddl vdd#branch vddl#branch dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
-tran 0.1n 420n
+tran 0.1n 310n
 set wr_singlescale
 set wr_vecnames
 wrdata bus.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 
-* two conversions after one unjudged, from the second to the fourth rising edge of clk
+* one conversion after one unjudged, from the second to the third rising edge of clk; every
+* conversion of the constant +FS input draws the same charge
 let half = 0.5*vecmax(v(vdd))
 meas tran t_from when v(clk)=$&half rise=2
-meas tran t_to when v(clk)=$&half rise=4
+meas tran t_to when v(clk)=$&half rise=3
 meas tran i_front avg i(vdd) from=$&t_from to=$&t_to
 meas tran i_logic avg i(vddl) from=$&t_from to=$&t_to
 let front_power_uw = -i_front*vecmax(v(vdd))*1e6
