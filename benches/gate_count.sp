@@ -26,7 +26,7 @@ xgate vdd vss tp tn win test_q iring vbp en en_b sign tdc_gate
 xring vdd vss en en_b rst iring vbp p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 gro
 xload vdd vss en en_b iring vbp lat p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 ring_load
 
-.save v(vdd) v(win) v(en) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11)
+.save v(vdd) v(win) v(en) v(iring) v(vbp) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11)
 
 .control
 set num_threads=1
@@ -55,6 +55,38 @@ let en_extension_stages = en_extension_ps/stage_delay_ps
 echo "period_ns = $&period_ns"
 echo "stage_delay_ps = $&stage_delay_ps"
 echo "en_extension_stages = $&en_extension_stages"
+
+* drift across the window, four periods at each end
+meas tran s1 when v(p0)=$&thr rise=1 td=3n
+meas tran s5 when v(p0)=$&thr rise=5 td=3n
+meas tran e1 when v(p0)=$&thr rise=1 td=44n
+meas tran e5 when v(p0)=$&thr rise=5 td=44n
+let period_start_ns = (s5 - s1)/4*1e9
+let period_end_ns = (e5 - e1)/4*1e9
+let period_drift_pct = (period_end_ns - period_start_ns)/period_start_ns*100
+let half_stage_ps = period_ns*1e3/24
+let en_extension_half_stages = en_extension_ps/half_stage_ps
+echo "period_start_ns = $&period_start_ns"
+echo "period_end_ns = $&period_end_ns"
+echo "period_drift_pct = $&period_drift_pct"
+echo "half_stage_ps = $&half_stage_ps"
+echo "en_extension_half_stages = $&en_extension_half_stages"
+
+* bias lines before the start and across the window
+meas tran iring_idle avg v(iring) from=1.5n to=2n
+meas tran iring_start avg v(iring) from=3n to=8n
+meas tran iring_end avg v(iring) from=46n to=51n
+meas tran vbp_idle avg v(vbp) from=1.5n to=2n
+meas tran vbp_start avg v(vbp) from=3n to=8n
+meas tran vbp_end avg v(vbp) from=46n to=51n
+let iring_start_mv = (iring_start - iring_idle)*1e3
+let iring_end_mv = (iring_end - iring_idle)*1e3
+let vbp_start_mv = (vbp_start - vbp_idle)*1e3
+let vbp_end_mv = (vbp_end - vbp_idle)*1e3
+echo "iring_start_mv = $&iring_start_mv"
+echo "iring_end_mv = $&iring_end_mv"
+echo "vbp_start_mv = $&vbp_start_mv"
+echo "vbp_end_mv = $&vbp_end_mv"
 
 * every phase step makes exactly one phase rise
 let steps = 0
