@@ -139,7 +139,7 @@ some 20 ns to pull it back. The period is 0.99 ns over the first three cycles an
 20 ns (q trial deck), so a 50 ns test window counts 1.4 phases fewer than 12 x 50 ns over the
 period measured in the same run (gate_count). Four times the current in the PMOS line did not
 change it. The NMOS line needs a lower impedance, for example a mirror with gain between the
-IRING diode and the footers. Open.
+IRING diode and the footers. Superseded by the line decoupling in tdc_gate (test-mode attempt 1).
 
 **Shared enable rails leak between stages.** One PMOS and one NMOS enable switch for all six
 stages, with the headers and footers on the two switched rails, left the ring stuck at reset (trial
@@ -261,6 +261,53 @@ run_b, because that edge is the slowest of the fall path, and it is set at 0.7 u
 the crossings at ss_cold and 1 at 18 ns (gate_block), while tt resolved in time. DONE captures it
 about 20 ns later, so the word is right, but the resolution time of the mutex and its filter at
 ss_cold has not been measured. Open.
+
+**Ring drifting across the test window (test-mode attempt 1).** When EN rises, the footer drains of
+the ring leave VSS and its header drains leave VDD, and the changed gate charge kicks the bias lines.
+In the gate_count deck at commit 1925559, with the lines and a stage's rails saved, IRING rose 11 mV
+at tt and 23 mV at ff_hot in the first nanosecond and VBP fell 15 and 20 mV. The footer drains sit
+at 47 mV on average while the ring runs at tt and at 130 mV at ff_hot, so the kick is nearly three
+times larger there. The 3 to 5 uA line diodes bring IRING back in about 10 ns and VBP only after some
+30 ns, so the ring period over the first four cycles of the window was 2.3% (tt) and 7.0% (ff_hot)
+shorter than over the last four. The test-mode LSB then differs from the LSB of a conversion, which
+runs in the first 20 ns after the start. Each line now carries a 2 pF MIM capacitor to its own rail
+through a 500 ohm rppd. The testmode bench at commit 6f3169b gives:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Count error | 0.07 codes | 0.87 codes | 0.36 codes |
+| Period drift, last five cycles against first five | 0.29% | 0.54% | 0.14% |
+| IRING at the start, from idle | +1.2 mV | +0.5 mV | +2.7 mV |
+| VBP at the start, from idle | -3.2 mV | -1.7 mV | -5.4 mV |
+| EN past the window | 25 to 27 ps | 21 to 23 ps | 25 to 26 ps |
+| Half a stage | 47 ps | 63 ps | 44 ps |
+
+Before the change, with the same bench at commit 1925559, the drift was 2.4% at tt and 6.4% at
+ff_hot (ss_cold not run). gate_count at commit 6f3169b gives count errors of 0.00, -0.51 and -0.30
+codes and drifts of 0.35%, 0.15% and 0.66% at tt, ss_cold and ff_hot. The convert bench at tt still
+gives every word right (322, 417, 509, 515, 607 and 702), and the step bench gives 1.86% at ss_cold
+and 1.06% at tt, the same shift of 6 and 4 codes as before over a span that fell from 384 to about
+380 codes at tt, because the ring no longer runs fast at the start of a conversion.
+
+A bare MIM capacitor on either line left the whole-channel operating point without a solution at tt
+and ff_hot (testmode deck), and the series rppd lets it converge at all three corners. Two other fixes
+were tried in gate_count. MIM capacitors of 4 fF from IRING to EN_B and 10 fF from VBP to EN, which
+return the kick charge at the start, left a drift of 0.7% at ff_hot but -2.1% at tt, because the
+returned charge follows VDD while the kick follows the footer drain level. MOS capacitors of 160 um2
+on the lines drew enough gate current to move IRING by 15 mV at ff_hot and took little of the kick
+there, so the drift was 7.3%. The ss_cold count error of 0.87 codes leaves little margin and comes from the
+short EN extension (next entry). Open.
+
+**Test-mode count short at ss_cold (test-mode attempt 2).** In test mode only xpena pulls en_int up
+when WIN rises, because win_late_b falls half a stage later, and the window replica carries less load
+than a ring phase. EN therefore stays only 21 to 27 ps past the window against half stages of 44 to
+63 ps. xpena was widened from 2 to 4 um and one more buffer input was placed on win_late_b. On top of
+commit 6f3169b the testmode bench gave an extension of 49 to 52 ps at tt (half a stage 47 ps) and
+53 to 54 ps at ss_cold (63 ps), but the words stayed at 527 and 396, so the count errors were 0.13 and
+0.88 codes. At ss_cold the count stays 0.79 codes under 12 x 50 ns over the period even with the
+longer EN, so the ring loses more than a fifth of a stage at its start, and the extension alone does
+not round the count. The operating point of the testmode deck at ff_hot then failed again. The change
+was not kept. Open.
 
 ## clkgen
 
@@ -391,3 +438,11 @@ printed 4.2 ns and 10 ns. They now measure 18 and 5 cycles.
 **Bench lengths.** The test-mode bench stopped at 430 ns, before the word of its third window, and the
 first step bench before the word of its last conversion. Each bench now runs to 20 ns after the
 edge that shows its last word.
+
+**Test-mode period taken at the start of the window.** The testmode bench took the ring period over
+18 cycles from 3 ns after CLK rose, where the ring ran up to 7% fast, so the count was judged against
+a period that did not hold over the window (6.84 codes at ff_hot and 2.11 at tt at commit 652df9f).
+The bench now takes the period as the mean over the whole cycles inside each window, and prints the
+period over the first and the last five of them, the drift between them and the movement of IRING and
+VBP. With this bench alone (commit 1925559) the error was 0.69 codes at tt and 0.12 at ff_hot; the
+drift itself is fixed in tdc_gate (test-mode attempt 1).
