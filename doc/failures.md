@@ -285,9 +285,11 @@ through a 500 ohm rppd. The testmode bench at commit 6f3169b gives:
 Before the change, with the same bench at commit 1925559, the drift was 2.4% at tt and 6.4% at
 ff_hot (ss_cold not run). gate_count at commit 6f3169b gives count errors of 0.00, -0.51 and -0.30
 codes and drifts of 0.35%, 0.15% and 0.66% at tt, ss_cold and ff_hot. The convert bench at tt still
-gives every word right (322, 417, 509, 515, 607 and 702), and the step bench gives 1.86% at ss_cold
-and 1.06% at tt, the same shift of 6 and 4 codes as before over a span that fell from 384 to about
-380 codes at tt, because the ring no longer runs fast at the start of a conversion.
+gives every word right (322, 417, 509, 515, 607 and 702), and the step bench gives 1.86%, 1.06% and
+0.55% at ss_cold, tt and ff_hot, the same shifts of 6, 4 and 2 codes as before over spans that fell
+by a few codes (384 to about 380 at tt), because the ring no longer runs fast at the start of a
+conversion. The sweep bench gives spans of 380, 323 and 366 codes at tt, ss_cold and ff_hot, no
+reversal, and a bow of 0.55, 0.42 and 0.80 codes, the same as before the change.
 
 A bare MIM capacitor on either line left the whole-channel operating point without a solution at tt
 and ff_hot (testmode deck), and the series rppd lets it converge at all three corners. Two other fixes
