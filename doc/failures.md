@@ -403,6 +403,17 @@ needs a state in the circuit (stack order with the input that is on at rest next
 flop of the project's own without stacked reset devices, or a reset device), which for the NOR and
 the ring stage also changes the drawn vtc and gro. Not done yet, so the shunt stays.
 
+**Drawn blocks not landed for the operating point.** vtc and gro were drawn (gdstk scripts with the
+kit's PCells) and pass DRC and LVS on their own, but LVS needs the schematics without their ideal
+wire-load capacitors. With those capacitors taken out, `signoff run signoff/adc.toml` found no
+operating point for convert, sweep and step at ff_hot and for power and testmode at tt, with the
+1 Gohm shunt. Op-only copies of the convert deck at ff_hot failed the same way with a 100 Mohm
+shunt and with gear integration, and converged once the capacitors were put back, although
+capacitors carry no current at DC. The dynamic gmin stepping depends on the matrix that the
+netlist gives, so the solution depends on details that have no physical meaning. The channel on the
+extracted vtc also failed its operating point at ff_hot. The drawn blocks therefore stay out of the
+channel until the operating point holds without the shunt (the entry above).
+
 **Bridge levels fixed at the typical supply.** The output bridge drove DOUT to 1.2 V and the input
 bridges switched at 0.6 V at every corner, so DOUT sat 120 mV above VDD at ss_cold. Both now take the
 corner's supply, and DOUT is 1.08 V high at ss_cold (logic_cosim).
