@@ -97,16 +97,6 @@ xpsign2 SIGN sign_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=
 xndummy1 f_tp_b f_tp VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the load on f_tn
 xpdummy1 f_tp_b f_tp VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* bias line decoupling
-* the start and stop of the ring kick IRING and VBP through the footers and headers, and the 3 to 5 uA
-* line diodes take tens of ns to restore them, so each line carries about 2 pF to its own rail.
-* The 500 ohm in series keeps the whole-channel operating point solvable, which failed at tt and
-* ff_hot with a bare mim on either line.
-xrdeciring IRING iring_dec VSS rppd w=2u l=3.7u $ about 500 ohm, 1 ns with the mim
-xdeciring iring_dec VSS cap_cmim w=36u l=36u $ 2 pF, about four times the footer gates
-xrdecvbp VBP vbp_dec VSS rppd w=2u l=3.7u
-xdecvbp vbp_dec VDD cap_cmim w=36u l=36u $ 2 pF, about twice the header gates
-
 * wire loads
 cw_tp TP VSS 3f
 cw_tn TN VSS 3f

@@ -139,7 +139,7 @@ some 20 ns to pull it back. The period is 0.99 ns over the first three cycles an
 20 ns (q trial deck), so a 50 ns test window counts 1.4 phases fewer than 12 x 50 ns over the
 period measured in the same run (gate_count). Four times the current in the PMOS line did not
 change it. The NMOS line needs a lower impedance, for example a mirror with gain between the
-IRING diode and the footers. Superseded by the line decoupling in tdc_gate (test-mode attempt 1).
+IRING diode and the footers. The line decoupling of test-mode attempt 1 fixed the drift but was taken out again. Open.
 
 **Shared enable rails leak between stages.** One PMOS and one NMOS enable switch for all six
 stages, with the headers and footers on the two switched rails, left the ring stuck at reset (trial
@@ -298,7 +298,12 @@ return the kick charge at the start, left a drift of 0.7% at ff_hot but -2.1% at
 returned charge follows VDD while the kick follows the footer drain level. MOS capacitors of 160 um2
 on the lines drew enough gate current to move IRING by 15 mV at ff_hot and took little of the kick
 there, so the drift was 7.3%. The ss_cold count error of 0.87 codes leaves little margin and comes from the
-short EN extension (next entry). Open.
+short EN extension (next entry). The decoupling was taken out again: with it the power deck (logic as
+transistors) found no operating point at tt, after gmin stepping, source stepping and a transient
+operating point, with a shunt of 1 Gohm, 10 Gohm, 100 Gohm or 1 Tohm (op-only copies of the power
+deck). Without it the testmode bench gives 0.69, 0.35 and 0.12 codes at tt, ss_cold and ff_hot with
+drifts of 2.4%, 1.1% and 6.4% (signoff sim of the testmode deck, commit of this entry). The drift
+stays open (signoff/pending, test-mode-extension).
 
 **Test-mode count short at ss_cold (test-mode attempt 2).** In test mode only xpena pulls en_int up
 when WIN rises, because win_late_b falls half a stage later, and the window replica carries less load
@@ -471,4 +476,4 @@ a period that did not hold over the window (6.84 codes at ff_hot and 2.11 at tt 
 The bench now takes the period as the mean over the whole cycles inside each window, and prints the
 period over the first and the last five of them, the drift between them and the movement of IRING and
 VBP. With this bench alone (commit 1925559) the error was 0.69 codes at tt and 0.12 at ff_hot; the
-drift itself is fixed in tdc_gate (test-mode attempt 1).
+drift itself is open (test-mode attempt 1).
