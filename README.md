@@ -60,12 +60,10 @@ not a thermometer code with one boundary gives 1023 in either mode. The first wo
 
 ## Results
 
-The figures below come from `signoff run signoff/adc.toml` in the work tree at commit 030362a, on
-the schematic with estimated wire loads. The testmode deck at ff_hot and the power deck did not
-converge in that run, so each now carries its own shunt option, and their figures come from
-`signoff sim` of those decks afterwards (the power run took 37 minutes of wall time on a loaded
-machine). No block is drawn yet, so no figure is from an extracted layout. Rows that are not met
-stand in signoff/pending with their reason.
+The figures below come from `.ci/run` in a fresh clone of commit 0af90be with an empty HOME, which
+ran `signoff run signoff/adc.toml` whole and ended SIGNOFF OPEN. Every figure is on the schematics
+with estimated wire loads (Layout explains why). Rows that are not met stand in signoff/pending with
+their reason.
 
 | Row | Limit | Worst | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|
@@ -76,26 +74,53 @@ stand in signoff/pending with their reason.
 | supply_step: code shift from a 20 mV step, share of span | at most 1.2 | 1.86 % | ss_cold | 0.53 | 1.86 | missed |
 | noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.664 mV | ff_hot | 0.564 | 0.664 | met |
 | offset: sigma over 30 mismatch samples | at most 7.8 | 3.27 mV | tt | 3.27 | 3.27 | met |
-| power at 10 MS/s, logic as transistors | at most 250 | 193 uW | tt | | | met (analog 136 uW, logic 57 uW) |
-| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 6.84 codes | ff_hot | 0.41 | 6.84 | missed |
+| power at 10 MS/s, logic as transistors | at most 250 | 195 uW | tt | | | met (analog 136 uW, logic 59 uW) |
+| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 0.69 codes | tt | 0.12 | 0.69 | met |
 | bow: unrounded crossing-time differences from their end-point line (project row) | at most 0.5 | 0.811 codes | ff_hot | 0.413 | 0.811 | missed |
 | bias_peaking_iref, bias_peaking_vcas: peaking of the vtc bias lines (project rows) | at most 1.15 | 1.00 | tt | 1.00 | 1.00 | met |
+| gate_sign: SIGN against the crossing order, 20 ps and 3 ps apart (project row) | at most 0 | 0 | tt | 0 | 0 | met |
 | sndr, agreement (model) | | | | | | not built |
 | logic_bench, logic_reset (RTL around the model) | | | | | | not built |
 | flow rows (OpenROAD flow of the logic) | | | | | | not built |
 | rtl_code_rules: failed code checks in Icarus (project row) | at most 0 | 0 | | | | met |
 | rtl_reset: unknown output bits after reset in Icarus (project row) | at most 0 | 0 | | | | met |
 
+Both planted faults were caught: the logic fault fails rtl_code_rules, and the circuit fault (SIGN
+read from the dummy half of the metastability filter) fails gate_sign.
+
 At tt the convert bench gives the words 320, 415, 509, 515, 608 and 704 for -250, -125, -3.9, +3.9,
 +125 and +250 mV. The earliest and latest crossings are 16.0 and 34.0 ns after the rising edge of
 CLK at tt, 11.9 and 32.2 ns at ss_cold and 21.9 and 37.8 ns at ff_hot. The ring period in the
 channel is 1.12 ns at tt, 1.50 ns at ss_cold and 1.00 ns at ff_hot (step bench). After the 20 mV
 supply step it falls 2.1% at tt, 4.0% at ss_cold and 1.2% at ff_hot, which sets the supply_step
-miss. The vtc alone bows 5, 8 and 13 ps at tt, ss_cold and ff_hot (vtc_sweep), against about 50 to 70 ps
-in the channel.
+miss (1.04%, 1.86% and 0.53% of the span). The test-mode count is 0.69, 0.35 and 0.12 codes from
+12 x 50 ns over the mean period of the window, and that period drifts 2.4%, 1.1% and 6.4% across the
+window at tt, ss_cold and ff_hot (signoff sim of the testmode deck). The vtc alone bows 5, 8 and
+13 ps at tt, ss_cold and ff_hot (vtc_sweep), against about 50 to 70 ps in the channel.
 
 Runs outside CI are recorded in doc/corner_runs.md: the block benches at the crossed corners, the
 step bench with a step down, and SIGN against the crossing order over 30 mismatch samples at ff_hot.
+
+## Layout
+
+vtc and gro have been drawn by short gdstk scripts that take their transistors, resistors and MIM
+capacitors from the kit's PCells, each with a configuration of kind analog that runs DRC with the
+kit's KLayout deck, LVS against the block's schematic, capacitance extraction, one row of the block
+alone and a planted layout fault. They are kept on the branch drawn-blocks and are not part of this
+tree, because LVS needs the block schematics without their estimated wire loads, and without them the
+whole channel loses its operating point (signoff/pending, operating-point). The channel's figures
+above are therefore all on the schematics with estimated wire loads.
+
+| Block | Area | Extracted wire | DRC, LVS | Own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| vtc | 32,228 um2 | 818 fF | pass | ramp_slope, 11 to 17 mV/ns | 13.85 | 12.27 | 15.69 |
+| gro | 3,310 um2 | 230 fF, 6.1 to 8.2 fF a phase | pass | period, 1.0 to 1.5 ns | 1.62 | 2.12 | 1.54 |
+
+These figures come from `signoff run signoff/vtc.toml` and `signoff run signoff/gro.toml` on that
+branch. The drawn ring misses its period row at ss_cold, because its phases carry about twice the
+3 fF of wire that the starve current was sized for. On the extracted vtc the channel converts every
+word right at tt and ss_cold (convert, spans of 386 and 325 codes) and finds no operating point at
+ff_hot.
 
 ## Running
 
@@ -136,25 +161,22 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and signoff.
 
 ## Run times
 
-Wall time of each ngspice run in the `signoff run` at commit 030362a, one thread a run, with the
-block benches of `make crossed` sharing the 8 cores, so the CPU time of a run is lower. Block
-benches are not run by signoff unless a row uses them.
+Wall time of each ngspice run in `.ci/run` at commit 0af90be, one thread a run on 8 cores, taken
+from the times of each run's deck and log. CPU time was not recorded apart; under load a run's wall
+time exceeds its CPU time. Block benches are not run by signoff unless a row uses them.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert (7 conversions) | 434 s | 423 s | 414 s |
-| sweep (18 conversions) | 1057 s | 1033 s | 1061 s |
-| step (5 conversions) | 416 s | 387 s | 459 s |
-| testmode (4 windows) | 588 s | 450 s | |
-| noise | 2 s | 4 s | 2 s |
-| vtc_bias | 4 s | 4 s | 4 s |
-| offset, 30 samples | 2500 s in all | | |
+| convert (7 conversions) | 354 s | 343 s | 346 s |
+| sweep (18 conversions) | 840 s | 808 s | 828 s |
+| step (5 conversions) | 327 s | 315 s | 329 s |
+| testmode (4 windows) | 542 s | 419 s | 436 s |
+| power (2 conversions, logic as transistors) | 938 s | | |
+| gate_sign | 20 s | 21 s | 19 s |
+| noise | 2 s | 2 s | 2 s |
+| vtc_bias | 6 s | 6 s | 5 s |
+| offset, 30 samples | 2007 s in all | | |
 
-The whole run took 1588 s of wall time and 127 minutes of CPU. The power bench did not converge in
-that run and is not in the table.
-
-`.ci/run` took 2744 s of wall time (46 minutes) in a fresh clone of commit 652df9f with an empty
-HOME, over its 30-minute aim, and ended SIGNOFF OPEN with the planted logic fault caught. Its figures
-equal those above, power (193 uW) and test_mode included. The power bench, with the logic as
-transistors, started 19 minutes into the run, after the sweep and offset runs, and then ran for
-27 minutes, so it sets the wall time.
+The runs add up to about 8,900 s, or 2.5 core-hours. `.ci/run` took 1822 s of wall time, 22 s over
+its 30-minute aim, and the power bench, at 938 s, is 38 s over its 15-minute aim. The power bench
+now averages one conversion after the unjudged one (it was two), which took it from 27 to 16 minutes.
