@@ -1,9 +1,9 @@
 LOGIC_RTL = rtl/phase_encoder.sv rtl/ring_counter.sv rtl/adc_logic.sv
 CORNERS = tt,ss_cold,ff_hot
 
-.PHONY: all tables logic gates test logic-test logic-report pytest convert signoff crossed step-down sign-mismatch clean
+.PHONY: all tables logic gates layout test logic-test logic-report pytest convert signoff crossed step-down sign-mismatch clean
 
-all: tables logic gates
+all: tables logic gates layout
 
 # gm/id and delay tables for sizing
 tables: build/tables/delay_tt.csv
@@ -32,6 +32,15 @@ build/logic/adc_logic_gates.v: scripts/synth_logic.tcl $(LOGIC_RTL)
 
 build/logic/adc_logic_gates.spice: build/logic/adc_logic_gates.v scripts/logic_to_spice.py
 	python3 scripts/logic_to_spice.py $< $@
+
+# layouts of the drawn blocks; the scripts use the kit's PCells, which need KLayout's python
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout: build/layout/vtc.gds build/layout/gro.gds
+
+build/layout/vtc.gds: layout/vtc.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/vtc.py $@
 
 # tests of the logic and of the measurement code
 test: logic-test pytest

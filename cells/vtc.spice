@@ -48,21 +48,6 @@ xnorn2 gd OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 xsteerp gx gd VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xsteern gx gd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* wire loads
-cw_vx vx VSS 2f
-cw_bot bot VSS 3f
-cw_src src VSS 2f
-cw_drain drain VSS 1f
-cw_dummy dummy VSS 1f
-cw_gx gx VSS 1f
-cw_gd gd VSS 1f
-cw_nor nor VSS 0.5f
-cw_nstarvefeed nstarvefeed VSS 1f
-cw_starve starve VSS 2f
-cw_det det VSS 1f
-cw_rise rise VSS 0.5f
-cw_fall fall VSS 0.5f
-cw_output OUT VSS 2f
 .ends
 
 .subckt vtc VDD VSS VINP VINN IREF PHR PHI PHI_B PHH_B RMP RMP_B TP TN IRING
@@ -100,17 +85,12 @@ xdeln1 rmp_mid RMP VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p p
 xdelp2 rmp_late rmp_mid VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xdeln2 rmp_late rmp_mid VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
+* dummy ring of the sampling array
+* Both plates of every dummy unit sit on VSS, so the dummies load nothing.
+xdummy VSS VSS cap_cmim w=9.075u l=9.075u m=16 $ sixteen units around the eight of the two sides
+
 * sides
 xsidep VDD VSS VINP PHR PHI PHI_B PHH_B RMP_B rmp_late IREF vcas vdumg TP vtc_side
 xsiden VDD VSS VINN PHR PHI PHI_B PHH_B RMP_B rmp_late IREF vcas vdumg TN vtc_side
 
-* wire loads
-cw_iref IREF VSS 5f
-cw_vcas vcas VSS 5f
-cw_vdumg vdumg VSS 3f
-cw_nbias nbias VSS 3f
-cw_iring IRING VSS 5f
-cw_nring nring VSS 2f
-cw_rmp_mid rmp_mid VSS 0.5f
-cw_rmp_late rmp_late VSS 2f
 .ends
