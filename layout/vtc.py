@@ -14,6 +14,7 @@ METAL = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
 VIA = {1: V1, 2: V2, 3: V3, 4: V4}
 
 PITCH = 0.7
+QUIET = {"p.vx", "n.vx"}
 STUB = 0.3
 UNIT_CAP = 9.075
 
@@ -150,70 +151,114 @@ def row(block, kind, devices, x=0.0, y=0.0, bulk=None):
     return x, top
 
 
-def mim(block, x, y, size, top_net, bottom_net, pins=True):
-    """a cap_cmim with its plates led down: the bottom plate on a Metal5 tab, the top plate
-    on a TopMetal1 tab to a Metal5 island"""
+def mim(block, x, y, size, top_net, bottom_net, tab=-1, up=False):
+    """a cap_cmim with its plates led out below it (or above): the bottom plate on a Metal5 tab
+    to one side, the top plate on a TopMetal1 tab to a Metal5 island; with one net for both,
+    the island joins the bottom plate"""
     device = pcell("cmim", w=f"{size}u", l=f"{size}u")
     block.cell.add(gdstk.Reference(device, (x, y)))
-    if not pins:
+    if top_net is None:
         return
-    bottom = y - 0.6
-    cx = grid(x + size / 2)
-    box(block.cell, TM1, cx - 0.82, y + 1.0, cx + 0.82, bottom - 1.35)
-    square(block.cell, TV1, cx, bottom - 0.6, 0.21)
-    square(block.cell, M5, cx, bottom - 0.6, 0.31)
-    box(block.cell, M5, cx - 2.8, bottom, cx - 2.2, bottom - 0.8)
-    block.pins.append((cx, bottom - 0.6, 5, top_net))
-    block.pins.append((cx - 2.5, bottom - 0.65, 5, bottom_net))
+    # plates led up sit off the middle, clear of the stubs of the row above, which come down
+    sign = 1 if up else -1
+    edge = y + size + 0.6 if up else y - 0.6
+    cx = grid(x + size / 2 - (1.5 * tab if up else 0))
+    tab = -tab * 1.5 / 2.5 if up else tab
+    box(block.cell, TM1, cx - 0.82, edge - sign * 1.6, cx + 0.82, edge + sign * 1.35)
+    square(block.cell, TV1, cx, edge + sign * 0.6, 0.21)
+    square(block.cell, M5, cx, edge + sign * 0.6, 0.31)
+    if top_net == bottom_net:
+        box(block.cell, M5, cx - 0.31, edge, cx + 0.31, edge + sign * 0.6)
+        return
+    box(block.cell, M5, cx + 2.5 * tab - 0.3, edge, cx + 2.5 * tab + 0.3, edge + sign * 0.8)
+    block.pins.append((cx, edge + sign * 0.6, 5, top_net))
+    block.pins.append((cx + 2.5 * tab, edge + sign * 0.65, 5, bottom_net))
 
 
-def channel(block, pins, y_bottom, trunks):
-    """one Metal3 track a net from y_bottom up, each pin led to it by a vertical stub (Metal2 from
-    a transistor, Metal4 from a capacitor); nets with a trunk run on to it at the left edge"""
-    nets = []
-    for _, _, _, net in sorted(pins):
-        if net not in nets:
-            nets.append(net)
-    tracks = {net: y_bottom + PITCH * (i + 0.5) for i, net in enumerate(nets)}
+def spans(pins, trunks):
+    """the stretch of each net along a channel, its trunk included"""
+    reach = {}
+    for px, _, _, net in pins:
+        xs = reach.setdefault(net, [px] + ([trunks[net]] if net in trunks else []))
+        xs.append(px)
+    return {net: (min(xs) - 0.15, max(max(xs), min(xs) + 0.3) + 0.15) for net, xs in reach.items()}
+
+
+def tracks(pins, trunks, quiet=QUIET):
+    """nets whose stretches do not overlap share a track, lowest first; a quiet net takes the
+    lowest tracks with an empty one above it"""
+    track, ends = {}, []
+    for net, (left, right) in sorted(spans(pins, trunks).items(), key=lambda item: item[1]):
+        if net in quiet:
+            track[net] = len(ends)
+            ends += [1e9, 1e9]
+    for net, (left, right) in sorted(spans(pins, trunks).items(), key=lambda item: item[1]):
+        if net in quiet:
+            continue
+        free = [i for i, end in enumerate(ends) if end + 0.35 < left]
+        i = free[0] if free else len(ends)
+        ends[i:i + 1] = [right]
+        track[net] = i
+    return track, len(ends)
+
+
+def channel(block, pins, y_bottom, trunks, reach, pitch=PITCH):
+    quiet = QUIET if pitch == PITCH else ()
+    """each pin led by a vertical stub (Metal2 from a transistor, Metal4 from a capacitor) to its
+    net's Metal3 track, which meets the net's trunk"""
+    track, _ = tracks(pins, trunks, quiet)
+    ys = {net: y_bottom + pitch * (i + 0.5) for net, i in track.items()}
     for px, py, level, net in pins:
-        ty = tracks[net]
+        ty = ys[net]
         low, high, stub = (1, 2, M2) if level == 1 else (4, 3, M4)
         via(block.cell, low, px, py)
         box(block.cell, stub, px - STUB / 2, min(py, ty) - 0.15, px + STUB / 2, max(py, ty) + 0.15)
         via(block.cell, high, px, ty)
-    for net, ty in tracks.items():
-        xs = [px for px, _, _, n in pins if n == net]
+    for net, (left, right) in spans(pins, trunks).items():
+        box(block.cell, M3, left, ys[net] - 0.15, right, ys[net] + 0.15)
         if net in trunks:
-            xs.append(trunks[net][0])
-            via(block.cell, 3, trunks[net][0], ty)
-            trunks[net].append(ty)
-        box(block.cell, M3, min(xs) - 0.15, ty - 0.15, max(xs) + 0.15, ty + 0.15)
-    return y_bottom + PITCH * len(nets)
+            via(block.cell, 3, trunks[net], ys[net])
+            reach.setdefault(net, []).append(ys[net])
 
 
-ROW_P = 30.0
+def local(block, ports, band_top):
+    """nets that stay inside a block get a channel of its own just under the pmos row, so every
+    copy of the block is wired alike; the rest leave by the block's pins"""
+    inner = [p for p in block.pins if p[3] not in ports]
+    block.pins = [p for p in block.pins if p[3] in ports]
+    height = PITCH * tracks(inner, {})[1]
+    channel(block, inner, band_top - height, {}, {})
+    return band_top - height
 
-# sampling switches, cascodes and steering of one side
+
+ROW_P = 24.0
+BAND = ROW_P - 1.6
+SIDE_PORTS = {"VDD", "VSS", "VIN", "PHR", "PHI", "PHI_B", "PHH_B", "RMP_B", "RMP_LATE", "IREF",
+              "VCAS", "VDUMG", "OUT", "vx", "bot", "src"}
+
+# sampling switches, cascode and steering of one side; the switches of vx sit at the inner end,
+# next to the detector and under the capacitors
 side = Block("vtc_side")
 row(side, "nmos", [
-    ("xrst", 0.5, 0.13, 1, "vx", "PHR", "VSS"),
-    ("xtgn", 30, 0.13, 10, "bot", "PHI", "VIN"),
     ("xnorn1", 0.3, 0.13, 1, "gd", "RMP_B", "VSS"),
     ("xnorn2", 0.3, 0.13, 1, "gd", "OUT", "VSS"),
     ("xsteern", 0.3, 0.13, 1, "gx", "gd", "VSS"),
+    ("xtgn", 30, 0.13, 10, "bot", "PHI", "VIN"),
+    ("xrst", 0.5, 0.13, 1, "vx", "PHR", "VSS"),
 ], bulk="VSS")
-x, _ = row(side, "pmos", [
-    ("xtgp", 60, 0.13, 20, "bot", "PHI_B", "VIN"),
-    ("xhold", 8, 0.13, 4, "bot", "PHH_B", "VDD"),
-    ("xcas", 10.01, 0.5, 7, "drain", "VCAS", "src"),
-    ("xswx", 1, 0.13, 1, "vx", "gx", "drain"),
-    ("xswd", 1, 0.13, 1, "dummy", "gd", "drain"),
+# the follower sits in a well of its own, tied to its source
+x, _ = row(side, "pmos", [("xfol", 4, 0.5, 1, "VSS", "VDUMG", "dummy")], y=ROW_P, bulk="dummy")
+row(side, "pmos", [
     ("xnorp1", 0.6, 0.13, 1, "nor", "RMP_B", "VDD"),
     ("xnorp2", 0.6, 0.13, 1, "gd", "OUT", "nor"),
     ("xsteerp", 0.6, 0.13, 1, "gx", "gd", "VDD"),
-], y=ROW_P, bulk="VDD")
-# the follower sits in a well of its own, tied to its source
-row(side, "pmos", [("xfol", 4, 0.5, 1, "VSS", "VDUMG", "dummy")], x=x + 2.5, y=ROW_P, bulk="dummy")
+    ("xtgp", 60, 0.13, 20, "bot", "PHI_B", "VIN"),
+    ("xhold", 8, 0.13, 4, "bot", "PHH_B", "VDD"),
+    ("xcas", 10.01, 0.5, 7, "drain", "VCAS", "src"),
+    ("xswd", 1, 0.13, 1, "dummy", "gd", "drain"),
+    ("xswx", 1, 0.13, 1, "vx", "gx", "drain"),
+], x=x + 2.5, y=ROW_P, bulk="VDD")
+low = local(side, SIDE_PORTS, BAND)
 
 # starve line, detector and output buffer of one side
 detector = Block("vtc_detector")
@@ -233,6 +278,7 @@ row(detector, "pmos", [
     ("xbufp1", 0.6, 0.13, 1, "fall", "rise", "VDD"),
     ("xbufp2", 1.2, 0.13, 1, "OUT", "fall", "VDD"),
 ], y=ROW_P, bulk="VDD")
+low = min(low, local(detector, SIDE_PORTS, BAND))
 
 # bias lines and detector release
 bias = Block("vtc_bias")
@@ -252,6 +298,8 @@ row(bias, "pmos", [
     ("xdelp1", 0.3, 0.5, 1, "rmp_mid", "RMP", "VDD"),
     ("xdelp2", 0.6, 0.5, 1, "rmp_late", "rmp_mid", "VDD"),
 ], y=ROW_P, bulk="VDD")
+low = min(low, local(bias, {"VDD", "VSS", "IREF", "RMP", "IRING", "nbias", "vcas", "vdumg",
+                            "rmp_late"}, BAND))
 
 # ramp sources and master, one unit each, common centroid about the middle unit; the right
 # half mirrors the left with the sides exchanged
@@ -266,25 +314,17 @@ unit = {
 sources = Block("vtc_sources")
 row(sources, "pmos", [unit[u] for u in order], bulk="VDD")
 
-# sampling capacitors, ABBA over BAAB inside a ring of dummies
-CAP_PITCH_X = 11.5
-CAP_ROW = UNIT_CAP + 6.0
-array_plan = ["DDDDDD", "DBAABD", "DABBAD", "DDDDDD"]
-plates = {"A": ("p.vx", "p.bot"), "B": ("n.vx", "n.bot"), "D": ("VSS", "VSS")}
-
 # top level
 top = Block("vtc")
-sides = {"p": ("VINP", "TP"), "n": ("VINN", "TN")}
 
 
 def side_nets(prefix, vin, out):
-    local = ["vx", "bot", "src", "drain", "dummy", "gx", "gd", "nor", "nstarvefeed", "starve",
-             "det", "rise", "fall"]
-    nets = {name: f"{prefix}.{name}" for name in local}
+    nets = {name: f"{prefix}.{name}" for name in ("vx", "bot", "src")}
     nets.update(VIN=vin, OUT=out, IREF="IREF", VCAS="vcas", VDUMG="vdumg", RMP_LATE="rmp_late")
     return nets
 
 
+# sides mirrored about the middle, the detectors between them in one orientation
 x = 0.0
 side.place(top, x, 0, side_nets("p", "VINP", "TP"))
 x += side.width + 1.5
@@ -293,71 +333,132 @@ x += detector.width + 1.5
 detector.place(top, x, 0, side_nets("n", "VINN", "TN"))
 x += detector.width + 1.5
 side.place(top, x, 0, side_nets("n", "VINN", "TN"), mirror=True)
+middle = grid((x + side.width) / 2)
 x += side.width + 1.5
 bias.place(top, x, 0)
-width = x + bias.width
-
-# transistor rows, each with its channel above
-PORTS = ["VDD", "VSS", "VINP", "VINN", "IREF", "PHR", "PHI", "PHI_B", "PHH_B", "RMP", "RMP_B",
-         "TP", "TN", "IRING"]
-channels = []
-
-
-def nets_of(pins):
-    return len({p[3] for p in pins})
-
-
-def add_channel(pins, y_bottom):
-    channels.append((pins, y_bottom))
-    return y_bottom + PITCH * nets_of(pins)
-
-
 pins_n = [p for p in top.pins if p[1] < ROW_P - 1.0]
 pins_p = [p for p in top.pins if p[1] >= ROW_P - 1.0]
 top.pins = []
-y = add_channel(pins_n, max(p[1] for p in pins_n) + 0.4)
-assert y < ROW_P - 1.5, y
-y = add_channel(pins_p, max(p[1] for p in pins_p) + 0.4)
 
-# the source row centred over the sides
-y_row = y + 1.5
-sources.place(top, (width - sources.width) / 2, y_row)
-y = add_channel(top.pins, max(p[1] for p in top.pins) + 0.4)
-top.pins = []
+# the source row goes under the sides, the capacitors over them, both centred on the middle;
+# their heights wait for the channels
+x_sources = grid(middle - sources.width / 2)
+pins_sources = [(px + x_sources, py, level, net) for px, py, level, net in sources.pins]
 
-# capacitor rows, each with its channel below
-array_width = CAP_PITCH_X * len(array_plan[0])
-x_array = grid((width - array_width) / 2)
-y_cap = y + 2.0 + 1.6 + PITCH * 5
+CAP_PITCH_X = 12.6
+CAP_TRACKS = 1.2
+x_array = grid(middle - CAP_PITCH_X * 2.5 - UNIT_CAP / 2)
+array_plan = ["DDDDDD", "DBAABD", "DABBAD", "DDDDDD"]
+array_rows = [0.0, 11.0, 20.0 + UNIT_CAP, 31.0 + UNIT_CAP]
+plates = {"A": ("p.vx", "p.bot"), "B": ("n.vx", "n.bot")}
+capacitors = Block("vtc_capacitors")
 for index, plan in enumerate(array_plan):
+    y = array_rows[index]
     for column, kind in enumerate(plan):
-        mim(top, x_array + CAP_PITCH_X * column, y_cap, UNIT_CAP, *plates[kind])
-    if index == 0:
-        x = x_array + array_width + 3.0
-        for size, top_net, bottom_net in ((26, "vcas", "VDD"), (18, "IREF", "VDD"),
-                                          (13, "vdumg", "VDD"), (13, "nbias", "VSS")):
-            mim(top, x, y_cap, size, top_net, bottom_net)
-            x += size + 4.0
-    assert y_cap - 1.6 - PITCH * nets_of(top.pins) > y
-    add_channel(top.pins, y_cap - 1.6 - PITCH * nets_of(top.pins))
-    y = y_cap
-    top.pins = []
-    y_cap += CAP_ROW
+        x = x_array + CAP_PITCH_X * column
+        if kind != "D":
+            mim(capacitors, x, y, UNIT_CAP, *plates[kind], tab=-1 if column < 3 else 1, up=index == 1)
+            continue
 
-# trunks at the left edge for nets of several channels and for ports
-count = {}
-for pins, _ in channels:
+        # the dummies' plates join in two rings, tied to each other and to VSS in one corner
+        mim(capacitors, x, y, UNIT_CAP, *(("VSS", "VSS") if index == column == 0 else (None, None)))
+        if column + 1 < len(plan) and plan[column + 1] == "D":
+            box(capacitors.cell, M5, x + UNIT_CAP, y + 3.0, x + CAP_PITCH_X, y + 6.0)
+            box(capacitors.cell, TM1, x + UNIT_CAP - 1.0, y + 3.0, x + CAP_PITCH_X + 1.0, y + 6.0)
+        if index + 1 < len(array_plan) and array_plan[index + 1][column] == "D":
+            box(capacitors.cell, M5, x + 1.0, y + UNIT_CAP, x + 3.0, array_rows[index + 1])
+            box(capacitors.cell, TM1, x + 1.0, y + UNIT_CAP - 1.0, x + 3.0, array_rows[index + 1] + 1.0)
+box(capacitors.cell, M5, x_array + 1.74, -0.6, x_array + 2.34, -1.4)
+capacitors.pins.append((x_array + 2.04, -1.25, 5, "VSS"))
+x = x_array + CAP_PITCH_X * len(array_plan[0]) + 3.0
+for size, top_net, bottom_net in ((26, "vcas", "VDD"), (18, "IREF", "VDD"), (13, "vdumg", "VDD"),
+                                  (13, "nbias", "VSS")):
+    mim(capacitors, x, 0, size, top_net, bottom_net)
+    x += size + 4.0
+
+# the bottom channel takes the dummies and the decoupling capacitors, the middle one the array
+cap_pins = [[p for p in capacitors.pins if p[1] < 0], [p for p in capacitors.pins if p[1] > 0]]
+capacitors.pins = []
+plate_columns = [(x_array + CAP_PITCH_X * column - 1.4, x_array + CAP_PITCH_X * column + UNIT_CAP + 1.4)
+                 for column in range(len(array_plan[0]))]
+
+# trunks, a net's own column near the middle of its pins and clear of the capacitor stubs; the
+# second side's nets mirror the first's
+PORTS = ["VDD", "VSS", "VINP", "VINN", "IREF", "PHR", "PHI", "PHI_B", "PHH_B", "RMP", "RMP_B",
+         "TP", "TN", "IRING"]
+groups = [pins_sources, pins_n, pins_p] + cap_pins
+count, where = {}, {}
+for pins in groups:
     for net in {p[3] for p in pins}:
         count[net] = count.get(net, 0) + 1
-trunk_nets = sorted(net for net in count if count[net] > 1 or net in PORTS)
-trunks = {net: [-1.5 - PITCH * i] for i, net in enumerate(trunk_nets)}
-for pins, y_bottom in channels:
-    channel(top, pins, y_bottom, trunks)
-for net, (x_trunk, *ys) in trunks.items():
-    box(top.cell, M4, x_trunk - 0.15, min(ys) - 0.15, x_trunk + 0.15, max(max(ys), min(ys) + 0.4) + 0.15)
+    for px, _, _, net in pins:
+        where.setdefault(net, []).append(px)
+stubs = [px for pins in cap_pins for px, _, _, _ in pins]
+middle_nets = {p[3] for p in cap_pins[1]}
+taken = []
+trunks = {}
+
+
+# trunks keep 1.5 um apart, because long neighbours at the least space coupled several fF
+def free(x, net=None):
+    if net in middle_nets and any(left < x < right for left, right in plate_columns):
+        return False
+    return all(abs(x - t) > 0.65 for t in stubs) and all(abs(x - t) > 1.5 for t in taken)
+
+
+for net in sorted(where, key=lambda n: -len(where[n])):
+    if net in trunks or (count[net] < 2 and net not in PORTS) or net.startswith("n."):
+        continue
+    twin = "n." + net[2:] if net.startswith("p.") else None
+    want = grid(sum(where[net]) / len(where[net]))
+    for step in range(4000):
+        x = grid(want + 0.05 * (step // 2) * (1 if step % 2 else -1))
+        if free(x, net) and (twin is None or (free(2 * middle - x, twin) and abs(2 * middle - 2 * x) > 1.5)):
+            break
+    trunks[net] = x
+    taken.append(x)
+    if twin:
+        trunks[twin] = grid(2 * middle - x)
+        taken.append(trunks[twin])
+
+# rows from the bottom: sources, nmos, pmos, each with its channel above, then the capacitors
+# with a channel under each row
+channels = []
+height = PITCH * tracks(pins_sources, trunks)[1]
+y_sources = grid(-1.0 - height - 0.4 - max(p[1] for p in pins_sources))
+sources.place(top, x_sources, y_sources)
+pins_sources, top.pins = top.pins, []
+channels.append((pins_sources, max(p[1] for p in pins_sources) + 0.4, PITCH))
+y = max(p[1] for p in pins_n) + 0.4
+channels.append((pins_n, y, PITCH))
+assert y + PITCH * tracks(pins_n, trunks)[1] < low - 0.3, (y, low)
+y = max(p[1] for p in pins_p) + 0.4
+channels.append((pins_p, y, PITCH))
+y += PITCH * tracks(pins_p, trunks)[1]
+
+height = CAP_TRACKS * tracks(cap_pins[0], trunks, ())[1]
+y_caps = grid(y + 1.6 + height + 0.5)
+capacitors.place(top, 0, y_caps)
+pins = [(px, py + y_caps, level, net) for px, py, level, net in cap_pins[0]]
+channels.append((pins, y_caps - 1.6 - height, CAP_TRACKS))
+pins = [(px, py + y_caps, level, net) for px, py, level, net in cap_pins[1]]
+y = y_caps + array_rows[1] + UNIT_CAP + 1.7
+channels.append((pins, y, CAP_TRACKS))
+assert y + CAP_TRACKS * tracks(pins, trunks, ())[1] < y_caps + array_rows[2] - 1.5
+top.pins = []
+
+reach = {}
+for pins, y_bottom, pitch in channels:
+    channel(top, pins, y_bottom, trunks, reach, pitch)
+
+# trunks; the ports run down to the bottom edge
+bottom = grid(y_sources - 3.0)
+for net, x in trunks.items():
+    ys = reach[net] + ([bottom] if net in PORTS else [])
+    box(top.cell, M4, x - 0.15, min(ys) - 0.15, x + 0.15, max(max(ys), min(ys) + 0.4) + 0.15)
     if net in PORTS:
-        box(top.cell, M4, x_trunk - 0.15, min(ys) - 0.15, x_trunk + 0.15, min(ys) + 0.15, datatype=2)
-        top.cell.add(gdstk.Label(net, (x_trunk, min(ys)), layer=M4, texttype=25))
+        box(top.cell, M4, x - 0.15, bottom - 0.15, x + 0.15, bottom + 0.45, datatype=2)
+        top.cell.add(gdstk.Label(net, (x, bottom + 0.15), layer=M4, texttype=25))
 
 os.makedirs("build/layout", exist_ok=True)
 library.write_gds(sys.argv[1] if len(sys.argv) > 1 else "build/layout/vtc.gds")
