@@ -14,7 +14,7 @@ METAL = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
 VIA = {1: V1, 2: V2, 3: V3, 4: V4}
 
 PITCH = 0.7
-QUIET = {"p.vx", "n.vx"}
+QUIET = {"p.vx", "n.vx", "TP", "TN"}
 STUB = 0.3
 UNIT_CAP = 9.075
 
@@ -231,32 +231,32 @@ def local(block, ports, band_top):
     return band_top - height
 
 
-ROW_P = 24.0
+ROW_P = 21.5
 BAND = ROW_P - 1.6
 SIDE_PORTS = {"VDD", "VSS", "VIN", "PHR", "PHI", "PHI_B", "PHH_B", "RMP_B", "RMP_LATE", "IREF",
               "VCAS", "VDUMG", "OUT", "vx", "bot", "src"}
 
-# sampling switches, cascode and steering of one side; the switches of vx sit at the inner end,
-# next to the detector and under the capacitors
+# sampling switches, cascode and steering of one side; the switches of vx and the steering sit
+# at the inner end, next to the detector and under the capacitors
 side = Block("vtc_side")
 row(side, "nmos", [
+    ("xtgn", 30, 0.13, 10, "bot", "PHI", "VIN"),
+    ("xrst", 0.5, 0.13, 1, "vx", "PHR", "VSS"),
     ("xnorn1", 0.3, 0.13, 1, "gd", "RMP_B", "VSS"),
     ("xnorn2", 0.3, 0.13, 1, "gd", "OUT", "VSS"),
     ("xsteern", 0.3, 0.13, 1, "gx", "gd", "VSS"),
-    ("xtgn", 30, 0.13, 10, "bot", "PHI", "VIN"),
-    ("xrst", 0.5, 0.13, 1, "vx", "PHR", "VSS"),
 ], bulk="VSS")
 # the follower sits in a well of its own, tied to its source
 x, _ = row(side, "pmos", [("xfol", 4, 0.5, 1, "VSS", "VDUMG", "dummy")], y=ROW_P, bulk="dummy")
 row(side, "pmos", [
-    ("xnorp1", 0.6, 0.13, 1, "nor", "RMP_B", "VDD"),
-    ("xnorp2", 0.6, 0.13, 1, "gd", "OUT", "nor"),
-    ("xsteerp", 0.6, 0.13, 1, "gx", "gd", "VDD"),
     ("xtgp", 60, 0.13, 20, "bot", "PHI_B", "VIN"),
     ("xhold", 8, 0.13, 4, "bot", "PHH_B", "VDD"),
     ("xcas", 10.01, 0.5, 7, "drain", "VCAS", "src"),
     ("xswd", 1, 0.13, 1, "dummy", "gd", "drain"),
     ("xswx", 1, 0.13, 1, "vx", "gx", "drain"),
+    ("xsteerp", 0.6, 0.13, 1, "gx", "gd", "VDD"),
+    ("xnorp2", 0.6, 0.13, 1, "gd", "OUT", "nor"),
+    ("xnorp1", 0.6, 0.13, 1, "nor", "RMP_B", "VDD"),
 ], x=x + 2.5, y=ROW_P, bulk="VDD")
 low = local(side, SIDE_PORTS, BAND)
 
