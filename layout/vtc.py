@@ -137,7 +137,10 @@ def row(block, kind, devices, x=0.0, y=0.0, bulk=None):
     x = tap(block, x, bulk, well, y + 0.5)
     last_tap = x
     top = y + 1.5
-    for _, w, l, ng, drain, gate, source in devices:
+    for name, w, l, ng, drain, gate, source in devices:
+        if name == "space":
+            x += w
+            continue
         if x + ng * (l + 0.6) - last_tap > 15:
             x = tap(block, x, bulk, well, y + 0.5)
             last_tap = x
@@ -208,12 +211,20 @@ def channel(block, pins, y_bottom, trunks, reach, pitch=PITCH):
     net's Metal3 track, which meets the net's trunk"""
     track, _ = tracks(pins, trunks, quiet)
     ys = {net: y_bottom + pitch * (i + 0.5) for net, i in track.items()}
+    landed = []
     for px, py, level, net in pins:
         ty = ys[net]
         low, high, stub = (1, 2, M2) if level == 1 else (4, 3, M4)
         via(block.cell, low, px, py)
         box(block.cell, stub, px - STUB / 2, min(py, ty) - 0.15, px + STUB / 2, max(py, ty) + 0.15)
+
+        # stubs of one net that land side by side share a via
+        near = [x for x, n in landed if n == net and abs(x - px) < 0.7]
+        if near:
+            box(block.cell, stub, min(px, near[0]) - 0.15, ty - 0.15, max(px, near[0]) + 0.15, ty + 0.15)
+            continue
         via(block.cell, high, px, ty)
+        landed.append((px, net))
     for net, (left, right) in spans(pins, trunks).items():
         box(block.cell, M3, left, ys[net] - 0.15, right, ys[net] + 0.15)
         if net in trunks:
@@ -260,7 +271,8 @@ row(side, "pmos", [
 ], x=x + 2.5, y=ROW_P, bulk="VDD")
 low = local(side, SIDE_PORTS, BAND)
 
-# starve line, detector and output buffer of one side
+# starve line, detector and output buffer of one side; the detector's pmos stand over its
+# nmos, so det, rise and fall stay short
 detector = Block("vtc_detector")
 row(detector, "nmos", [
     ("xstarvediode", 1, 12, 1, "starve", "starve", "VSS"),
@@ -272,6 +284,7 @@ row(detector, "nmos", [
 row(detector, "pmos", [
     ("xstarvefeed", 5.72, 4.7, 2, "nstarvefeed", "IREF", "VDD"),
     ("xstarvecas", 1.43, 0.5, 1, "starve", "VCAS", "nstarvefeed"),
+    ("space", 10.5, 0, 0, None, None, None),
     ("xdet", 2.8, 0.7, 1, "det", "vx", "VDD"),
     ("xclamp", 0.5, 0.13, 1, "det", "RMP_LATE", "VDD"),
     ("xinvp", 1, 0.13, 1, "rise", "det", "VDD"),
