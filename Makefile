@@ -42,6 +42,10 @@ build/layout/vtc.gds: layout/vtc.py
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/vtc.py $@
 
+# plots of the drawn blocks for the documents, outside all
+doc/vtc_layout.png: build/layout/vtc.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
 # tests of the logic and of the measurement code
 test: logic-test pytest
 
