@@ -14,7 +14,7 @@ METAL = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
 VIA = {1: V1, 2: V2, 3: V3, 4: V4}
 
 PITCH = 0.7
-QUIET = {"p.vx", "n.vx", "TP", "TN"}
+QUIET = {"p.vx", "n.vx", "TP", "TN", "p.src", "n.src", "IREF", "vcas", "vdumg", "nbias"}
 STUB = 0.3
 UNIT_CAP = 9.075
 
@@ -242,7 +242,7 @@ def local(block, ports, band_top):
     return band_top - height
 
 
-ROW_P = 21.5
+ROW_P = 24.5
 BAND = ROW_P - 1.6
 SIDE_PORTS = {"VDD", "VSS", "VIN", "PHR", "PHI", "PHI_B", "PHH_B", "RMP_B", "RMP_LATE", "IREF",
               "VCAS", "VDUMG", "OUT", "vx", "bot", "src"}
