@@ -78,6 +78,51 @@ to VDD held them near VDD, and only the 5 uA reference and a 1 uA sink pulled th
 cascode was removed, so the bias follows from IREF alone. The bias still takes about 100 ns to settle
 after a fast supply ramp.
 
+**Layout first runs.** The first DRC run of layout/vtc.py found off-grid capacitor placements (half
+of 9.075 um is off the 5 nm grid), lone Metal3 and Metal4 pads under the minimum area, PMOS more than
+20 um from a well tie inside a ten-finger mirror (LU.a) and TopMetal1 notches. LVS found the
+decoupling capacitors unconnected, because the larger PCells start their TopMetal1 plate further in
+than the 125 fF unit. Placements are now snapped to the grid, pads are at least 0.6 um long, a tie
+goes in before any device that would lie over 15 um from one, and the TopMetal1 tabs reach 1 um into
+the plate.
+
+**Both arrays merged in LVS.** With the array's rows led into one channel between them, the stubs of
+the row above and the row below landed at the same x and joined the two sides' plates. The plates led
+up now leave 1.5 um off the middle of the unit, and the bottom-plate tabs 3 um.
+
+**Extracted vtc slow and unbalanced.** The first layout, with every trunk at the block's left edge,
+put 108 and 170 fF of wire on the two sides' VX. An uncommitted second version, with trunks near their
+pins, still put about 62 fF on VX and 10 to 12 fF on det, and in vtc_block at tt on its extraction the
+crossings came 15 ns late and the two sides tripped 24 mV apart, because the second side's detector
+carried more wire. The causes were long tracks, a VX track running beside PHR for 80 um, the array's
+channels under the plates of the row below, and the dummies' VSS tracks in every array channel. Nets
+that stay inside a block are now wired in the block's own channel, so both copies are wired alike.
+Each trunk is placed near its pins and the second side's trunks mirror the first's. The switches of
+VX and the steering sit at the inner end of each side, the dummies are joined in rings tied to VSS
+once, and VX, TP, TN, the bias lines and the source outputs get an empty track beside them. VX now
+carries about 37 fF of wire and det 9 fF, and the sides trip 1.5 mV apart. Open: the crossings are
+still about 7 ns later than on the schematic with estimated loads at tt, mostly from the wire on det,
+which the 1 uA starve current charges.
+
+**TP kicked by RMP_B.** TP ran 45 um beside RMP_B (17 fF) to the steering at the far end of the side,
+and overshot VDD by 0.2 V in vtc_block. The steering moved to the inner end, next to the detector,
+and TP has an empty track beside it.
+
+**Bias lines kicked through the wiring.** With the first extraction, vtc_bias at tt read a kick of
+6.8 mV on IREF and 22 mV on vcas at the ramp start, against 68 uV and 0.87 mV on the schematic:
+PHH_B ran beside vcas (15 fF) and RMP_B beside IREF (10 fF). With their own tracks the kick is
+0.59 mV on IREF and 2.9 mV on vcas. Open: what is left comes from crossings of switching nets with
+the bias wiring, about 1 fF each.
+
+**Timestep too small at the end of vtc_block.** On the extracted block at tt, vtc_block stopped with
+'Timestep too small' at 180 ns, its last point, after all its measures, and the run was voided.
+signoff/vtc.toml integrates with method=gear, which runs through. The channel configuration's
+vtc_block at tt shows the same stop. Open for signoff/adc.toml.
+
+**Operating point of the channel lost.** The first convert run on the extracted vtc failed its
+operating point (gmin and source stepping) and the transient's own operating point. The run after
+the bias and source tracks were separated converged by source stepping. The cause was not found.
+
 ## gro
 
 **Ring too slow with small input devices.** The starve NMOS stayed in triode at a VDS of 0.12 V. One
