@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -9,7 +10,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 ACTIV, POLY, CONT, M1, V1, M2, V2, M3, V3, M4, V4, M5 = 1, 5, 6, 8, 19, 10, 29, 30, 49, 50, 66, 67
-PSD, NWELL, MIM, TV1, TM1 = 14, 31, 36, 125, 126
+PSD, NWELL, TV1, TM1 = 14, 31, 125, 126
 METAL = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
 VIA = {1: V1, 2: V2, 3: V3, 4: V4}
 
@@ -73,10 +74,11 @@ class Block:
 
     def place(self, parent, x, y, nets=None, mirror=False):
         x, y = grid(x), grid(y)
-        parent.cell.add(gdstk.Reference(self.cell, (x, y), x_reflection=False, rotation=0,
-                                        magnification=1) if not mirror else
-                        gdstk.Reference(self.cell, (x + self.width, y), rotation=3.141592653589793,
-                                        x_reflection=True))
+        if mirror:
+            parent.cell.add(gdstk.Reference(self.cell, (x + self.width, y), rotation=math.pi,
+                                            x_reflection=True))
+        else:
+            parent.cell.add(gdstk.Reference(self.cell, (x, y)))
         for px, py, level, net in self.pins:
             net = (nets or {}).get(net, net)
             parent.pins.append((x + (self.width - px if mirror else px), y + py, level, net))
@@ -206,9 +208,9 @@ def tracks(pins, trunks, quiet=QUIET):
 
 
 def channel(block, pins, y_bottom, trunks, reach, pitch=PITCH):
-    quiet = QUIET if pitch == PITCH else ()
     """each pin led by a vertical stub (Metal2 from a transistor, Metal4 from a capacitor) to its
-    net's Metal3 track, which meets the net's trunk"""
+    net's Metal3 track, which meets the net's trunk; the array's wide channels need no quiet tracks"""
+    quiet = QUIET if pitch == PITCH else ()
     track, _ = tracks(pins, trunks, quiet)
     ys = {net: y_bottom + pitch * (i + 0.5) for net, i in track.items()}
     landed = []
