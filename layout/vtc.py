@@ -190,21 +190,26 @@ def spans(pins, trunks):
 
 
 def tracks(pins, trunks, quiet=QUIET):
-    """nets whose stretches do not overlap share a track, lowest first; a quiet net takes the
-    lowest tracks with an empty one above it"""
-    track, ends = {}, []
-    for net, (left, right) in sorted(spans(pins, trunks).items(), key=lambda item: item[1]):
-        if net in quiet:
-            track[net] = len(ends)
-            ends += [1e9, 1e9]
-    for net, (left, right) in sorted(spans(pins, trunks).items(), key=lambda item: item[1]):
-        if net in quiet:
-            continue
-        free = [i for i, end in enumerate(ends) if end + 0.35 < left]
-        i = free[0] if free else len(ends)
-        ends[i:i + 1] = [right]
+    """nets take the lowest track free over their stretch; a quiet net keeps the tracks on either
+    side of it empty over its stretch, and goes in first"""
+    stretches = spans(pins, trunks)
+    taken = {}
+
+    def clear(i, left, right, only_quiet):
+        return i >= 0 and all(r + 0.35 < left or right + 0.35 < l or (only_quiet and not q)
+                              for l, r, q in taken.get(i, []))
+
+    track = {}
+    order = sorted(stretches.items(), key=lambda item: (item[0] not in quiet, item[1]))
+    for net, (left, right) in order:
+        loud = net not in quiet
+        i = 0
+        while not (clear(i, left, right, False) and all(clear(j, left, right, loud) or j < 0
+                                                        for j in (i - 1, i + 1))):
+            i += 1
+        taken.setdefault(i, []).append((left, right, not loud))
         track[net] = i
-    return track, len(ends)
+    return track, max((i + (2 if net in quiet else 1) for net, i in track.items()), default=0)
 
 
 def channel(block, pins, y_bottom, trunks, reach, pitch=PITCH):
@@ -244,7 +249,7 @@ def local(block, ports, band_top):
     return band_top - height
 
 
-ROW_P = 24.5
+ROW_P = 20.0
 BAND = ROW_P - 1.6
 SIDE_PORTS = {"VDD", "VSS", "VIN", "PHR", "PHI", "PHI_B", "PHH_B", "RMP_B", "RMP_LATE", "IREF",
               "VCAS", "VDUMG", "OUT", "vx", "bot", "src"}
