@@ -191,7 +191,7 @@ def spans(pins, trunks):
 
 def tracks(pins, trunks, quiet=QUIET):
     """nets take the lowest track free over their stretch; a quiet net keeps the tracks on either
-    side of it empty over its stretch, and goes in first"""
+    side of it empty over its stretch, and two tracks between it and another quiet net"""
     stretches = spans(pins, trunks)
     taken = {}
 
@@ -204,8 +204,9 @@ def tracks(pins, trunks, quiet=QUIET):
     for net, (left, right) in order:
         loud = net not in quiet
         i = 0
-        while not (clear(i, left, right, False) and all(clear(j, left, right, loud) or j < 0
-                                                        for j in (i - 1, i + 1))):
+        while not (clear(i, left, right, False)
+                   and all(clear(j, left, right, loud) or j < 0 for j in (i - 1, i + 1))
+                   and (loud or all(clear(j, left, right, True) or j < 0 for j in (i - 2, i + 2)))):
             i += 1
         taken.setdefault(i, []).append((left, right, not loud))
         track[net] = i
@@ -249,7 +250,7 @@ def local(block, ports, band_top):
     return band_top - height
 
 
-ROW_P = 20.0
+ROW_P = 23.0
 BAND = ROW_P - 1.6
 SIDE_PORTS = {"VDD", "VSS", "VIN", "PHR", "PHI", "PHI_B", "PHH_B", "RMP_B", "RMP_LATE", "IREF",
               "VCAS", "VDUMG", "OUT", "vx", "bot", "src"}
@@ -419,11 +420,13 @@ taken = []
 trunks = {}
 
 
-# trunks keep 1.5 um apart, because long neighbours at the least space coupled several fF
-def free(x, net=None):
+# trunks keep 1.5 um apart, and 4 um from a quiet net's, because long neighbours at the least
+# space coupled several fF
+def free(x, net):
     if net in middle_nets and any(left < x < right for left, right in plate_columns):
         return False
-    return all(abs(x - t) > 0.65 for t in stubs) and all(abs(x - t) > 1.5 for t in taken)
+    return all(abs(x - t) > 0.65 for t in stubs) and all(
+        abs(x - t) > (4.0 if net in QUIET or other in QUIET else 1.5) for t, other in taken)
 
 
 for net in sorted(where, key=lambda n: -len(where[n])):
@@ -436,10 +439,10 @@ for net in sorted(where, key=lambda n: -len(where[n])):
         if free(x, net) and (twin is None or (free(2 * middle - x, twin) and abs(2 * middle - 2 * x) > 1.5)):
             break
     trunks[net] = x
-    taken.append(x)
+    taken.append((x, net))
     if twin:
         trunks[twin] = grid(2 * middle - x)
-        taken.append(trunks[twin])
+        taken.append((trunks[twin], twin))
 
 # rows from the bottom: sources, nmos, pmos, each with its channel above, then the capacitors
 # with a channel under each row
