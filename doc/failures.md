@@ -99,10 +99,10 @@ channels under the plates of the row below, and the dummies' VSS tracks in every
 that stay inside a block are now wired in the block's own channel, so both copies are wired alike.
 Each trunk is placed near its pins and the second side's trunks mirror the first's. The switches of
 VX and the steering sit at the inner end of each side, the dummies are joined in rings tied to VSS
-once, and VX, TP, TN, the bias lines and the source outputs get an empty track beside them. VX now
-carries about 37 fF of wire and det 9 fF, and the sides trip 1.5 mV apart. Open: the crossings are
-still about 7 ns later than on the schematic with estimated loads at tt, mostly from the wire on det,
-which the 1 uA starve current charges.
+once, and VX, TP, TN, the bias lines and the source outputs get an empty track beside them. At layout
+commit 5f13312 VX carries about 35 fF of wire and det 8 fF, and in vtc_block at tt the sides trip
+3 mV apart. Open: the crossings are still about 6.5 ns later than on the schematic with estimated
+loads at tt, mostly from the wire on det, which the 1 uA starve current charges.
 
 **TP kicked by RMP_B.** TP ran 45 um beside RMP_B (17 fF) to the steering at the far end of the side,
 and overshot VDD by 0.2 V in vtc_block. The steering moved to the inner end, next to the detector,
@@ -111,8 +111,14 @@ and TP has an empty track beside it.
 **Bias lines kicked through the wiring.** With the first extraction, vtc_bias at tt read a kick of
 6.8 mV on IREF and 22 mV on vcas at the ramp start, against 68 uV and 0.87 mV on the schematic:
 PHH_B ran beside vcas (15 fF) and RMP_B beside IREF (10 fF). With their own tracks the kick is
-0.59 mV on IREF and 2.9 mV on vcas. Open: what is left comes from crossings of switching nets with
-the bias wiring, about 1 fF each.
+0.42 mV on IREF and 3.2 mV on vcas (layout commit 5f13312). Open: what is left comes from crossings
+of switching nets with the bias wiring, about 1 fF each, and TP still couples 1.1 fF into IREF.
+
+**Bow of the extracted vtc.** At tt, vtc_sweep reads a bow of 37 ps on the extracted block (layout
+commit 5f13312) against 5.3 ps on the schematic with estimated loads, and an intermediate layout with
+TP closer to IREF read 61 ps. The early side's switching nets reach the lines that the late side
+still ramps from: TP couples 1.1 fF into IREF, each cascode drain 0.6 fF into vcas and each dummy
+node 0.6 fF into vdumg. Open: these nets need shields or more distance.
 
 **Timestep too small at the end of vtc_block.** On the extracted block at tt, vtc_block stopped with
 'Timestep too small' at 180 ns, its last point, after all its measures, and the run was voided.
