@@ -1,15 +1,26 @@
 LOGIC_RTL = rtl/phase_encoder.sv rtl/ring_counter.sv rtl/adc_logic.sv
 CORNERS = tt,ss_cold,ff_hot
 
-.PHONY: all tables logic gates test logic-test logic-report pytest convert signoff crossed step-down sign-mismatch clean
+.PHONY: all tables logic gates layout test logic-test logic-report pytest convert signoff crossed step-down sign-mismatch clean
 
-all: tables logic gates
+all: tables logic gates layout
 
 # gm/id and delay tables for sizing
 tables: build/tables/delay_tt.csv
 
 build/tables/delay_tt.csv: scripts/gmid_tables.py
 	python3 scripts/gmid_tables.py --out build/tables --corners $(CORNERS)
+
+# drawn blocks, as GDS for signoff; the PCells need KLayout's python module
+PYTHON_EXE ?= python3
+
+layout: build/layout/vtc.gds build/layout/gro.gds
+
+build/layout/gro.gds: layout/gro.py
+	$(PYTHON_EXE) layout/gro.py $@
+
+doc/gro_layout.png: build/layout/gro.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # logic for the co-simulation, a Verilator library loaded by d_cosim
 NGSPICE_SOURCES = $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngspice/scripts/src

@@ -29,13 +29,6 @@ xnxb OUTB OUTA xn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0
 xnra OUTA RING_RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ beats the hold pair while EN is low
 xnrb OUTB VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off, same drain load as xnra
 
-* wire loads
-cw_top top VSS 0.5f
-cw_ptop ptop VSS 0.5f
-cw_nbot nbot VSS 0.5f
-cw_bot bot VSS 0.5f
-cw_xp xp VSS 0.3f
-cw_xn xn VSS 0.3f
 .ends gro_stage
 
 * input load of a sg13g2_buf_1, on every phase that has no buffer
@@ -75,6 +68,4 @@ xd9 VDD VSS PH9 gro_dummy
 xd10 VDD VSS PH10 gro_dummy
 xd11 VDD VSS PH11 gro_dummy
 
-* wire loads
-cw_vr vr VSS 2f
 .ends gro

@@ -239,7 +239,8 @@ def draw_stage():
     rect(cell, NWELL, 0.99, 6.29, 5.84, 7.91)
     via_y = 6.27
     tracks["OUTA"] = via_y
-    tracks["OUTB"] = 5.6
+    tracks["OUTB"] = 5.3
+    ends = {"OUTA": [out_a], "OUTB": [out_b]}
     stub(cell, out_a, via_y, tracks["OUTA"])
     stub(cell, out_b, via_y, tracks["OUTB"])
 
@@ -262,7 +263,9 @@ def draw_stage():
         drain = sum(device.strips[1]) / 2
         middle = (device.bottom + device.top) / 2
         drop(cell, source, middle, 0.3)
-        stub(cell, drain, middle, tracks["OUTA" if device is nra else "OUTB"])
+        net = "OUTA" if device is nra else "OUTB"
+        stub(cell, drain, middle, tracks[net])
+        ends[net].append(drain)
     drop(cell, nrb.gate_x, nrb.gate_y, 0.3)
 
     # hold pair tails
@@ -282,10 +285,11 @@ def draw_stage():
     rect(cell, M1, RIGHT + 0.07, 13.85, ph.strips[1][1], 14.17)
 
     # cross-coupled hold devices
-    nxa = Mos(cell, "nmos", NCROSS, 10.6, 3.1, "top")
-    nxb = Mos(cell, "nmos", NCROSS, 13.1, 3.1, "top")
-    pxa = Mos(cell, "pmos", PCROSS, RIGHT, 13.2, "bottom")
-    pxb = Mos(cell, "pmos", PCROSS, 11.9, 13.2, "bottom")
+    # gate pads on the far side from the drain, to keep OUTA and OUTB stubs apart
+    nxa = Mos(cell, "nmos", NCROSS, 10.0, 3.1, "top", 9.64)
+    nxb = Mos(cell, "nmos", NCROSS, 11.6, 3.1, "top", 11.24)
+    pxa = Mos(cell, "pmos", PCROSS, RIGHT, 13.2, "bottom", RIGHT - 0.36)
+    pxb = Mos(cell, "pmos", PCROSS, 12.2, 13.2, "bottom", 11.84)
     for device in (nxa, nxb):
         device.terminal(0, 2.4, 2.72)
     rect(cell, M1, nt.strips[1][0], 2.4, nxb.strips[0][1], 2.72)
@@ -296,6 +300,8 @@ def draw_stage():
         drain = sum(device.strips[1]) / 2
         stub(cell, drain, (device.bottom + device.top) / 2, tracks[drain_net])
         stub(cell, device.gate_x, device.gate_y, tracks[gate_net])
+        ends[drain_net].append(drain)
+        ends[gate_net].append(device.gate_x)
 
     # gates onto their tracks
     for device, net in ((foot, "VBN"), (nen, "EN"), (pen, "EN_B"), (head, "VBP"),
@@ -306,8 +312,8 @@ def draw_stage():
 
     for net in ("VBN", "EN", "EN_B", "VBP", "RING_RST"):
         track(cell, tracks[net], *full)
-    track(cell, tracks["OUTA"], out_a - 0.15, max(nxb.gate_x, pxb.gate_x) + 0.15)
-    track(cell, tracks["OUTB"], out_b - 0.15, max(nxa.gate_x, pxa.gate_x, sum(nrb.strips[1]) / 2, sum(nxb.strips[1]) / 2) + 0.15)
+    for net in ("OUTA", "OUTB"):
+        track(cell, tracks[net], min(ends[net]) - 0.15, max(ends[net]) + 0.15)
 
     # phase pins, as second-metal spines reaching down to the phase channel
     pins = {"INA": 0.4, "INB": 4.68, "OUTA": out_a, "OUTB": out_b}
@@ -321,7 +327,7 @@ def draw_stage():
 # bias cell, left of the row, with the rppd share under it
 BIAS_WIDTH = 16.2
 ROW_ORDER = (0, 5, 1, 4, 2, 3)
-TRACK_PITCH = 0.6
+TRACK_PITCH = 1.2
 CHANNEL_TOP = -0.8
 
 
@@ -477,6 +483,7 @@ def draw_gro():
 
 
 if __name__ == "__main__":
-    os.makedirs("build/layout", exist_ok=True)
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/gro.gds"
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     lib.add(draw_gro())
-    lib.write_gds(sys.argv[1] if len(sys.argv) > 1 else "build/layout/gro.gds")
+    lib.write_gds(output)
