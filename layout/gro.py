@@ -184,14 +184,16 @@ def pad(cell, x, y):
 
 
 # stage cell
-STAGE_WIDTH = 16.2
+STAGE_WIDTH = 13.2
 LEFT = 1.3
 RIGHT = 8.6
+CROSS_A = 9.0
+CROSS_B = 10.6
+HOLD_X = 10.8
 VSS_RAIL = (0.0, 0.6)
 VDD_RAIL = (16.6, 17.2)
 WELL_BOTTOM = 9.71
-LANE_EN = 15.0
-LANE_EN_B = 15.6
+LANE_EN_B = 12.57
 
 
 def draw_stage():
@@ -268,40 +270,45 @@ def draw_stage():
         ends[net].append(drain)
     drop(cell, nrb.gate_x, nrb.gate_y, 0.3)
 
-    # hold pair tails
+    # hold pair: tails, then each cross device stacked like an inverter, n under p, so that
+    # its drain and gate reach the OUTA and OUTB tracks without long parallel stubs
     nt = Mos(cell, "nmos", NTAIL, RIGHT, 1.375, "top")
     nh = Mos(cell, "nmos", NHOLD, LANE_EN_B - 0.36 - 0.81, 1.375, "bottom", LANE_EN_B)
     nt.terminal(0, *VSS_RAIL)
     nh.terminal(0, *VSS_RAIL)
     nt.terminal(1, 2.4, 2.72)
     nh.terminal(1, 2.4, 2.72)
-    rect(cell, M1, nt.strips[1][0], 2.4, nh.strips[1][1], 2.72)
-    pt = Mos(cell, "pmos", PTAIL, RIGHT, 14.4, "top")
-    ph = Mos(cell, "pmos", PHOLD, LANE_EN - 0.36 - 0.81, 14.7, "top", LANE_EN)
-    pt.terminal(0, *VDD_RAIL)
-    ph.terminal(0, *VDD_RAIL)
-    pt.terminal(1, 13.85, 14.17)
-    ph.terminal(1, 13.85, 14.17)
-    rect(cell, M1, RIGHT + 0.07, 13.85, ph.strips[1][1], 14.17)
+    rect(cell, M1, min(nt.strips[1][0], CROSS_A + 0.07), 2.4, nh.strips[1][1], 2.72)
 
-    # cross-coupled hold devices
-    # gate pads on the far side from the drain, to keep OUTA and OUTB stubs apart
-    nxa = Mos(cell, "nmos", NCROSS, 10.0, 3.1, "top", 9.64)
-    nxb = Mos(cell, "nmos", NCROSS, 11.6, 3.1, "top", 11.24)
-    pxa = Mos(cell, "pmos", PCROSS, RIGHT, 13.2, "bottom", RIGHT - 0.36)
-    pxb = Mos(cell, "pmos", PCROSS, 12.2, 13.2, "bottom", 11.84)
-    for device in (nxa, nxb):
-        device.terminal(0, 2.4, 2.72)
-    rect(cell, M1, nt.strips[1][0], 2.4, nxb.strips[0][1], 2.72)
-    for device in (pxa, pxb):
-        device.terminal(0, 13.85, 14.17)
-    for device, drain_net, gate_net in ((nxa, "OUTA", "OUTB"), (nxb, "OUTB", "OUTA"),
-                                        (pxa, "OUTA", "OUTB"), (pxb, "OUTB", "OUTA")):
-        drain = sum(device.strips[1]) / 2
-        stub(cell, drain, (device.bottom + device.top) / 2, tracks[drain_net])
-        stub(cell, device.gate_x, device.gate_y, tracks[gate_net])
+    hold = {}
+    for side, x, drain_net, gate_net in (("a", CROSS_A, "OUTA", "OUTB"), ("b", CROSS_B, "OUTB", "OUTA")):
+        n = Mos(cell, "nmos", NCROSS, x, 3.1, "top", x - 0.36)
+        p = Mos(cell, "pmos", PCROSS, x, 4.6, "bottom", x - 0.36)
+        n.terminal(0, 2.4, 2.72)
+        p.terminal(0, 5.1, 5.42)
+        left = min(n.strips[1][0], p.strips[1][0])
+        right = max(n.strips[1][1], p.strips[1][1], left + 0.22)
+        rect(cell, M1, left, 3.25, right, 4.75)
+        rect(cell, M1, x - 0.51, n.gate_y, x - 0.21, p.gate_y)
+        drain = (left + right) / 2
+        stub(cell, drain, 4.75, tracks[drain_net])
+        stub(cell, x - 0.36, p.gate_y, tracks[gate_net])
         ends[drain_net].append(drain)
-        ends[gate_net].append(device.gate_x)
+        ends[gate_net].append(x - 0.36)
+        hold[side] = (n, p)
+    rect(cell, PSD, CROSS_A - 0.18, 4.3, CROSS_B + 1.0, 5.2)
+
+    pt = Mos(cell, "pmos", PTAIL, RIGHT, 6.1, "bottom", RIGHT - 0.36)
+    ph = Mos(cell, "pmos", PHOLD, HOLD_X, 6.1, "bottom")
+    pt.terminal(1, 5.1, 5.42)
+    ph.terminal(1, 5.1, 5.42)
+    rect(cell, M1, hold["a"][1].strips[0][0], 5.1, ph.strips[1][1], 5.42)
+    pt.terminal(0, 7.8, 8.12)
+    ph.terminal(0, 7.8, 8.12)
+    rect(cell, M1, RIGHT - 0.3, 7.8, ph.strips[0][1], 8.12)
+    rect(cell, M1, RIGHT - 0.3, 7.8, RIGHT + 0.3, VDD_RAIL[0])
+    rect(cell, PSD, RIGHT - 0.18, 5.8, ph.right + 0.18, 7.9)
+    rect(cell, NWELL, RIGHT - 0.6, 3.8, STAGE_WIDTH, WELL_BOTTOM + 0.1)
 
     # gates onto their tracks
     for device, net in ((foot, "VBN"), (nen, "EN"), (pen, "EN_B"), (head, "VBP"),
