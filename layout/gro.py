@@ -334,7 +334,7 @@ def draw_stage():
 # bias cell, left of the row, with the rppd share under it
 BIAS_WIDTH = 16.2
 ROW_ORDER = (0, 5, 1, 4, 2, 3)
-TRACK_PITCH = 1.2
+TRACK_PITCH = 1.8
 CHANNEL_TOP = -0.8
 
 
@@ -456,7 +456,7 @@ def draw_gro():
 
     for number, (index, span) in track_of.items():
         y = CHANNEL_TOP - TRACK_PITCH * index
-        track(top, y, *span)
+        track(top, y, *span, width=0.2)
         label(top, M3, f"PH{number}", span[0] + 0.15, y, size=0.2)
         for k, name in phases[number]:
             x = pin_x[k][name]
