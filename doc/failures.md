@@ -232,6 +232,35 @@ close to an edge at ss_cold, and the hold drift read 23.6 mV against 1.7 mV for 
 the same bench at the same corner. The capacitor was therefore not kept. It can go in once the hold pair resolves a stop
 in mid-edge quickly, because the line itself still has the impedance of a 3 to 5 uA diode.
 
+**First draw of the ring off the rules.** The first GDS from layout/gro.py had eight DRC rule
+groups failing in the kit's deck: bars that joined one terminal's strips ran 0.12 um from the ends of
+the other terminal's strips (M1.b), gate contacts placed left of a device sat off its poly bar
+(Cnt.g), the two merged input gate contacts formed a short contact bar (CntB.a1), single stacked vias
+left too little Metal2 (M2.d), and the implants of neighbouring PMOS and of abutted substrate taps
+left notches under 0.31 um (pSD.b). Bars now start 0.18 um past the active area, the poly bar
+reaches every gate contact, the input pair has one contact, stacked vias get a taller Metal2 pad,
+and one pSD shape covers each group of PMOS and each tap row. The ntap rows start 0.3 um inside
+their well (NW.e), and every coordinate is snapped to the 5 nm grid.
+
+**OUTA and OUTB shorted in the layout.** Moving the gate pads of the cross-coupled devices to the far
+side of each device put the Metal2 drain stub of one device over the gate stub of the next, and LVS
+reported PH0 to PH6 and the five other pairs shorted. The stubs are now placed so that stubs of
+opposite phases that share a height are at least 0.51 um apart.
+
+**Phase wire far above its estimate.** The starve current was sized with about 3 fF of wire on
+each phase. The first draw gave 15.6 to 22.5 fF per phase in the extracted netlist, about 10 fF of
+it between the two outputs of a stage, from the drain and gate stubs of the hold pair running side
+by side over 7 um to tracks 7 um away. The ring then took about 3.2 ns for one cycle of PH0 (gro_block,
+tt, commit e8ee9cb, extracted). The hold devices now sit beside the OUTA and OUTB tracks, each n device under
+its p device with gate and drain joined in first metal, the stage is 13.2 um wide instead of 16.2,
+and the phase channel has 0.2 um tracks at a 1.8 um pitch. Each phase now carries 8.4 to 10.1 fF,
+PH0 to PH6 coupling 1.8 fF, which is still about three times the estimate. One cycle of PH0 takes
+1.84, 2.39 and 1.73 ns at tt, ss_cold and ff_hot (gro_block, commit 4bf52e6, extracted) against
+1.10 ns at tt on the schematic, so the period row of signoff/gro.toml is pending. The starve current
+must be sized again for the drawn wire, or the stage drawn tighter. At tt and ss_cold the ring is
+now slow enough that the bench's ten-cycle period reaches past the 20 ns run window, and the
+figure it prints (2.91 and 4.46 ns) is not a period.
+
 ## tdc_gate
 
 **Name clash in the netlist.** The NOR2 named en and the EN driver both gave the device name xnenb.
