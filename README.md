@@ -107,6 +107,12 @@ The tests of the logic (Icarus) and of the measurement code (pytest), as CI runs
 
     make test
 
+The drawn blocks are written by `make layout` into build/layout, by short gdstk scripts in layout/
+that take their transistors and resistors from the kit's PCells. They run under $PYTHON_EXE, the
+Python that holds KLayout's module, with gdstk installed there from requirements.txt.
+`make doc/gro_layout.png` plots the ring (doc/gro_layout.png) with KLayout's module, and
+`signoff run signoff/gro.toml` signs the drawn ring off on its own.
+
 Runs outside CI, each a make target: `make crossed` (block benches at the crossed corners, from
 benches/crossed.toml), `make step-down` (the step bench with a 20 mV step down) and
 `make sign-mismatch` (the offset bench over 30 mismatch samples at ff_hot).
@@ -119,7 +125,8 @@ on every configuration in signoff/ and then `make test`.
 
 The project needs ngspice 45 (with OSDI and d_cosim), Verilator 5 and g++ for the co-simulated logic,
 Icarus Verilog 13 for the logic tests, Yosys with read_slang,
-the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and signoff.
+the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy, pytest and gdstk, KLayout's Python module in
+$PYTHON_EXE, and signoff.
 
 ## Files
 
@@ -129,6 +136,7 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and signoff.
 | benches/ | ngspice testbenches, one a row of the specification and one a block, the fixtures that the whole-channel benches and the vtc benches share, and the crossed-corner configuration |
 | rtl/ | the conversion logic in SystemVerilog |
 | measure/ | Python measurement of words, span, reversals, bow, step shift and test counts |
+| layout/ | layout scripts of the drawn blocks and the plot script |
 | scripts/ | gm/ID and delay tables, synthesis of the logic, gate netlist to SPICE |
 | tests/ | pytest tests, Icarus tests of the logic, planted faults, test inputs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
