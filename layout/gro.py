@@ -9,6 +9,7 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # device sizes, as in cells/gro.spice: (w, l, ng)
+# the rows of the stage are placed for these finger widths, so a wider finger needs its row moved
 HEAD = (27, 0.3, 9)
 PEN = (8, 0.13, 4)
 NEN = (3, 0.13, 2)
@@ -45,7 +46,6 @@ PIN_TYPE = 2
 
 KEEP = {ACTIV, POLY, CONT, M1, NWELL, PSD, (28, 0), (111, 0), (128, 0)}
 
-library = pya.Library.library_by_name("SG13_dev")
 pcell_layout = pya.Layout()
 pcell_layout.dbu = 0.001
 lib = gdstk.Library("gro", unit=1e-6, precision=1e-9)
