@@ -256,8 +256,11 @@ its p device with gate and drain joined in first metal, the stage is 13.2 um wid
 and the phase channel has 0.2 um tracks at a 1.8 um pitch. Each phase now carries 8.4 to 10.1 fF,
 PH0 to PH6 coupling 1.8 fF, which is still about three times the estimate. One cycle of PH0 takes
 1.84, 2.39 and 1.73 ns at tt, ss_cold and ff_hot (gro_block, commit 4bf52e6, extracted) against
-1.10 ns at tt on the schematic, so the period row of signoff/gro.toml is pending. The starve current
-must be sized again for the drawn wire, or the stage drawn tighter. At tt and ss_cold the ring is
+1.10, 1.48 and 0.98 ns on the schematic, so the period row of signoff/gro.toml is pending. In the
+channel the convert bench at tt gives the words 395, 453, 510, 514, 571 and 629 for -250 to +250 mV
+with the extracted ring, against 321, 415, 509, 515, 608 and 703 on the schematic (commit 4bf52e6),
+which leaves 234 codes of span against 382. The starve current must be sized again for the drawn
+wire, about 1.7 times the present current at the same stage delay, or the stage drawn tighter. At tt and ss_cold the ring is
 now slow enough that the bench's ten-cycle period reaches past the 20 ns run window, and the
 figure it prints (2.91 and 4.46 ns) is not a period.
 
