@@ -39,9 +39,11 @@ VIA1 = (19, 0)
 M2 = (10, 0)
 VIA2 = (29, 0)
 M3 = (30, 0)
+VIA3 = (49, 0)
+M4 = (50, 0)
 NWELL = (31, 0)
 PSD = (14, 0)
-TEXT = {M1: 25, M2: 25, M3: 25}
+TEXT = {M1: 25, M2: 25, M3: 25, M4: 25}
 PIN_TYPE = 2
 
 KEEP = {ACTIV, POLY, CONT, M1, NWELL, PSD, (28, 0), (111, 0), (128, 0)}
@@ -138,6 +140,12 @@ def via2(cell, x, y):
     rect(cell, VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     rect(cell, M2, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     rect(cell, M3, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def via3(cell, x, y):
+    rect(cell, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, M3, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, M4, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
 
 def stub(cell, x, y, y_track):
@@ -319,11 +327,15 @@ def draw_stage():
 
     for net in ("VBN", "EN", "EN_B", "VBP", "RING_RST"):
         track(cell, tracks[net], *full)
+    # the OUTB track runs on past the end of OUTA, so both outputs rise to the hops at the far end
+    tap_a = max(ends["OUTA"])
+    tap_b = tap_a + 0.76
+    ends["OUTB"].append(tap_b)
     for net in ("OUTA", "OUTB"):
         track(cell, tracks[net], min(ends[net]) - 0.15, max(ends[net]) + 0.15)
 
-    # phase pins, as second-metal spines reaching down to the phase channel
-    pins = {"INA": 0.4, "INB": 4.68, "OUTA": out_a, "OUTB": out_b}
+    # phase pins: inputs on first metal, outputs at the ends of their tracks
+    pins = {"INA": 0.4, "INB": 4.68, "OUTA": tap_a, "OUTB": tap_b}
     pin_top = {"INA": nia.gate_y, "INB": nib.gate_y, "OUTA": via_y, "OUTB": tracks["OUTB"]}
     via1(cell, pins["INA"], nia.gate_y)
     via1(cell, pins["INB"], nib.gate_y)
@@ -334,8 +346,7 @@ def draw_stage():
 # bias cell, left of the row, with the rppd share under it
 BIAS_WIDTH = 16.2
 ROW_ORDER = (0, 5, 1, 4, 2, 3)
-TRACK_PITCH = 1.8
-CHANNEL_TOP = -0.8
+DUMMY_SHIFT = 0.6
 
 
 def draw_bias(top, tracks):
@@ -390,7 +401,7 @@ def draw_bias(top, tracks):
 
 
 def dummy(top, x, y_top):
-    """A gro_dummy under the phase channel: its gate at x, its source and drain on the rails."""
+    """A gro_dummy under the VSS rail: its gate at x, its source and drain on the rails."""
     nmos = pcell("nmos", w=f"{NDUMMY[0]}u", l=f"{NDUMMY[1]}u", ng=1)
     pmos = pcell("pmos", w=f"{PDUMMY[0]}u", l=f"{PDUMMY[1]}u", ng=1)
     finger = sum(nmos[2][0]) / 2
@@ -437,48 +448,42 @@ def draw_gro():
         phases[k] = [(k, "OUTA"), (after, a_in)]
         phases[k + 6] = [(k, "OUTB"), (after, b_in)]
 
-    # channel tracks, packed so that no two overlap
-    rows = []
-    track_of = {}
-    for number in sorted(phases, key=lambda n: min(pin_x[s][p] for s, p in phases[n])):
-        xs = [pin_x[s][p] for s, p in phases[number]]
-        span = (min(xs) - 0.15, max(xs) + 0.15)
-        for index, end in enumerate(rows):
-            if end + 0.6 < span[0]:
-                rows[index] = span[1]
-                break
-        else:
-            index = len(rows)
-            rows.append(span[1])
-        track_of[number] = (index, span)
-    channel_bottom = CHANNEL_TOP - TRACK_PITCH * (len(rows) - 1)
-    dummy_top = channel_bottom - 0.6
+    # hops on fourth metal over the row, between the EN and EN_B tracks: the hops out of plain
+    # stages never overlap each other, nor do those out of mirrored ones, so four tracks serve,
+    # ordered so that a stage's two outputs sit two pitches apart
+    hop_y = {(0, "OUTA"): 8.5, (1, "OUTA"): 7.0, (0, "OUTB"): 11.5, (1, "OUTB"): 10.0}
+    mirrored = {k: position % 2 for position, k in enumerate(ROW_ORDER)}
+    for number, ((k, out), (after, into)) in phases.items():
+        y = hop_y[(mirrored[k], out)]
+        x_out = pin_x[k][out]
+        x_in = pin_x[after][into]
+        rect(top, M3, x_out - 0.1, pin_top[out], x_out + 0.1, y)
+        via3(top, x_out, y)
+        rect(top, M2, x_in - 0.1, pin_top[into], x_in + 0.1, y)
+        via2(top, x_in, y)
+        via3(top, x_in, y)
+        rect(top, M3, x_in - 0.15, y - 0.25, x_in + 0.15, y + 0.25)
+        rect(top, M4, min(x_in, x_out) - 0.15, y - 0.1, max(x_in, x_out) + 0.15, y + 0.1)
+        label(top, M4, f"PH{number}", x_in, y, size=0.2)
 
-    for number, (index, span) in track_of.items():
-        y = CHANNEL_TOP - TRACK_PITCH * index
-        track(top, y, *span, width=0.2)
-        label(top, M3, f"PH{number}", span[0] + 0.15, y, size=0.2)
-        for k, name in phases[number]:
-            x = pin_x[k][name]
-            low = y
-            if name.startswith("OUT") and number not in (0, 3):
-                vss, vdd, gate_y = dummy(top, x, dummy_top)
-                low = gate_y
-                via1(top, x, gate_y)
-            rect(top, M2, x - 0.1, low, x + 0.1, pin_top[name])
-            via2(top, x, y)
+        # dummy load just under the VSS rail, below the input it shares with the next stage
+        if number in (0, 3):
+            continue
+        inward = -1 if mirrored[after] else 1
+        x_dummy = x_in + inward * DUMMY_SHIFT
+        vss, vdd, gate_y = dummy(top, x_dummy, VSS_RAIL[1])
+        rect(top, M2, x_in - 0.1, gate_y, x_in + 0.1, pin_top[into])
+        rect(top, M2, min(x_in, x_dummy) - 0.1, gate_y - 0.1, max(x_in, x_dummy) + 0.1, gate_y + 0.1)
+        via1(top, x_dummy, gate_y)
 
-    # dummy rails, strapped to the row rails beyond the last stage
-    rect(top, M1, BIAS_WIDTH, vss[0], row_end + 1.6, vss[1])
+    # dummy VDD rail, strapped to the row rail beyond the last stage; the dummies share the row's VSS rail
     rect(top, M1, BIAS_WIDTH, vdd[0], row_end + 1.6, vdd[1])
-    tap(top, BIAS_WIDTH + 0.3, vss[0] + 0.12, row_end + 1.3, vss[1] - 0.12, True)
     tap(top, BIAS_WIDTH + 0.3, vdd[0] + 0.12, row_end + 1.3, vdd[1] - 0.12, False)
     rect(top, NWELL, BIAS_WIDTH, vdd[0] - 0.3, row_end + 1.6, gate_y - 0.09)
     rect(top, M1, row_end, VSS_RAIL[0], row_end + 1.6, VSS_RAIL[1])
     rect(top, M1, row_end, VDD_RAIL[0], row_end + 1.6, VDD_RAIL[1])
     rect(top, NWELL, row_end, WELL_BOTTOM, row_end + 1.6, 17.4)
     tap(top, row_end, 16.72, row_end + 1.3, 17.08, False)
-    drop(top, row_end + 0.5, sum(vss) / 2, sum(VSS_RAIL) / 2)
     drop(top, row_end + 1.1, sum(vdd) / 2, sum(VDD_RAIL) / 2)
 
     # ports
