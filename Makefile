@@ -33,18 +33,18 @@ build/logic/adc_logic_gates.v: scripts/synth_logic.tcl $(LOGIC_RTL)
 build/logic/adc_logic_gates.spice: build/logic/adc_logic_gates.v scripts/logic_to_spice.py
 	python3 scripts/logic_to_spice.py $< $@
 
-# layouts of the drawn blocks; the scripts use the kit's PCells, which need KLayout's python
+# drawn blocks, as GDS for signoff; the scripts use the kit's PCells, which need KLayout's python
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout: build/layout/vtc.gds build/layout/gro.gds
 
-build/layout/vtc.gds: layout/vtc.py
+build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/vtc.py $@
+	$(PYTHON_EXE) $< $@
 
 # plots of the drawn blocks for the documents, outside all
-doc/vtc_layout.png: build/layout/vtc.gds scripts/plot_layout.py
-	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # tests of the logic and of the measurement code
 test: logic-test pytest
