@@ -54,9 +54,14 @@ let thr = vsupply/2
 * period and stage delay
 meas tran prise2 when v(p0)=$&thr rise=2
 meas tran prise3 when v(p0)=$&thr rise=3
-meas tran prise12 when v(p0)=$&thr rise=12
-let period_ns = (prise12 - prise2)/10*1e9
-echo "period_ns = $&period_ns"
+* only rises while EN is high count, and fewer than five whole cycles leave the period unmeasured
+meas tran tdisable when v(en)=$&thr fall=1
+meas tran plast when v(p0)=$&thr rise=last from=0 to=$&tdisable
+let period_cycles = floor((plast - prise2)/(prise3 - prise2) + 0.5)
+let period_ns = (plast - prise2)/period_cycles*1e9
+if period_cycles ge 5
+  echo "period_ns = $&period_ns"
+end
 let rises = vector(12)
 let k = 0
 foreach node p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11

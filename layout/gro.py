@@ -10,14 +10,14 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 # device sizes, as in cells/gro.spice: (w, l, ng)
 # the rows of the stage are placed for these finger widths, so a wider finger needs its row moved
-HEAD = (27, 0.3, 9)
+HEAD = (33, 0.3, 11)
 PEN = (8, 0.13, 4)
 NEN = (3, 0.13, 2)
 FOOT = (6.75, 0.3, 9)
 PIN = (2, 0.13, 2)
 NIN = (1, 0.13, 1)
-PTAIL = (1.5, 0.3, 1)
-NTAIL = (0.375, 0.3, 1)
+PTAIL = (1.36, 0.3, 1)
+NTAIL = (0.28, 0.3, 1)
 PHOLD = (1.2, 0.13, 1)
 NHOLD = (0.6, 0.13, 1)
 PCROSS = (0.3, 0.13, 1)
@@ -25,9 +25,9 @@ NCROSS = (0.15, 0.13, 1)
 NRESET = (0.3, 0.13, 1)
 NDUMMY = (0.55, 0.13, 1)
 PDUMMY = (0.84, 0.13, 1)
-NDIODE = (0.27, 0.3, 1)
+NDIODE = (0.2, 0.3, 1)
 NSENSE = (0.3, 0.3, 1)
-PDIODE = (1.08, 0.3, 1)
+PDIODE = (0.98, 0.3, 1)
 RSHARE = (0.5, 14, 19)
 
 # layers
@@ -280,7 +280,7 @@ def draw_stage():
 
     # hold pair: tails, then each cross device stacked like an inverter, n under p, so that
     # its drain and gate reach the OUTA and OUTB tracks without long parallel stubs
-    nt = Mos(cell, "nmos", NTAIL, RIGHT, 1.375, "top")
+    nt = Mos(cell, "nmos", NTAIL, max(RIGHT, foot.right + 0.37), 1.375, "top")
     nh = Mos(cell, "nmos", NHOLD, LANE_EN_B - 0.36 - 0.81, 1.375, "bottom", LANE_EN_B)
     nt.terminal(0, *VSS_RAIL)
     nh.terminal(0, *VSS_RAIL)
@@ -314,7 +314,8 @@ def draw_stage():
     pt.terminal(0, 7.8, 8.12)
     ph.terminal(0, 7.8, 8.12)
     rect(cell, M1, RIGHT - 0.3, 7.8, ph.strips[0][1], 8.12)
-    rect(cell, M1, RIGHT - 0.3, 7.8, RIGHT + 0.3, VDD_RAIL[0])
+    strap = max(RIGHT, head.right + 0.5)
+    rect(cell, M1, strap - 0.2, 7.8, strap + 0.2, VDD_RAIL[0])
     rect(cell, PSD, RIGHT - 0.18, 5.8, ph.right + 0.18, 7.9)
     rect(cell, NWELL, RIGHT - 0.6, 3.8, STAGE_WIDTH, WELL_BOTTOM + 0.1)
 
