@@ -280,7 +280,7 @@ def draw_stage():
 
     # hold pair: tails, then each cross device stacked like an inverter, n under p, so that
     # its drain and gate reach the OUTA and OUTB tracks without long parallel stubs
-    nt = Mos(cell, "nmos", NTAIL, max(RIGHT, foot.right + 0.37), 1.375, "top")
+    nt = Mos(cell, "nmos", NTAIL, RIGHT, 1.375, "top")
     nh = Mos(cell, "nmos", NHOLD, LANE_EN_B - 0.36 - 0.81, 1.375, "bottom", LANE_EN_B)
     nt.terminal(0, *VSS_RAIL)
     nh.terminal(0, *VSS_RAIL)

@@ -264,6 +264,49 @@ wire, about 1.7 times the present current at the same stage delay, or the stage 
 now slow enough that the bench's ten-cycle period reaches past the 20 ns run window, and the
 figure it prints (2.91 and 4.46 ns) is not a period.
 
+**Phase wire still twice its estimate after the channel was dropped.** The hops now run on four
+Metal4 tracks over the row, between the EN and EN_B tracks, from the far ends of the OUTA and OUTB
+tracks of one stage to the input gates of the next. The hops out of plain stages never overlap one
+another, nor do those out of mirrored stages, and a stage's two hops sit two pitches (3 um) apart.
+The dummies sit just under the VSS rail and share it, each on an M2 riser down from the input it
+loads. Each phase now carries 6.1 to 8.2 fF of extracted wire, 1.15 to 1.44 fF of it between a
+stage's two outputs (`signoff extract signoff/gro.toml gro`, commit 8721c63), against 8.4 to 10.1 fF
+before, and one cycle of PH0 took 1.62 ns at tt before the resize below (gro_block, commit 88f3541,
+extracted). The rest lies inside the stage: the OUTA and OUTB tracks run side by side for about 9 um
+at 0.97 um pitch, and the M2 riser of each dummy runs 7.6 um down through the stage. PH0 and PH3,
+which have no dummy, carry 6.1 and 6.5 fF. Reaching 3 to 4 fF needs a narrower stage with the
+dummies inside it.
+
+**Metal3 area at the input via stacks.** The Via2 and Via3 stack on each input riser left a 0.3 by
+0.3 um Metal3 pad, under the 0.144 um² minimum (M3.d). The pad is now 0.5 um tall.
+
+**Footer not widened in the row.** An eleventh footer finger brings the footer's last drain strip
+within 0.13 um of the source bar of the hold pair above it (M1.b), and ten fingers of 0.825 um put
+the VBN poly bar within 0.13 um of the enable NMOS (Gat.b) and the drain bar too close to the source
+strips (M1.b). The footer keeps its nine 0.75 um fingers, and its share of the starve current rises
+through a narrower IRING diode (0.2 um against 0.27 um) instead. The header takes two more fingers,
+which moves the VDD strap of the hold pair to the right of the header.
+
+**Starve current raised by 1.35 and the period only by 1.1.** With the header at 33 um in eleven
+fingers, the bias diodes at 0.2 um (n) and 0.98 um (p) and the hold tails scaled with them, the
+nominal starve current is about 1.35 times the former one. One cycle of PH0 went from 1.62 to 1.47
+ns at tt and takes 1.98 ns at ss_cold and 1.40 ns at ff_hot, and the running current rose only from
+221 to 241 uA at tt (gro_block, commit 8721c63, extracted). During an edge the header and footer
+stay out of saturation, so the input devices and the enable devices set most of the edge current,
+and the period does not follow the starve current. The period change after a 20 mV step at ss_cold
+is 3.8% upwards and 4.2% downwards in gro_block against 3.6% on the first drawn ring. In the channel
+the convert bench gives spans of 293, 242 and 283 codes at tt, ss_cold and ff_hot, every word right
+(words 366 to 659, 391 to 633 and 371 to 654 for -250 to +250 mV, commit 8721c63, extracted ring),
+so the span at ss_cold is under the specification's 256 codes. The step bench at ss_cold moves the
+code by 4, or 1.65% of the 242-code span, with the ring period 4.2% shorter after the step (commit
+8721c63). Wider input PMOS cannot be placed without moving the row, because their ptop well already sits
+at the minimum 1.8 um from the header well.
+
+**Period read after the ring stopped.** gro_block took its period from the 2nd and 12th rising edges
+of PH0 wherever they fell, so once a cycle exceeded about 1.8 ns the 12th edge fell after EN went
+low at 23 ns and the figure was no period. The bench now takes the last rising edge before EN falls,
+counts whole cycles from the 2nd edge, and prints no period when fewer than five cycles fit.
+
 ## tdc_gate
 
 **Name clash in the netlist.** The NOR2 named en and the EN driver both gave the device name xnenb.
