@@ -274,7 +274,7 @@ stage's two outputs (`signoff extract signoff/gro.toml gro`, commit 8721c63), ag
 before, and one cycle of PH0 took 1.62 ns at tt before the resize below (gro_block, commit 88f3541,
 extracted). The rest lies inside the stage: the OUTA and OUTB tracks run side by side for about 9 um
 at 0.97 um pitch, and the M2 riser of each dummy runs 7.6 um down through the stage. PH0 and PH3,
-which have no dummy, carry 6.1 and 6.5 fF. Reaching 3 to 4 fF needs a narrower stage with the
+which have no dummy, carry 6.5 and 6.1 fF. Reaching 3 to 4 fF needs a narrower stage with the
 dummies inside it.
 
 **Metal3 area at the input via stacks.** The Via2 and Via3 stack on each input riser left a 0.3 by
