@@ -2,10 +2,10 @@
 .subckt gro_stage VDD VSS EN EN_B RING_RST VBP VBN INA INB OUTA OUTB
 
 * starve devices
-xhead top VBP VDD VDD sg13_lv_pmos w=33u l=0.3u ng=11 ad=5.61p as=6.12p pd=38.72u ps=42.24u $ about 170 uA at tt, wide for a low saturation voltage
+xhead top VBP VDD VDD sg13_lv_pmos w=27u l=0.3u ng=9 ad=4.59p as=5.1p pd=31.68u ps=35.2u $ about 120 uA at tt, wide for a low saturation voltage
 xpen ptop EN_B top VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=1.7p pd=9.36u ps=11.7u $ under 60 mV during an edge at tt
 xnen nbot EN bot VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u $ as xpen
-xfoot bot VBN VSS VSS sg13_lv_nmos w=6.75u l=0.3u ng=9 ad=1.1475p as=1.275p pd=9.72u ps=10.8u $ about 170 uA at tt
+xfoot bot VBN VSS VSS sg13_lv_nmos w=6.75u l=0.3u ng=9 ad=1.1475p as=1.275p pd=9.72u ps=10.8u $ about 120 uA at tt
 
 * inverters
 * the input pmos sit in their own well on ptop, which lowers their threshold at ss_cold
@@ -16,8 +16,8 @@ xnib OUTB INB nbot VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 
 * hold pair
 * the tails are switched fully on while EN is low, so the pair holds the phase against charge sharing
-xpt xp VBP VDD VDD sg13_lv_pmos w=1.36u l=0.3u ng=1 ad=0.4624p as=0.4624p pd=3.4u ps=3.4u $ about 5 uA while running
-xnt xn VBN VSS VSS sg13_lv_nmos w=0.28u l=0.3u ng=1 ad=0.0952p as=0.0952p pd=1.24u ps=1.24u $ about 5 uA while running
+xpt xp VBP VDD VDD sg13_lv_pmos w=1.5u l=0.3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ about 5 uA while running
+xnt xn VBN VSS VSS sg13_lv_nmos w=0.375u l=0.3u ng=1 ad=0.1275p as=0.1275p pd=1.43u ps=1.43u $ about 5 uA while running
 xph xp EN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xnh xn EN_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpxa OUTA OUTB xp VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ resolves a stage stopped in mid-edge at ss_cold
@@ -41,12 +41,12 @@ xpd VDD IN VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.
 
 * starve bias
 * the ring speeds up with vdd at a fixed starve current, so a share that rises with vdd is taken off IRING
-xndiode IRING IRING VSS VSS sg13_lv_nmos w=0.2u l=0.3u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u $ about 5 uA, 1/34 of a footer
+xndiode IRING IRING VSS VSS sg13_lv_nmos w=0.27u l=0.3u ng=1 ad=0.0918p as=0.0918p pd=1.22u ps=1.22u $ about 5 uA, 1/25 of a footer
 xrshare VDD vr VSS rppd w=0.5u l=14u b=19 $ about 150 kohm, 5 uA at tt
 xnsense vr vr VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xnsub IRING vr VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ takes the rppd share off IRING
-xnline VBP IRING VSS VSS sg13_lv_nmos w=0.2u l=0.3u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u $ copy of the diode into the pmos line
-xpdiode VBP VBP VDD VDD sg13_lv_pmos w=0.98u l=0.3u ng=1 ad=0.3332p as=0.3332p pd=2.64u ps=2.64u $ 1/34 of a header
+xnline VBP IRING VSS VSS sg13_lv_nmos w=0.27u l=0.3u ng=1 ad=0.0918p as=0.0918p pd=1.22u ps=1.22u $ copy of the diode into the pmos line
+xpdiode VBP VBP VDD VDD sg13_lv_pmos w=1.08u l=0.3u ng=1 ad=0.3672p as=0.3672p pd=2.84u ps=2.84u $ 1/25 of a header
 
 * stages, stage k drives PHk and PH(k+6)
 xs0 VDD VSS EN EN_B RING_RST VBP IRING PH5 PH11 PH0 PH6 gro_stage
