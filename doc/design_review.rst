@@ -142,9 +142,13 @@ target, the row of signoff/pending that holds it is named.
        test-mode count was 1.09 to 1.32 codes off.
      - blocks test_mode
      - The half-stage delay in tdc_gate is a starved inverter on the ring's own IRING and VBP
-       lines, placed on the second crossing and on WIN.
-     - gate_block prints the extension in stage delays, gate_count the count of a 50 ns window,
-       and the testmode bench half_stage_ps beside en_extra_max_ps; row test_mode
+       lines, placed on the second crossing and on WIN. The start of the ring kicked both lines,
+       so the period drifted by up to 7% across the window; each line now has 2 pF to its rail
+       through 500 ohm, and the bench takes the period as the mean over the window. EN still
+       extends 21 to 27 ps against half stages of 44 to 63 ps.
+     - gate_block prints the extension in stage delays, gate_count the count and the drift of a
+       50 ns window, and the testmode bench half_stage_ps beside en_extra_max_ps; row test_mode;
+       the short extension is listed in signoff/pending
    * - R16
      - Three of 30 offset samples sat near -17 mV with TP 1.2 ns late.
      - costs offset margin
@@ -170,8 +174,10 @@ target, the row of signoff/pending that holds it is named.
      - The operating point needed a shunt on every node and still failed at ff_hot.
      - blocks runs at corners and samples
      - The latches are precharged and cleared by RING_RST while CLK is low, LAT is a pulse, the
-       benches hold RST_N low at t=0 and the capture registers of the logic have a reset. The
-       whole channel still needs a 1 Gohm shunt and gmin stepping from the start.
+       benches hold RST_N low at t=0 and the capture registers of the logic have a reset. Probe
+       decks found ten nodes set by leakage alone (stack nodes in the TEST_Q flop, the vtc NOR,
+       two clkgen gates and ring stage 0); a nodeset of all ten converges without a shunt. They
+       have no state in the circuit yet, so the whole channel still needs a 1 Gohm shunt.
      - every whole-channel bench at every corner; signoff/pending lists the shunt
    * - R20
      - A conversion cost 80 to 90 s of CPU and CI took 45 minutes.
@@ -192,8 +198,11 @@ target, the row of signoff/pending that holds it is named.
    * - R23
      - Six stages in ring order give a long wrap-around wire and about 4 fF on each phase.
      - can block span extracted
-     - The phase wires are estimated at 3 fF each in adc_front for the interleaved order.
-     - span on the extracted gro, pending until gro is drawn
+     - The phase wires are estimated at 3 fF each in adc_front for the interleaved order. The
+       drawn ring (interleaved, every other stage mirrored) carries 6.1 to 8.2 fF a phase inside
+       the block, and its period misses 1.5 ns at ss_cold.
+     - gro.toml row period on the extracted ring; the channel runs the ring's schematic until the
+       stage is redrawn, listed in signoff/pending
    * - R24
      - At 40 s a conversion the benches alone passed the CI budget.
      - blocks the CI budget
@@ -211,4 +220,4 @@ target, the row of signoff/pending that holds it is named.
      - hides a span failure
      - The estimates of PH0 to PH11, EN, EN_B, IRING and VBP are in adc_front; gro keeps only
        its internal wire.
-     - span and test_mode on the extracted core, pending until gro is drawn
+     - the channel benches on the extracted vtc; the extracted gro waits for its resize

@@ -351,7 +351,10 @@ the convert bench gives spans of 293, 242 and 283 codes at tt, ss_cold and ff_ho
 so the span at ss_cold is under the specification's 256 codes. The step bench at ss_cold moves the
 code by 4, or 1.65% of the 242-code span, with the ring period 4.2% shorter after the step (commit
 8721c63). Wider input PMOS cannot be placed without moving the row, because their ptop well already sits
-at the minimum 1.8 um from the header well.
+at the minimum 1.8 um from the header well. The larger current was not kept: the ring is back at
+its former sizes in cells/gro.spice and layout/gro.py, because the half-stage replica in tdc_gate
+mirrors the former header and the test-mode rows were measured with it. The channel runs the
+ring's schematic until the stage itself is redrawn for its wire (signoff/pending, gro-in-channel).
 
 **Period read after the ring stopped.** gro_block took its period from the 2nd and 12th rising edges
 of PH0 wherever they fell, so once a cycle exceeded about 1.8 ns the 12th edge fell after EN went
