@@ -15,7 +15,7 @@ METAL = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
 VIA = {1: V1, 2: V2, 3: V3, 4: V4}
 
 PITCH = 0.7
-QUIET = {"p.vx", "n.vx", "TP", "TN", "p.src", "n.src", "IREF", "vcas", "vdumg", "nbias"}
+QUIET = {"vx", "p.vx", "n.vx", "TP", "TN", "p.src", "n.src", "IREF", "vcas", "vdumg", "nbias"}
 STUB = 0.3
 UNIT_CAP = 9.075
 
@@ -240,18 +240,20 @@ def channel(block, pins, y_bottom, trunks, reach, pitch=PITCH):
             reach.setdefault(net, []).append(ys[net])
 
 
-def local(block, ports, band_top):
+def local(block, ports, band_top, joined=()):
     """nets that stay inside a block get a channel of its own just under the pmos row, so every
-    copy of the block is wired alike; the rest leave by the block's pins"""
-    inner = [p for p in block.pins if p[3] not in ports]
-    block.pins = [p for p in block.pins if p[3] in ports]
+    copy of the block is wired alike; the rest leave by the block's pins. A joined net is tied
+    inside and leaves only by its pmos pins"""
+    inner = [p for p in block.pins if p[3] not in ports or p[3] in joined]
+    block.pins = [p for p in block.pins if p[3] in ports and (p[3] not in joined or p[1] > ROW_P - 1.0)]
     height = PITCH * tracks(inner, {})[1]
     channel(block, inner, band_top - height, {}, {})
     return band_top - height
 
 
-ROW_P = 23.0
+ROW_P = 27.0
 BAND = ROW_P - 1.6
+ROW_DETECTOR = 18.6
 SIDE_PORTS = {"VDD", "VSS", "VIN", "PHR", "PHI", "PHI_B", "PHH_B", "RMP_B", "RMP_LATE", "IREF",
               "VCAS", "VDUMG", "OUT", "vx", "bot", "src"}
 
@@ -260,10 +262,10 @@ SIDE_PORTS = {"VDD", "VSS", "VIN", "PHR", "PHI", "PHI_B", "PHH_B", "RMP_B", "RMP
 side = Block("vtc_side")
 row(side, "nmos", [
     ("xtgn", 30, 0.13, 10, "bot", "PHI", "VIN"),
-    ("xrst", 0.5, 0.13, 1, "vx", "PHR", "VSS"),
     ("xnorn1", 0.3, 0.13, 1, "gd", "RMP_B", "VSS"),
     ("xnorn2", 0.3, 0.13, 1, "gd", "OUT", "VSS"),
     ("xsteern", 0.3, 0.13, 1, "gx", "gd", "VSS"),
+    ("xrst", 0.5, 0.13, 1, "vx", "PHR", "VSS"),
 ], bulk="VSS")
 # the follower sits in a well of its own, tied to its source
 x, _ = row(side, "pmos", [("xfol", 4, 0.5, 1, "VSS", "VDUMG", "dummy")], y=ROW_P, bulk="dummy")
@@ -277,7 +279,7 @@ row(side, "pmos", [
     ("xnorp2", 0.6, 0.13, 1, "gd", "OUT", "nor"),
     ("xnorp1", 0.6, 0.13, 1, "nor", "RMP_B", "VDD"),
 ], x=x + 2.5, y=ROW_P, bulk="VDD")
-low = local(side, SIDE_PORTS, BAND)
+low = local(side, SIDE_PORTS, BAND, joined={"vx"})
 
 # starve line, detector and output buffer of one side; the detector's pmos stand over its
 # nmos, so det, rise and fall stay short
@@ -288,7 +290,7 @@ row(detector, "nmos", [
     ("xinvn", 0.3, 0.13, 1, "rise", "det", "VSS"),
     ("xbufn1", 0.3, 0.13, 1, "fall", "rise", "VSS"),
     ("xbufn2", 0.6, 0.13, 1, "OUT", "fall", "VSS"),
-], bulk="VSS")
+], y=ROW_DETECTOR, bulk="VSS")
 row(detector, "pmos", [
     ("xstarvefeed", 5.72, 4.7, 2, "nstarvefeed", "IREF", "VDD"),
     ("xstarvecas", 1.43, 0.5, 1, "starve", "VCAS", "nstarvefeed"),
@@ -299,7 +301,9 @@ row(detector, "pmos", [
     ("xbufp1", 0.6, 0.13, 1, "fall", "rise", "VDD"),
     ("xbufp2", 1.2, 0.13, 1, "OUT", "fall", "VDD"),
 ], y=ROW_P, bulk="VDD")
-low = min(low, local(detector, SIDE_PORTS, BAND))
+detector_band = local(detector, SIDE_PORTS, BAND)
+assert detector_band > ROW_DETECTOR + 2.7, detector_band
+low = min(low, detector_band)
 
 # bias lines and detector release
 bias = Block("vtc_bias")
@@ -452,9 +456,9 @@ y_sources = grid(-1.0 - height - 0.4 - max(p[1] for p in pins_sources))
 sources.place(top, x_sources, y_sources)
 pins_sources, top.pins = top.pins, []
 channels.append((pins_sources, max(p[1] for p in pins_sources) + 0.4, PITCH))
-y = max(p[1] for p in pins_n) + 0.4
+y = max(p[1] for p in pins_n if p[1] < ROW_DETECTOR - 1.0) + 0.4
 channels.append((pins_n, y, PITCH))
-assert y + PITCH * tracks(pins_n, trunks)[1] < low - 0.3, (y, low)
+assert y + PITCH * tracks(pins_n, trunks)[1] < min(low - 0.3, ROW_DETECTOR - 1.0), (y, low)
 y = max(p[1] for p in pins_p) + 0.4
 channels.append((pins_p, y, PITCH))
 y += PITCH * tracks(pins_p, trunks)[1]
