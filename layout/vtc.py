@@ -15,7 +15,7 @@ METAL = {1: M1, 2: M2, 3: M3, 4: M4, 5: M5}
 VIA = {1: V1, 2: V2, 3: V3, 4: V4}
 
 PITCH = 0.7
-QUIET = {"vx", "p.vx", "n.vx", "TP", "TN", "p.src", "n.src", "IREF", "vcas", "vdumg", "nbias"}
+QUIET = {"vx", "p.vx", "n.vx", "OUT", "TP", "TN", "p.src", "n.src", "IREF", "vcas", "vdumg", "nbias"}
 STUB = 0.3
 UNIT_CAP = 9.075
 
@@ -240,12 +240,14 @@ def channel(block, pins, y_bottom, trunks, reach, pitch=PITCH):
             reach.setdefault(net, []).append(ys[net])
 
 
-def local(block, ports, band_top, joined=()):
+def local(block, ports, band_top, joined=None):
     """nets that stay inside a block get a channel of its own just under the pmos row, so every
     copy of the block is wired alike; the rest leave by the block's pins. A joined net is tied
-    inside and leaves only by its pmos pins"""
+    inside and leaves only by the pins of one row, p or n"""
+    joined = joined or {}
     inner = [p for p in block.pins if p[3] not in ports or p[3] in joined]
-    block.pins = [p for p in block.pins if p[3] in ports and (p[3] not in joined or p[1] > ROW_P - 1.0)]
+    block.pins = [p for p in block.pins if p[3] in ports and (
+        p[3] not in joined or (p[1] > ROW_P - 1.0) == (joined[p[3]] == "p"))]
     height = PITCH * tracks(inner, {})[1]
     channel(block, inner, band_top - height, {}, {})
     return band_top - height
@@ -279,7 +281,8 @@ row(side, "pmos", [
     ("xnorp2", 0.6, 0.13, 1, "gd", "OUT", "nor"),
     ("xnorp1", 0.6, 0.13, 1, "nor", "RMP_B", "VDD"),
 ], x=x + 2.5, y=ROW_P, bulk="VDD")
-low = local(side, SIDE_PORTS, BAND, joined={"vx"})
+# vx leaves upwards only, TP and TN downwards only, away from IREF
+low = local(side, SIDE_PORTS, BAND, joined={"vx": "p", "OUT": "n"})
 
 # starve line, detector and output buffer of one side; the detector's pmos stand over its
 # nmos, so det, rise and fall stay short
@@ -301,7 +304,7 @@ row(detector, "pmos", [
     ("xbufp1", 0.6, 0.13, 1, "fall", "rise", "VDD"),
     ("xbufp2", 1.2, 0.13, 1, "OUT", "fall", "VDD"),
 ], y=ROW_P, bulk="VDD")
-detector_band = local(detector, SIDE_PORTS, BAND)
+detector_band = local(detector, SIDE_PORTS, BAND, joined={"OUT": "n"})
 assert detector_band > ROW_DETECTOR + 2.7, detector_band
 low = min(low, detector_band)
 
@@ -349,13 +352,13 @@ def side_nets(prefix, vin, out):
     return nets
 
 
-# sides mirrored about the middle, the detectors between them in one orientation
+# the second side and its detector mirror the first, so both sides' nets run alike
 x = 0.0
 side.place(top, x, 0, side_nets("p", "VINP", "TP"))
 x += side.width + 1.5
 detector.place(top, x, 0, side_nets("p", "VINP", "TP"))
 x += detector.width + 1.5
-detector.place(top, x, 0, side_nets("n", "VINN", "TN"))
+detector.place(top, x, 0, side_nets("n", "VINN", "TN"), mirror=True)
 x += detector.width + 1.5
 side.place(top, x, 0, side_nets("n", "VINN", "TN"), mirror=True)
 middle = grid((x + side.width) / 2)
@@ -434,9 +437,9 @@ def free(x, net):
 
 
 for net in sorted(where, key=lambda n: -len(where[n])):
-    if net in trunks or (count[net] < 2 and net not in PORTS) or net.startswith("n."):
+    if net in trunks or (count[net] < 2 and net not in PORTS) or net.startswith("n.") or net == "TN":
         continue
-    twin = "n." + net[2:] if net.startswith("p.") else None
+    twin = "n." + net[2:] if net.startswith("p.") else {"TP": "TN"}.get(net)
     want = grid(sum(where[net]) / len(where[net]))
     for step in range(4000):
         x = grid(want + 0.05 * (step // 2) * (1 if step % 2 else -1))
