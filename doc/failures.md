@@ -101,8 +101,32 @@ Each trunk is placed near its pins and the second side's trunks mirror the first
 VX and the steering sit at the inner end of each side, the dummies are joined in rings tied to VSS
 once, and VX, TP, TN, the bias lines and the source outputs get an empty track beside them. At layout
 commit 5f13312 VX carries about 35 fF of wire and det 8 fF, and in vtc_block at tt the sides trip
-3 mV apart. Open: the crossings are still about 6.5 ns later than on the schematic with estimated
-loads at tt, mostly from the wire on det, which the 1 uA starve current charges.
+3 mV apart. The crossings were then still about 6.5 ns later than on the schematic with estimated
+loads at tt, mostly from the wire on det, which the 1 uA starve current charges (next entry).
+
+**Detector slow on the extracted vtc.** At layout commit 5f13312 det carried 8.4 fF of wire against
+the 1 fF estimate. The detector's NMOS row stood under the channel of the whole block, so det climbed
+17 um of Metal2 across that channel to reach the detector's PMOS. The detector's NMOS row now sits
+above the block's NMOS channel, directly under the detector's own channel, and the PMOS rows moved
+up 4 um to make room. det carries 4.0 and 4.1 fF of wire on the two sides (layout commit 3f857c3),
+and in vtc_block at tt the crossings come at 36.6 and 18.6 ns against 39.3 and 21.3 ns before. The
+rest of det's wire is the Metal2 from the PMOS drains, which leave at the top of the devices, over
+the detector PMOS to the channel under them. Open: the crossings are still 3.7 ns later than on the
+schematic. The trip, 0.303 V below VDD against 0.319 V, accounts for about 1.2 ns of it at the
+slope of 13.85 mV/ns. VX still carries 32 to 34 fF of wire, mostly in the array and its trunk, and
+its share of the rest was not separated.
+
+**Sides tripping apart on the extracted vtc.** In vtc_block at tt the p side tripped 3.2 mV above
+the n side (layout commit 5f13312). A copy of the bench with a second conversion whose inputs are
+exchanged showed the p side higher whichever side fired first (3.6 and 4.8 mV), so the wiring and not
+the order caused it. The two detectors were placed in one orientation, so TP ran 52 um to its side's
+steering while TN ran 15 um, and TP carried 20.3 fF against 13.6 fF for TN, the p side's VX reached
+its detector by a longer path, and TP coupled 1.0 fF into VX against 0.55 fF from TN. The second
+detector now mirrors the first, TP and TN are joined inside their blocks and leave only by the
+NMOS channel, and VX is joined inside its side and leaves only by the PMOS channel. TP and TN carry
+18.3 and 18.0 fF, each couples 0.58 fF into its own VX, and the sides trip 1.6 mV apart (vtc_block,
+tt, layout commit 3f857c3). Open: the sources row and the bias block are not mirrored, so the n
+side's VX still carries 2 fF more than the p side's.
 
 **TP kicked by RMP_B.** TP ran 45 um beside RMP_B (17 fF) to the steering at the far end of the side,
 and overshot VDD by 0.2 V in vtc_block. The steering moved to the inner end, next to the detector,
@@ -111,14 +135,21 @@ and TP has an empty track beside it.
 **Bias lines kicked through the wiring.** With the first extraction, vtc_bias at tt read a kick of
 6.8 mV on IREF and 22 mV on vcas at the ramp start, against 68 uV and 0.87 mV on the schematic:
 PHH_B ran beside vcas (15 fF) and RMP_B beside IREF (10 fF). With their own tracks the kick is
-0.42 mV on IREF and 3.2 mV on vcas (layout commit 5f13312). Open: what is left comes from crossings
-of switching nets with the bias wiring, about 1 fF each, and TP still couples 1.1 fF into IREF.
+0.42 mV on IREF and 3.2 mV on vcas (layout commit 5f13312). TP then still coupled 1.1 fF into IREF,
+where TP's track ran beside IREF's in the PMOS channel. TP and TN now leave their blocks only by the
+NMOS channel, which IREF does not use, and the kick on IREF is 0.34 mV (vtc_bias, tt, layout commit
+3f857c3). The kick on vcas is 3.3 mV. Open: what is left comes from crossings of switching nets with
+the bias wiring, 0.2 to 0.8 fF each (PHH_B into IREF, the cascode drains, TN and the bottom plates
+into vcas, the dummy nodes and rmp_late into vdumg), which no grounded track yet separates.
 
 **Bow of the extracted vtc.** At tt, vtc_sweep reads a bow of 37 ps on the extracted block (layout
 commit 5f13312) against 5.3 ps on the schematic with estimated loads, and an intermediate layout with
 TP closer to IREF read 61 ps. The early side's switching nets reach the lines that the late side
 still ramps from: TP couples 1.1 fF into IREF, each cascode drain 0.6 fF into vcas and each dummy
-node 0.6 fF into vdumg. Open: these nets need shields or more distance.
+node 0.6 fF into vdumg. With TP off IREF, the sides mirrored and det lighter, vtc_sweep reads a bow
+of 20.4, 27.8 and 16.4 ps and a step of 77, -17 and 107 ps at tt, ss_cold and ff_hot (layout commit
+3f857c3), against 37.3 and 102 ps at tt before. Open: the bow is still about four times the
+schematic's at tt, and the couplings into vcas and vdumg need shields or more distance.
 
 **Timestep too small at the end of vtc_block.** On the extracted block at tt, vtc_block stopped with
 'Timestep too small' at 180 ns, its last point, after all its measures, and the run was voided.
@@ -127,7 +158,12 @@ vtc_block at tt shows the same stop. Open for signoff/adc.toml.
 
 **Operating point of the channel lost.** The first convert run on the extracted vtc failed its
 operating point (gmin and source stepping) and the transient's own operating point. The run after
-the bias and source tracks were separated converged by source stepping. The cause was not found.
+the bias and source tracks were separated converged by source stepping at tt. At ff_hot the convert
+deck with the extracted vtc fails its operating point after gmin and source stepping and then the
+transient's own operating point. It does so with layout commit 3f857c3 and, in a copy of the deck
+that runs the operating point alone, with the extraction of layout commit e1aed00, so the whole
+channel has not been converted at ff_hot on the extracted vtc. The wiring adds only capacitors, which do not enter the operating point, so
+the cause is numerical and was not found. Open.
 
 ## gro
 
