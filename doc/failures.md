@@ -125,8 +125,10 @@ its detector by a longer path, and TP coupled 1.0 fF into VX against 0.55 fF fro
 detector now mirrors the first, TP and TN are joined inside their blocks and leave only by the
 NMOS channel, and VX is joined inside its side and leaves only by the PMOS channel. TP and TN carry
 18.3 and 18.0 fF, each couples 0.58 fF into its own VX, and the sides trip 1.6 mV apart (vtc_block,
-tt, layout commit 3f857c3). Open: the sources row and the bias block are not mirrored, so the n
-side's VX still carries 2 fF more than the p side's.
+tt, layout commit 3f857c3), 1.7 mV with the inputs exchanged. Open: the NMOS channel is not mirrored,
+and TP couples 1.7 fF into the p side's bottom plate against 0.2 fF from TN into the n side's, which
+would kick the p side's VX as TP rises. The sources row and the bias block are not mirrored either,
+so the n side's VX carries 2 fF more wire than the p side's.
 
 **TP kicked by RMP_B.** TP ran 45 um beside RMP_B (17 fF) to the steering at the far end of the side,
 and overshot VDD by 0.2 V in vtc_block. The steering moved to the inner end, next to the detector,
