@@ -255,6 +255,7 @@ def local(block, ports, band_top, joined=None):
 
 ROW_P = 27.0
 BAND = ROW_P - 1.6
+# the detector's nmos sit above the block's nmos channel, right under their own, so det stays short
 ROW_DETECTOR = 18.6
 SIDE_PORTS = {"VDD", "VSS", "VIN", "PHR", "PHI", "PHI_B", "PHH_B", "RMP_B", "RMP_LATE", "IREF",
               "VCAS", "VDUMG", "OUT", "vx", "bot", "src"}
