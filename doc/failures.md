@@ -109,7 +109,9 @@ the 1 fF estimate. The detector's NMOS row stood under the channel of the whole 
 17 um of Metal2 across that channel to reach the detector's PMOS. The detector's NMOS row now sits
 above the block's NMOS channel, directly under the detector's own channel, and the PMOS rows moved
 up 4 um to make room. det carries 4.0 and 4.1 fF of wire on the two sides (layout commit 3f857c3),
-and in vtc_block at tt the crossings come at 36.6 and 18.6 ns against 39.3 and 21.3 ns before. The
+and in vtc_block at tt the crossings come at 36.6 and 18.6 ns against 39.3 and 21.3 ns before. In
+the whole channel's convert the latest crossing comes 38.0 ns after the clock at tt (40.7 ns before)
+and 36.2 ns at ss_cold, with no bad code at either corner. The
 rest of det's wire is the Metal2 from the PMOS drains, which leave at the top of the devices, over
 the detector PMOS to the channel under them. Open: the crossings are still 3.7 ns later than on the
 schematic. The trip, 0.303 V below VDD against 0.319 V, accounts for about 1.2 ns of it at the
