@@ -220,4 +220,5 @@ target, the row of signoff/pending that holds it is named.
      - hides a span failure
      - The estimates of PH0 to PH11, EN, EN_B, IRING and VBP are in adc_front; gro keeps only
        its internal wire.
-     - the channel benches on the extracted vtc; the extracted gro waits for its resize
+     - signoff/vtc.toml and signoff/gro.toml on the drawn blocks; the channel benches still run
+       their schematics, for the reasons listed in signoff/pending

@@ -97,6 +97,38 @@ in the channel.
 Runs outside CI are recorded in doc/corner_runs.md: the block benches at the crossed corners, the
 step bench with a step down, and SIGN against the crossing order over 30 mismatch samples at ff_hot.
 
+## Layout
+
+vtc and gro are drawn by layout/vtc.py and layout/gro.py, short gdstk scripts that take their
+transistors, resistors and MIM capacitors from the kit's PCells. Each block is signed off on its own
+by signoff/vtc.toml or signoff/gro.toml: DRC with the kit's KLayout deck, LVS against
+cells/vtc.spice or cells/gro.spice, capacitance extraction, one row of the block alone and a planted
+layout fault that LVS must catch.
+
+In the vtc the sampling capacitors are four 125 fF units a side in a common-centroid array (ABBA
+over BAAB) inside a ring of 16 dummy units, and both ramp sources and the master share one
+common-centroid row with dummies at both ends. One side is drawn once and placed twice, mirrored,
+and so is the detector. The ring is one stage cell placed six times in the order 0, 5, 1, 4, 2, 3,
+every other cell mirrored, with the bias and the resistor share at one end.
+
+| Block | Area | Extracted wire | DRC, LVS | Own row | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|---|
+| vtc | 32,228 um2 | 818 fF | pass | ramp_slope, 11 to 17 mV/ns | 13.85 | 12.27 | 15.69 | met |
+| gro | 3,310 um2 | 230 fF, 6.1 to 8.2 fF a phase | pass | period, 1.0 to 1.5 ns | 1.62 | 2.12 | 1.54 | missed |
+| gro | | | | hold_drift, at most 20 mV | 0.97 | 1.42 | 0.30 | met |
+
+The figures come from `signoff run signoff/vtc.toml` and `signoff run signoff/gro.toml` at the merge
+of the drawn blocks. The ring's phases carry about twice the 3 fF of wire that its starve current was
+sized for, so the drawn ring is slow, and a starve current raised 1.35 times shortened the period by
+only 10%. On the extracted vtc the channel converts every word right at tt and ss_cold (spans of
+386 and 325 codes, convert), but finds no operating point at ff_hot. The benches of the channel
+therefore still simulate the schematics of both blocks, which no longer hold the estimated wire
+inside the blocks, and both items stand in signoff/pending.
+
+![vtc layout](doc/vtc_layout.png)
+
+![gro layout](doc/gro_layout.png)
+
 ## Running
 
 Everything is built from source by make. The channel at the typical corner, with its codes:
