@@ -78,6 +78,97 @@ to VDD held them near VDD, and only the 5 uA reference and a 1 uA sink pulled th
 cascode was removed, so the bias follows from IREF alone. The bias still takes about 100 ns to settle
 after a fast supply ramp.
 
+**Layout first runs.** The first DRC run of layout/vtc.py found off-grid capacitor placements (half
+of 9.075 um is off the 5 nm grid), lone Metal3 and Metal4 pads under the minimum area, PMOS more than
+20 um from a well tie inside a ten-finger mirror (LU.a) and TopMetal1 notches. LVS found the
+decoupling capacitors unconnected, because the larger PCells start their TopMetal1 plate further in
+than the 125 fF unit. Placements are now snapped to the grid, pads are at least 0.6 um long, a tie
+goes in before any device that would lie over 15 um from one, and the TopMetal1 tabs reach 1 um into
+the plate.
+
+**Both arrays merged in LVS.** With the array's rows led into one channel between them, the stubs of
+the row above and the row below landed at the same x and joined the two sides' plates. The plates led
+up now leave 1.5 um off the middle of the unit, and the bottom-plate tabs 3 um.
+
+**Extracted vtc slow and unbalanced.** The first layout, with every trunk at the block's left edge,
+put 108 and 170 fF of wire on the two sides' VX. An uncommitted second version, with trunks near their
+pins, still put about 62 fF on VX and 10 to 12 fF on det, and in vtc_block at tt on its extraction the
+crossings came 15 ns late and the two sides tripped 24 mV apart, because the second side's detector
+carried more wire. The causes were long tracks, a VX track running beside PHR for 80 um, the array's
+channels under the plates of the row below, and the dummies' VSS tracks in every array channel. Nets
+that stay inside a block are now wired in the block's own channel, so both copies are wired alike.
+Each trunk is placed near its pins and the second side's trunks mirror the first's. The switches of
+VX and the steering sit at the inner end of each side, the dummies are joined in rings tied to VSS
+once, and VX, TP, TN, the bias lines and the source outputs get an empty track beside them. At layout
+commit 5f13312 VX carries about 35 fF of wire and det 8 fF, and in vtc_block at tt the sides trip
+3 mV apart. The crossings were then still about 6.5 ns later than on the schematic with estimated
+loads at tt, mostly from the wire on det, which the 1 uA starve current charges (next entry).
+
+**Detector slow on the extracted vtc.** At layout commit 5f13312 det carried 8.4 fF of wire against
+the 1 fF estimate. The detector's NMOS row stood under the channel of the whole block, so det climbed
+17 um of Metal2 across that channel to reach the detector's PMOS. The detector's NMOS row now sits
+above the block's NMOS channel, directly under the detector's own channel, and the PMOS rows moved
+up 4 um to make room. det carries 4.0 and 4.1 fF of wire on the two sides (layout commit 3f857c3),
+and in vtc_block at tt the crossings come at 36.6 and 18.6 ns against 39.3 and 21.3 ns before. In
+the whole channel's convert the latest crossing comes 38.0 ns after the clock at tt (40.7 ns before)
+and 36.2 ns at ss_cold, with no bad code at either corner. The
+rest of det's wire is the Metal2 from the PMOS drains, which leave at the top of the devices, over
+the detector PMOS to the channel under them. Open: the crossings are still 3.7 ns later than on the
+schematic. The trip, 0.303 V below VDD against 0.319 V, accounts for about 1.2 ns of it at the
+slope of 13.85 mV/ns. VX still carries 32 to 34 fF of wire, mostly in the array and its trunk, and
+its share of the rest was not separated.
+
+**Sides tripping apart on the extracted vtc.** In vtc_block at tt the p side tripped 3.2 mV above
+the n side (layout commit 5f13312). A copy of the bench with a second conversion whose inputs are
+exchanged showed the p side higher whichever side fired first (3.6 and 4.8 mV), so the wiring and not
+the order caused it. The two detectors were placed in one orientation, so TP ran 52 um to its side's
+steering while TN ran 15 um, and TP carried 20.3 fF against 13.6 fF for TN, the p side's VX reached
+its detector by a longer path, and TP coupled 1.0 fF into VX against 0.55 fF from TN. The second
+detector now mirrors the first, TP and TN are joined inside their blocks and leave only by the
+NMOS channel, and VX is joined inside its side and leaves only by the PMOS channel. TP and TN carry
+18.3 and 18.0 fF, each couples 0.58 fF into its own VX, and the sides trip 1.6 mV apart (vtc_block,
+tt, layout commit 3f857c3), 1.7 mV with the inputs exchanged. Open: the NMOS channel is not mirrored,
+and TP couples 1.7 fF into the p side's bottom plate against 0.2 fF from TN into the n side's, which
+would kick the p side's VX as TP rises. The sources row and the bias block are not mirrored either,
+so the n side's VX carries 2 fF more wire than the p side's.
+
+**TP kicked by RMP_B.** TP ran 45 um beside RMP_B (17 fF) to the steering at the far end of the side,
+and overshot VDD by 0.2 V in vtc_block. The steering moved to the inner end, next to the detector,
+and TP has an empty track beside it.
+
+**Bias lines kicked through the wiring.** With the first extraction, vtc_bias at tt read a kick of
+6.8 mV on IREF and 22 mV on vcas at the ramp start, against 68 uV and 0.87 mV on the schematic:
+PHH_B ran beside vcas (15 fF) and RMP_B beside IREF (10 fF). With their own tracks the kick is
+0.42 mV on IREF and 3.2 mV on vcas (layout commit 5f13312). TP then still coupled 1.1 fF into IREF,
+where TP's track ran beside IREF's in the PMOS channel. TP and TN now leave their blocks only by the
+NMOS channel, which IREF does not use, and the kick on IREF is 0.34 mV (vtc_bias, tt, layout commit
+3f857c3). The kick on vcas is 3.3 mV. Open: what is left comes from crossings of switching nets with
+the bias wiring, 0.2 to 0.8 fF each (PHH_B into IREF, the cascode drains, TN and the bottom plates
+into vcas, the dummy nodes and rmp_late into vdumg), which no grounded track yet separates.
+
+**Bow of the extracted vtc.** At tt, vtc_sweep reads a bow of 37 ps on the extracted block (layout
+commit 5f13312) against 5.3 ps on the schematic with estimated loads, and an intermediate layout with
+TP closer to IREF read 61 ps. The early side's switching nets reach the lines that the late side
+still ramps from: TP couples 1.1 fF into IREF, each cascode drain 0.6 fF into vcas and each dummy
+node 0.6 fF into vdumg. With TP off IREF, the sides mirrored and det lighter, vtc_sweep reads a bow
+of 20.4, 27.8 and 16.4 ps and a step of 77, -17 and 107 ps at tt, ss_cold and ff_hot (layout commit
+3f857c3), against 37.3 and 102 ps at tt before. Open: the bow is still about four times the
+schematic's at tt, and the couplings into vcas and vdumg need shields or more distance.
+
+**Timestep too small at the end of vtc_block.** On the extracted block at tt, vtc_block stopped with
+'Timestep too small' at 180 ns, its last point, after all its measures, and the run was voided.
+signoff/vtc.toml integrates with method=gear, which runs through. The channel configuration's
+vtc_block at tt shows the same stop. Open for signoff/adc.toml.
+
+**Operating point of the channel lost.** The first convert run on the extracted vtc failed its
+operating point (gmin and source stepping) and the transient's own operating point. The run after
+the bias and source tracks were separated converged by source stepping at tt. At ff_hot the convert
+deck with the extracted vtc fails its operating point after gmin and source stepping and then the
+transient's own operating point. It does so with layout commit 3f857c3 and, in a copy of the deck
+that runs the operating point alone, with the extraction of layout commit e1aed00, so the whole
+channel has not been converted at ff_hot on the extracted vtc. The wiring adds only capacitors, which do not enter the operating point, so
+the cause is numerical and was not found. Open.
+
 ## gro
 
 **Ring too slow with small input devices.** The starve NMOS stayed in triode at a VDS of 0.12 V. One
@@ -231,6 +322,84 @@ codes at tt, ss_cold and ff_hot, against -0.40, +0.10 and -1.39 for the present 
 close to an edge at ss_cold, and the hold drift read 23.6 mV against 1.7 mV for the present ring in
 the same bench at the same corner. The capacitor was therefore not kept. It can go in once the hold pair resolves a stop
 in mid-edge quickly, because the line itself still has the impedance of a 3 to 5 uA diode.
+
+**First draw of the ring off the rules.** The first GDS from layout/gro.py had eight DRC rule
+groups failing in the kit's deck: bars that joined one terminal's strips ran 0.12 um from the ends of
+the other terminal's strips (M1.b), gate contacts placed left of a device sat off its poly bar
+(Cnt.g), the two merged input gate contacts formed a short contact bar (CntB.a1), single stacked vias
+left too little Metal2 (M2.d), and the implants of neighbouring PMOS and of abutted substrate taps
+left notches under 0.31 um (pSD.b). Bars now start 0.18 um past the active area, the poly bar
+reaches every gate contact, the input pair has one contact, stacked vias get a taller Metal2 pad,
+and one pSD shape covers each group of PMOS and each tap row. The ntap rows start 0.3 um inside
+their well (NW.e), and every coordinate is snapped to the 5 nm grid.
+
+**OUTA and OUTB shorted in the layout.** Moving the gate pads of the cross-coupled devices to the far
+side of each device put the Metal2 drain stub of one device over the gate stub of the next, and LVS
+reported PH0 to PH6 and the five other pairs shorted. The stubs are now placed so that stubs of
+opposite phases that share a height are at least 0.51 um apart.
+
+**Phase wire far above its estimate.** The starve current was sized with about 3 fF of wire on
+each phase. The first draw gave 15.6 to 22.5 fF per phase in the extracted netlist, about 10 fF of
+it between the two outputs of a stage, from the drain and gate stubs of the hold pair running side
+by side over 7 um to tracks 7 um away. The ring then took about 3.2 ns for one cycle of PH0 (gro_block,
+tt, commit e8ee9cb, extracted). The hold devices now sit beside the OUTA and OUTB tracks, each n device under
+its p device with gate and drain joined in first metal, the stage is 13.2 um wide instead of 16.2,
+and the phase channel has 0.2 um tracks at a 1.8 um pitch. Each phase now carries 8.4 to 10.1 fF,
+PH0 to PH6 coupling 1.8 fF, which is still about three times the estimate. One cycle of PH0 takes
+1.84, 2.39 and 1.73 ns at tt, ss_cold and ff_hot (gro_block, commit 4bf52e6, extracted) against
+1.10, 1.48 and 0.98 ns on the schematic, so the period row of signoff/gro.toml is pending. In the
+channel the convert bench at tt gives the words 395, 453, 510, 514, 571 and 629 for -250 to +250 mV
+with the extracted ring, against 321, 415, 509, 515, 608 and 703 on the schematic (commit 4bf52e6),
+which leaves 234 codes of span against 382. The starve current must be sized again for the drawn
+wire, about 1.7 times the present current at the same stage delay, or the stage drawn tighter. At tt and ss_cold the ring is
+now slow enough that the bench's ten-cycle period reaches past the 20 ns run window, and the
+figure it prints (2.91 and 4.46 ns) is not a period.
+
+**Phase wire still twice its estimate after the channel was dropped.** The hops now run on four
+Metal4 tracks over the row, between the EN and EN_B tracks, from the far ends of the OUTA and OUTB
+tracks of one stage to the input gates of the next. The hops out of plain stages never overlap one
+another, nor do those out of mirrored stages, and a stage's two hops sit two pitches (3 um) apart.
+The dummies sit just under the VSS rail and share it, each on an M2 riser down from the input it
+loads. Each phase now carries 6.1 to 8.2 fF of extracted wire, 1.15 to 1.44 fF of it between a
+stage's two outputs (`signoff extract signoff/gro.toml gro`, commit 8721c63), against 8.4 to 10.1 fF
+before, and one cycle of PH0 took 1.62 ns at tt before the resize below (gro_block, commit 88f3541,
+extracted). The rest lies inside the stage: the OUTA and OUTB tracks run side by side for about 9 um
+at 0.97 um pitch, and the M2 riser of each dummy runs 7.6 um down through the stage. PH0 and PH3,
+which have no dummy, carry 6.5 and 6.1 fF. Reaching 3 to 4 fF needs a narrower stage with the
+dummies inside it.
+
+**Metal3 area at the input via stacks.** The Via2 and Via3 stack on each input riser left a 0.3 by
+0.3 um Metal3 pad, under the 0.144 um² minimum (M3.d). The pad is now 0.5 um tall.
+
+**Footer not widened in the row.** An eleventh footer finger brings the footer's last drain strip
+within 0.13 um of the source bar of the hold pair above it (M1.b), and ten fingers of 0.825 um put
+the VBN poly bar within 0.13 um of the enable NMOS (Gat.b) and the drain bar too close to the source
+strips (M1.b). The footer keeps its nine 0.75 um fingers, and its share of the starve current rises
+through a narrower IRING diode (0.2 um against 0.27 um) instead. The header takes two more fingers,
+which moves the VDD strap of the hold pair to the right of the header.
+
+**Starve current raised by 1.35 and the period only by 1.1.** With the header at 33 um in eleven
+fingers, the bias diodes at 0.2 um (n) and 0.98 um (p) and the hold tails scaled with them, the
+nominal starve current is about 1.35 times the former one. One cycle of PH0 went from 1.62 to 1.47
+ns at tt and takes 1.98 ns at ss_cold and 1.40 ns at ff_hot, and the running current rose only from
+221 to 241 uA at tt (gro_block, commit 8721c63, extracted). During an edge the header and footer
+stay out of saturation, so the input devices and the enable devices set most of the edge current,
+and the period does not follow the starve current. The period change after a 20 mV step at ss_cold
+is 3.8% upwards and 4.2% downwards in gro_block against 3.6% on the first drawn ring. In the channel
+the convert bench gives spans of 293, 242 and 283 codes at tt, ss_cold and ff_hot, every word right
+(words 366 to 659, 391 to 633 and 371 to 654 for -250 to +250 mV, commit 8721c63, extracted ring),
+so the span at ss_cold is under the specification's 256 codes. The step bench at ss_cold moves the
+code by 4, or 1.65% of the 242-code span, with the ring period 4.2% shorter after the step (commit
+8721c63). Wider input PMOS cannot be placed without moving the row, because their ptop well already sits
+at the minimum 1.8 um from the header well. The larger current was not kept: the ring is back at
+its former sizes in cells/gro.spice and layout/gro.py, because the half-stage replica in tdc_gate
+mirrors the former header and the test-mode rows were measured with it. The channel runs the
+ring's schematic until the stage itself is redrawn for its wire (signoff/pending, gro-in-channel).
+
+**Period read after the ring stopped.** gro_block took its period from the 2nd and 12th rising edges
+of PH0 wherever they fell, so once a cycle exceeded about 1.8 ns the 12th edge fell after EN went
+low at 23 ns and the figure was no period. The bench now takes the last rising edge before EN falls,
+counts whole cycles from the 2nd edge, and prints no period when fewer than five cycles fit.
 
 ## tdc_gate
 
