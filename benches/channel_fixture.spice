@@ -14,6 +14,13 @@ rclk clks clk 100
 vrst rsts 0 pwl(0 0 0.5n 0 0.6n {vdd} 1n {vdd} 1.1n 0 50n 0 50.1n {vdd})
 rrst rsts rst_n 100
 
+* ring phases in their reset state
+* The six hold latches of the ring are bistable until RING_RST overpowers them, and gmin and source
+* stepping failed at that fold. The reset state is therefore the phases' initial condition, which is
+* released at t=0 and held by RING_RST from there.
+.ic v(xdut.xfront.ph0)=0 v(xdut.xfront.ph1)=0 v(xdut.xfront.ph2)=0 v(xdut.xfront.ph3)=0 v(xdut.xfront.ph4)=0 v(xdut.xfront.ph5)=0
++ v(xdut.xfront.ph6)={vdd} v(xdut.xfront.ph7)={vdd} v(xdut.xfront.ph8)={vdd} v(xdut.xfront.ph9)={vdd} v(xdut.xfront.ph10)={vdd} v(xdut.xfront.ph11)={vdd}
+
 * bus loads
 cd0 dout0 0 10f
 cd1 dout1 0 10f

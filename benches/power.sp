@@ -15,18 +15,20 @@ vinn inns 0 {vcm-fs/2}
 vtest tests 0 0
 rtest tests test 100
 
-xfront vdd 0 inp inn iref clk rst_n test
-+ clk_d rst_n_d done_d ring_rst_d ph0_d ph3_d q0_d q1_d q2_d q3_d q4_d q5_d sign_d test_q_d adc_front
-xlogic vddl 0 clk_d rst_n_d done_d ring_rst_d ph0_d ph3_d q0_d q1_d q2_d q3_d q4_d q5_d sign_d test_q_d
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 adc_logic_gates
+* front and logic under the fixture's instance name, so its initial conditions apply
+.subckt power_dut VDD VDDL VSS INP INN IREF CLK RST_N TEST
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9
+xfront VDD VSS INP INN IREF CLK RST_N TEST
++ CLK_D RST_N_D DONE_D RING_RST_D PH0_D PH3_D Q0_D Q1_D Q2_D Q3_D Q4_D Q5_D SIGN_D TEST_Q_D adc_front
+xlogic VDDL VSS CLK_D RST_N_D DONE_D RING_RST_D PH0_D PH3_D Q0_D Q1_D Q2_D Q3_D Q4_D Q5_D SIGN_D TEST_Q_D
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 adc_logic_gates
+.ends power_dut
+
+xdut vdd vddl 0 inp inn iref clk rst_n test dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 power_dut
 
 * without XSPICE bridges trtol stays at 7, and the trapezoidal method stopped on a clkgen chain
 * node with a timestep too small; gear does not
 .option method=gear
-
-* the logic as transistors found no operating point with the channel's 1 Gohm shunt; a 100 Gohm
-* shunt with gmin stepping from the start converges
-.option rshunt=1e11 noopiter
 
 .control
 save clk vdd vddl vdd#branch vddl#branch dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9

@@ -9,9 +9,6 @@ vinn inns 0 0.6
 vtest tests 0 {vdd}
 rtest tests test 100
 
-* with TEST high the operating point found no solution at ff_hot with the channel's 1 Gohm shunt;
-* a 10 Gohm shunt with gmin stepping from the start converges at every corner
-.option rshunt=1e10 noopiter
 
 xdut vdd 0 inp inn iref clk rst_n test dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 adc_channel
 

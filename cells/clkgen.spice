@@ -34,6 +34,39 @@ xpb Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34u} as={wp*0.34u} pd={2*(w
 cw_mid mid VSS 0.3f
 .ends clkgen_nand2
 
+* test flag flop, rising edge, reset low
+* Every node is driven while RST_N is low, so the flop has one state at the operating point. The
+* reset devices overpower the long-gate keepers instead of sitting in stacks, whose middle nodes
+* would be left between two off devices.
+.subckt clkgen_flop D CLK RST_N Q VDD VSS
+xckb CLK ckb VDD VSS clkgen_inv
+xck ckb ck VDD VSS clkgen_inv
+xrst RST_N rst VDD VSS clkgen_inv
+
+* master, open while CLK is low
+xtg1n m ckb D VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtg1p m ck D VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xm m mb VDD VSS clkgen_inv
+xmkeep mb mf VDD VSS clkgen_inv wn=0.3u wp=0.3u l=0.5u $ keeper, weak so that data and reset overpower it
+xtg2n m ck mf VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtg2p m ckb mf VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmrst m rst VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ overpowers the keeper pmos through xtg2
+
+* slave, open while CLK is high
+xtg3n s ck mb VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtg3p s ckb mb VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xs s Q VDD VSS clkgen_inv wn=0.6u wp=1.5u $ drives TEST_Q, the ramp gate, tdc_gate and a kit buffer
+xskeep Q sf VDD VSS clkgen_inv wn=0.3u wp=0.3u l=0.5u $ keeper, as xmkeep
+xtg4n s ckb sf VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtg4p s ck sf VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xsrst s RST_N VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ beats the keeper's nmos through xtg4
+
+* wire loads
+cw_m m VSS 0.3f
+cw_mb mb VSS 0.3f
+cw_s s VSS 0.3f
+.ends clkgen_flop
+
 .subckt clkgen VDD VSS CLK TEST RST_N PHR PHI PHI_B PHH_B RMP RMP_B WIN LAT DONE RING_RST TEST_Q
 
 * clk input, threshold near vdd/2 so that both edges keep the 50 ns high time
@@ -73,7 +106,7 @@ xphh1 r2 phh1 VDD VSS clkgen_inv wn=0.6u wp=1.5u $ taper to the plate driver
 xphh2 phh1 PHH_B VDD VSS clkgen_inv wn=2u wp=5u $ two 8 um plate switches
 
 * ramp on with the plate, never in test mode
-xrmp r2 TEST_Q rmp0 VDD VSS clkgen_nor2
+xrmp TEST_Q r2 rmp0 VDD VSS clkgen_nor2 $ TEST_Q is low at rest, next to VDD
 xrmp1 rmp0 rmp1 VDD VSS clkgen_inv
 xrmp2 rmp1 RMP VDD VSS clkgen_inv wn=0.6u wp=1.5u $ steering gates only
 xrmp3 rmp0 RMP_B VDD VSS clkgen_inv wn=0.6u wp=1.5u $ as xrmp2
@@ -86,7 +119,7 @@ xwin2 win1 WIN VDD VSS clkgen_inv wn=1.1u wp=1.5u $ tdc_gate inputs
 * LAT falls again before RING_RST rises, so the latches are precharged and cleared while the clock is
 * low and every latch node has a defined state at the operating point
 xlatr2 r2 r2n VDD VSS clkgen_inv
-xlat1 r1 r2n lat1 VDD VSS clkgen_nand2
+xlat1 r2n r1 lat1 VDD VSS clkgen_nand2 $ r1 is high at rest, next to VSS
 xlat2 lat1 LAT VDD VSS clkgen_inv wn=1u wp=2.5u $ six latch tails
 xdone f1 DONE VDD VSS clkgen_inv wn=0.6u wp=1.5u $ one kit buffer
 
@@ -95,7 +128,7 @@ xrst t1 r3 rst0 VDD VSS clkgen_nand2
 xrst1 rst0 RING_RST VDD VSS clkgen_inv wn=1u wp=2.5u $ twelve ring reset gates and a buffer
 
 * test flag of the window that this edge opens
-xtest TEST_Q testq_n CLK TEST RST_N VDD VSS sg13g2_dfrbp_1
+xtest TEST CLK RST_N TEST_Q VDD VSS clkgen_flop
 
 * wire loads
 cw_clkb clkb VSS 1f
@@ -122,7 +155,6 @@ cw_rst0 rst0 VSS 1f
 cw_win1 win1 VSS 1f
 cw_lat1 lat1 VSS 1f
 cw_r2n r2n VSS 1f
-cw_testq_n testq_n VSS 1f
 cw_phr PHR VSS 5f
 cw_phi PHI VSS 5f
 cw_phib PHI_B VSS 5f

@@ -279,8 +279,8 @@ row(side, "pmos", [
     ("xswd", 1, 0.13, 1, "dummy", "gd", "drain"),
     ("xswx", 1, 0.13, 1, "vx", "gx", "drain"),
     ("xsteerp", 0.6, 0.13, 1, "gx", "gd", "VDD"),
-    ("xnorp2", 0.6, 0.13, 1, "gd", "OUT", "nor"),
-    ("xnorp1", 0.6, 0.13, 1, "nor", "RMP_B", "VDD"),
+    ("xnorp2", 0.6, 0.13, 1, "gd", "RMP_B", "nor"),
+    ("xnorp1", 0.6, 0.13, 1, "nor", "OUT", "VDD"),
 ], x=x + 2.5, y=ROW_P, bulk="VDD")
 # vx leaves upwards only, TP and TN downwards only, away from IREF
 low = local(side, SIDE_PORTS, BAND, joined={"vx": "p", "OUT": "n"})
