@@ -22,12 +22,18 @@ foreach step -1 0 1
   let vn = 0.6 - $step*1m
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 20p 45n
+  tran 20p 60n
   meas tran t_tp when v(tp)=$half rise=1
   meas tran t_tn when v(tn)=$half rise=1
   let skew = t_tp - t_tn
   set skew_$step = "$&skew"
-  meas tran v_sign find v(sign) at=44n
+
+  * SIGN is read 3 ns after the later crossing, which comes near 44 ns at ff_hot
+  let t_read = t_tp + 3n
+  if t_tn gt t_tp
+    let t_read = t_tn + 3n
+  end
+  meas tran v_sign find v(sign) at=$&t_read
   let sign_wrong = (abs(skew) gt 1p) * ((skew gt 0) ne (v_sign gt $half))
   set sign_wrong_$step = "$&sign_wrong"
   destroy all

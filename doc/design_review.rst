@@ -174,12 +174,15 @@ target, the row of signoff/pending that holds it is named.
      - The operating point needed a shunt on every node and still failed at ff_hot.
      - blocks runs at corners and samples
      - The latches are precharged and cleared by RING_RST while CLK is low, LAT is a pulse, the
-       benches hold RST_N low at t=0 and the capture registers of the logic have a reset. Probe
-       decks found ten nodes set by leakage alone (stack nodes in the TEST_Q flop, the vtc NOR,
-       two clkgen gates and ring stage 0); a nodeset of all ten converges without a shunt. They
-       have no state in the circuit yet, so the whole channel still needs a 1 Gohm shunt, and the
-       operating point is lost whenever the netlist changes, which holds the drawn blocks back.
-     - every whole-channel bench at every corner; signoff/pending lists the shunt
+       benches hold RST_N low at t=0 and the capture registers of the logic have a reset. The
+       stacks of the vtc NOR and of two clkgen gates have the device that conducts at rest next to
+       the rail, and TEST_Q comes from a flop of the clkgen's own whose nodes are all driven during
+       reset. The six hold latches of the ring are bistable until RING_RST overpowers them, and gmin
+       and source stepping failed at that fold, so the whole-channel fixture gives the twelve phases
+       their reset state as the initial condition. No node carries a shunt. nbot of ring stage 0
+       keeps a state set by leakage, because a reset device on it pulls against the hold pair.
+     - every bench of signoff/adc.toml at the three corners and the 30 offset samples at each,
+       without a shunt; failures entry
    * - R20
      - A conversion cost 80 to 90 s of CPU and CI took 45 minutes.
      - blocks landing later

@@ -577,16 +577,38 @@ needs a state in the circuit (stack order with the input that is on at rest next
 flop of the project's own without stacked reset devices, or a reset device), which for the NOR and
 the ring stage also changes the drawn vtc and gro. Not done yet, so the shunt stays.
 
-**Drawn blocks not landed for the operating point.** vtc and gro were drawn (gdstk scripts with the
-kit's PCells) and pass DRC and LVS on their own, but LVS needs the schematics without their ideal
-wire-load capacitors. With those capacitors taken out, `signoff run signoff/adc.toml` found no
-operating point for convert, sweep and step at ff_hot and for power and testmode at tt, with the
-1 Gohm shunt. Op-only copies of the convert deck at ff_hot failed the same way with a 100 Mohm
-shunt and with gear integration, and converged once the capacitors were put back, although
-capacitors carry no current at DC. The dynamic gmin stepping depends on the matrix that the
-netlist gives, so the solution depends on details that have no physical meaning. The channel on the
-extracted vtc also failed its operating point at ff_hot. The drawn blocks therefore stay out of the
-channel until the operating point holds without the shunt (the entry above).
+**Operating point at the fold of the ring's hold latches.** Nine of the ten leakage-set nodes were
+given a state in the circuit. The PMOS stack of each vtc NOR and the stacks of the clkgen gates xrmp
+and xlat1 now have the device that conducts at rest next to the rail, and the TEST_Q flop is a
+transmission-gate flop of the clkgen's own (clkgen_flop) whose reset devices overpower long-gate
+keepers, so every one of its nodes is driven while RST_N is low. The channel still found no
+operating point. Probe decks at tt without a shunt then showed that clkgen with gro fails, while gro
+with an ideal RING_RST, the same deck without the cross-coupled devices of the hold pairs, or without
+the ring's input devices, converges. With a shunt of 1 Gohm or 1 Tohm on every node the clkgen and
+gro deck failed too. While gmin and source stepping move RING_RST up from an unresolved level, each
+of the six hold latches must leave the branch it was following when the reset device overpowers it,
+and the stepping fails at that fold. The phases are therefore given their reset state (PH0 to PH5
+low, PH6 to PH11 at VDD) as the initial condition of every whole-channel bench, in the fixture. The
+condition is released at t=0, where RING_RST is high and holds the same state, so it only selects
+the branch that the reset defines. The power bench places the front and the logic in one
+subcircuit under the fixture's instance name, so the same condition applies. With no shunt on any
+node, every bench of signoff/adc.toml converges at tt, ss_cold and ff_hot by gmin stepping, and so
+do all 30 mismatch samples of the offset bench at each corner (short copies of every deck, commit
+e780fe9, with the schematic and with the extracted vtc). The power bench converges at tt and ss_cold
+by gmin stepping and at ff_hot by source stepping, because the logic's capture flops with their
+reset tied inactive are bistable there; its row is judged at tt only. The nbot node of ring stage 0
+still has its state from leakage (an NMOS passing a high while EN is low), because every reset
+device on it pulls OUTB of that stage against the hold pair. A device of 0.15/2 um gated by RING_RST
+took 9 uA and pulled OUTB down by 75 mV, and with 0.15/8 um the clkgen and gro deck failed again.
+
+**Drawn vtc landed.** vtc and gro were drawn (gdstk scripts with the kit's PCells) and pass DRC and
+LVS on their own, but LVS needs the schematics without their ideal wire-load capacitors. With those
+capacitors taken out and the 1 Gohm shunt in place, `signoff run signoff/adc.toml` found no
+operating point for convert, sweep and step at ff_hot and for power and testmode at tt, and op-only
+copies of the convert deck converged once the capacitors were put back, although capacitors carry
+no current at DC. That was the fold of the entry above. With the ring's initial condition and no
+shunt, the channel on the extracted vtc converges at every corner, so the vtc's layout key is set in
+signoff/adc.toml and every bench of the channel runs on its extraction.
 
 **Bridge levels fixed at the typical supply.** The output bridge drove DOUT to 1.2 V and the input
 bridges switched at 0.6 V at every corner, so DOUT sat 120 mV above VDD at ss_cold. Both now take the
@@ -623,6 +645,15 @@ clkgen with 136 fewer devices took 66 s, and reltol=1e-3 took 41 s with the trap
 45 s with gear, with the crossing difference within 2 ps and the EN and WIN widths within 4 ps of
 the gear 1e-4 run. Raising the 0.1 ns step limit to 0.2 or 0.4 ns moved the crossing difference by
 5 and 15 ps, and trtol=7 (xtrtol) moved the EN width by 22 ps and WIN by up to 18 ps, so both stay.
+
+**Step limit and the bow.** On the extracted vtc a conversion costs about 60 s of wall time in the
+convert bench (423 s for seven at tt, `signoff run` at commit e780fe9, eight runs at a time). The
+0.1 ns step limit of the decks sets most of the 11,836 timepoints of that run. With a 0.4 ns limit
+the convert deck at tt took 240 s with 6,645 timepoints and gave the same words but one (507
+against 508 at -3.9 mV), and the sweep at tt took 517 s against 1,035 s, but its bow rose from 0.70
+to 0.83 code. With a 0.05 ns limit the sweep gives a bow of 0.72 code at tt and 0.94 at ff_hot
+against 0.70 and 0.92 with 0.1 ns, and a 1 ns limit stopped the convert deck with a timestep too
+small. The 0.1 ns limit therefore stays, and the bow of the channel is not a step-size effect.
 
 **Power bench stopped on a clkgen node.** With the trapezoidal method the power deck, which has no
 XSPICE bridges and so keeps trtol at 7, stopped at 219 ns with a timestep too small on the first
