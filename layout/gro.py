@@ -190,164 +190,245 @@ def tap(cell, x0, y0, x1, y1, p_type):
 def pad(cell, x, y):
     rect(cell, M1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
+def place(cell, kind, size, x, y):
+    """A bare kit device at (x, y): its strips, fingers and top, for gates drawn by the caller."""
+    device, strips, fingers, top, right = pcell(kind, w=f"{size[0]}u", l=f"{size[1]}u", ng=size[2])
+    cell.add(gdstk.Reference(device, (x, y)))
+    return [(x + a, x + b) for a, b in strips], [(x + a, x + b) for a, b in fingers], y + top
 
-# stage cell
-STAGE_WIDTH = 13.2
+
+def gate_contact(cell, x, y):
+    rect(cell, POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    rect(cell, M1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+
+
+def height(kind, size):
+    return pcell(kind, w=f"{size[0]}u", l=f"{size[1]}u", ng=size[2])[3]
+
+
+# stage cell, stacked from the footer up; x places are fixed, y places follow the device heights
+STAGE_WIDTH = 9.6
 LEFT = 1.3
-RIGHT = 8.6
-CROSS_A = 9.0
-CROSS_B = 10.6
-HOLD_X = 10.8
 VSS_RAIL = (0.0, 0.6)
-VDD_RAIL = (16.6, 17.2)
-WELL_BOTTOM = 9.71
-LANE_EN_B = 12.57
+OUT_X = {"OUTA": 1.96, "OUTB": 3.66}
+IN_X = {"INA": 0.4, "INB": 4.68}
+HOLD_X = {"a": 1.81, "b": 2.94}
+DUMMY_X = {"OUTA": 0.45, "OUTB": 4.35}
+TAIL_X = 5.6
+SWITCH_X = 7.5
+STRAP_X = 9.3
+PTOP_X = 0.3
+
+
+def stage_rows():
+    rows = {}
+    foot_top = 1.0 + height("nmos", FOOT)
+    rows["foot"] = 1.0
+    rows["VBN"] = foot_top + 0.27
+    rows["bot"] = (foot_top + 0.2, foot_top + 0.52)
+    rows["n1"] = foot_top + 0.8
+    rows["RING_RST"] = rows["n1"] + height("nmos", NRESET) + 0.27
+    rows["EN"] = rows["n1"] + height("nmos", NEN) + 0.27
+    rows["nbot"] = (rows["EN"] - 0.07, rows["EN"] + 0.25)
+    rows["n2"] = rows["nbot"][1] + 0.38
+    rows["IN"] = rows["n2"] + height("nmos", NIN) + 0.27
+    rows["p_in"] = rows["n2"] + height("nmos", NIN) + 0.65
+    p_in_top = rows["p_in"] + height("pmos", PIN)
+    rows["out"] = (rows["n2"] + height("nmos", NIN) - 0.05, rows["p_in"] + 0.05)
+    rows["ptop"] = (p_in_top + 0.2, p_in_top + 0.52)
+    rows["ptop_well"] = (rows["p_in"] - 0.31, p_in_top + 0.31)
+    rows["vss"] = (rows["ptop"][1] + 0.18, rows["ptop"][1] + 0.5)
+    rows["mid"] = rows["vss"][1] + 0.35
+    mid_top = rows["mid"] + max(height("nmos", s) for s in (NCROSS, NDUMMY, NTAIL, NHOLD))
+    rows["well"] = mid_top + 0.33
+    rows["p"] = rows["well"] + 0.5
+    rows["hold_a"] = max(rows["mid"] + 0.3 + 0.5, rows["mid"] + height("nmos", NDUMMY) + 0.27)
+    rows["dummy"] = rows["hold_a"] + 0.1
+    rows["hold_b"] = rows["p"] + 0.65
+    rows["riser"] = rows["vss"][1] + 0.38
+    rows["xn"] = rows["riser"] + 0.5
+    p_top = rows["p"] + max(height("pmos", s) for s in (PCROSS, PDUMMY, PTAIL, PHOLD))
+    rows["vdd"] = (p_top + 0.65, p_top + 0.97)
+    rows["pen_drain"] = (rows["vdd"][1] + 0.18, rows["vdd"][1] + 0.5)
+    rows["pen"] = rows["pen_drain"][1] + 0.18
+    pen_top = rows["pen"] + height("pmos", PEN)
+    rows["EN_B"] = pen_top + 0.27
+    rows["top"] = (pen_top + 0.2, pen_top + 0.52)
+    rows["head"] = rows["top"][1] + 0.28
+    head_top = rows["head"] + height("pmos", HEAD)
+    rows["VBP"] = head_top + 0.27
+    rows["VDD"] = (head_top + 0.7, head_top + 1.3)
+    # hop levels on fourth metal, clear of the third-metal tracks
+    rows["hops"] = ((rows["VBN"] + rows["RING_RST"]) / 2, rows["EN"] + 0.55, rows["IN"] + 0.8,
+                    rows["mid"] + 0.83, rows["vdd"][0], rows["EN_B"] - 0.82)
+    return rows
+
+
+ROWS = stage_rows()
+VDD_RAIL = ROWS["VDD"]
 
 
 def draw_stage():
+    rows = ROWS
     cell = gdstk.Cell("gro_stage")
-    tracks = {}
-    full = (0, STAGE_WIDTH)
+    width = STAGE_WIDTH
+    tracks = {net: rows[net] for net in ("VBN", "RING_RST", "EN", "EN_B", "VBP")}
 
-    # rails and taps
-    rect(cell, M1, 0, VSS_RAIL[0], STAGE_WIDTH, VSS_RAIL[1])
-    rect(cell, M1, 0, VDD_RAIL[0], STAGE_WIDTH, VDD_RAIL[1])
-    tap(cell, 0.3, 0.12, STAGE_WIDTH - 0.3, 0.48, False)
-    rect(cell, PSD, 0, -0.06, STAGE_WIDTH, 0.66)
-    tap(cell, 0.3, 16.72, STAGE_WIDTH - 0.3, 17.08, False)
-    rect(cell, NWELL, 0, WELL_BOTTOM, STAGE_WIDTH, 17.4)
-    rect(cell, PSD, 0.3, 9.75, STAGE_WIDTH - 0.3, 16.45)
+    # rails, taps and wells
+    rect(cell, M1, 0, VSS_RAIL[0], width, VSS_RAIL[1])
+    rect(cell, M1, 0, VDD_RAIL[0], width, VDD_RAIL[1])
+    tap(cell, 0.3, 0.12, width - 0.3, 0.48, True)
+    rect(cell, PSD, 0, -0.06, width, 0.66)
+    tap(cell, 0.3, VDD_RAIL[0] + 0.12, width - 0.3, VDD_RAIL[1] - 0.12, False)
+    rect(cell, NWELL, 0, rows["well"], width, VDD_RAIL[1] + 0.2)
+    rect(cell, M1, STRAP_X - 0.2, VSS_RAIL[1], STRAP_X + 0.2, rows["vss"][1])
+    rect(cell, M1, PTOP_X - 0.15, rows["vss"][0], STRAP_X + 0.2, rows["vss"][1])
+    rect(cell, M1, STRAP_X - 0.2, rows["vdd"][0], STRAP_X + 0.2, VDD_RAIL[0])
+    rect(cell, M1, PTOP_X - 0.15, rows["vdd"][0], STRAP_X + 0.2, rows["vdd"][1])
 
     # footer and enable nmos
-    foot = Mos(cell, "nmos", FOOT, LEFT, 1.0, "top", LEFT - 0.36)
+    foot = Mos(cell, "nmos", FOOT, LEFT, rows["foot"], "top", LEFT - 0.36)
     foot.terminal(0, *VSS_RAIL)
-    foot.terminal(1, 1.95, 2.27)
-    tracks["VBN"] = foot.gate_y
-    nen = Mos(cell, "nmos", NEN, LEFT, 2.55, "top", LEFT - 0.36)
-    nen.terminal(0, 1.95, 2.27)
-    nen.terminal(1, 4.25, 4.57)
-    tracks["EN"] = nen.gate_y
+    foot.terminal(1, *rows["bot"])
+    nen = Mos(cell, "nmos", NEN, 4.6, rows["n1"], "top")
+    nen.terminal(0, *rows["bot"])
+    nen.terminal(1, *rows["nbot"])
+
+    # reset pulls under the outputs, the one on OUTB held off
+    nra = Mos(cell, "nmos", NRESET, LEFT, rows["n1"], "top", 0.92)
+    nrb = Mos(cell, "nmos", NRESET, 3.0, rows["n1"], "top", 2.64)
+    middle = rows["n1"] + 0.15
+    drop(cell, sum(nra.strips[0]) / 2, middle, sum(VSS_RAIL) / 2)
+    rect(cell, M1, nrb.gate_x - 0.15, nrb.bottom + 0.05, nrb.strips[0][1], nrb.gate_y + 0.16)
+    drop(cell, 3.1, middle, sum(VSS_RAIL) / 2)
+    for net, device in (("OUTA", nra), ("OUTB", nrb)):
+        via1(cell, OUT_X[net], middle)
 
     # input inverters, the pmos in their own well on ptop
-    nia = Mos(cell, "nmos", NIN, LEFT, 4.95, "top", 0.4)
-    nib = Mos(cell, "nmos", NIN, 3.0, 4.95, "top", 4.68)
-    pia = Mos(cell, "pmos", PIN, LEFT, 6.6, "bottom", 0.4, contact=False)
-    pib = Mos(cell, "pmos", PIN, 3.0, 6.6, "bottom", 4.68, contact=False)
-    rect(cell, PSD, LEFT - 0.18, 6.3, pib.right + 0.18, 7.9)
-    nia.terminal(0, 4.25, 4.57)
-    nib.terminal(0, 4.25, 4.57)
-    rect(cell, M1, nia.strips[0][0], 4.25, nib.strips[0][1], 4.57)
-    out_a = nia.terminal(1, 5.9, 6.65)
-    pia.terminal(1, 5.9, 6.65)
-    out_b = nib.terminal(1, 5.9, 6.65)
-    pib.terminal(1, 5.9, 6.65)
-    pia.terminal(0, 7.8, 8.12)
-    pib.terminal(0, 7.8, 8.12)
-    rect(cell, M1, pia.strips[0][0], 7.8, 5.6, 8.12)
-    tap(cell, 5.0, 6.6, 5.6, 7.6, False)
-    rect(cell, M1, 5.0, 6.6, 5.6, 8.12)
-    rect(cell, NWELL, 0.99, 6.29, 5.84, 7.91)
-    via_y = 6.27
-    tracks["OUTA"] = via_y
-    tracks["OUTB"] = 5.3
-    ends = {"OUTA": [out_a], "OUTB": [out_b]}
-    stub(cell, out_a, via_y, tracks["OUTA"])
-    stub(cell, out_b, via_y, tracks["OUTB"])
+    nia = Mos(cell, "nmos", NIN, LEFT, rows["n2"], "top", IN_X["INA"])
+    nib = Mos(cell, "nmos", NIN, 3.0, rows["n2"], "top", IN_X["INB"])
+    pia = Mos(cell, "pmos", PIN, LEFT, rows["p_in"], "bottom", IN_X["INA"], contact=False)
+    pib = Mos(cell, "pmos", PIN, 3.0, rows["p_in"], "bottom", IN_X["INB"], contact=False)
+    p_in_top = pia.top
+    rect(cell, PSD, LEFT - 0.18, rows["p_in"] - 0.3, pib.right + 0.18, p_in_top + 0.3)
+    for device in (nia, nib):
+        device.terminal(0, *rows["nbot"])
+    rect(cell, M1, nia.strips[0][0], rows["nbot"][0], nen.strips[1][1], rows["nbot"][1])
+    for device in (nia, pia, nib, pib):
+        device.terminal(1, *rows["out"])
+    pia.terminal(0, *rows["ptop"])
+    pib.terminal(0, *rows["ptop"])
+    rect(cell, M1, PTOP_X - 0.15, rows["ptop"][0], 5.6, rows["ptop"][1])
+    tap(cell, 5.0, rows["p_in"], 5.6, p_in_top, False)
+    rect(cell, M1, 5.0, rows["p_in"], 5.6, rows["ptop"][1])
+    rect(cell, NWELL, 0.99, rows["ptop_well"][0], 5.84, rows["ptop_well"][1])
+    out_y = sum(rows["out"]) / 2
+    for net in ("OUTA", "OUTB"):
+        via1(cell, OUT_X[net], out_y)
+
+    # hold pair: two cross-coupled inverters over the outputs, n under p, sharing xn and xp
+    # between them; the drain of a sits on OUTA and the drain of b on OUTB
+    mid, low = rows["mid"], rows["p"]
+    n_a = place(cell, "nmos", NCROSS, HOLD_X["a"], mid)
+    p_a = place(cell, "pmos", PCROSS, HOLD_X["a"] + 0.03, low)
+    n_b = place(cell, "nmos", NCROSS, HOLD_X["b"], mid)
+    p_b = place(cell, "pmos", PCROSS, HOLD_X["b"] + 0.03, low)
+    for n, p in ((n_a, p_a), (n_b, p_b)):
+        rect(cell, POLY, min(n[1][0][0], p[1][0][0]), n[2], max(n[1][0][1], p[1][0][1]), low)
+    rect(cell, M1, n_a[0][1][0], mid, n_b[0][0][1], mid + 0.3)
+    rect(cell, M1, p_a[0][1][0], low, p_b[0][0][1], low + 0.3)
+    bar_bottom = rows["vss"][1] + 0.18
+    rect(cell, M1, OUT_X["OUTA"] - 0.08, bar_bottom, OUT_X["OUTA"] + 0.08, rows["hold_b"] + 0.16)
+    rect(cell, M1, OUT_X["OUTB"] - 0.08, bar_bottom, OUT_X["OUTB"] + 0.08, low + 0.25)
+    for net in ("OUTA", "OUTB"):
+        via1(cell, OUT_X[net], rows["riser"])
+        rect(cell, M2, OUT_X[net] - 0.1, middle, OUT_X[net] + 0.1, rows["riser"])
+
+    # a's gate from the joined poly to OUTB, b's gate above its pmos to OUTA
+    gate_contact(cell, 2.4, rows["hold_a"])
+    rect(cell, M1, 2.25, rows["hold_a"] - 0.16, OUT_X["OUTB"] + 0.08, rows["hold_a"] + 0.16)
+    finger = p_b[1][0]
+    rect(cell, POLY, finger[0], p_b[2], finger[1], rows["hold_b"])
+    gate_contact(cell, sum(finger) / 2, rows["hold_b"])
+    rect(cell, M1, OUT_X["OUTA"] - 0.08, rows["hold_b"] - 0.16, sum(finger) / 2 + 0.15, rows["hold_b"] + 0.16)
+
+    # tails of the hold pair and their enable switches
+    nt = Mos(cell, "nmos", NTAIL, TAIL_X, mid, "top")
+    nh = Mos(cell, "nmos", NHOLD, SWITCH_X, mid, "top", SWITCH_X + 1.17)
+    pt = Mos(cell, "pmos", PTAIL, TAIL_X, low, "top")
+    ph = Mos(cell, "pmos", PHOLD, SWITCH_X, low, "top", SWITCH_X + 1.7)
+    nt.terminal(0, *rows["vss"])
+    rect(cell, M1, nh.strips[1][0], rows["vss"][0], nh.strips[1][1], nh.top - 0.05)
+    pt.terminal(0, *rows["vdd"])
+    rect(cell, M1, ph.strips[1][0], ph.bottom + 0.05, ph.strips[1][1], rows["vdd"][1])
+    rect(cell, M1, nt.strips[1][0], mid + 0.05, nh.strips[0][1], mid + 0.25)
+    rect(cell, M1, pt.strips[1][0], low + 0.05, ph.strips[0][1], low + 0.25)
+    rect(cell, PSD, PTOP_X, low - 0.3, ph.right + 0.18, pt.top + 0.3)
+    xn_y, xp_y = rows["xn"], low + 0.15
+    tail_drain = sum(nt.strips[1]) / 2
+    for y_device, y_line in ((mid + 0.15, xn_y), (xp_y, xp_y)):
+        via1(cell, 2.8, y_device)
+        via1(cell, tail_drain, y_device)
+        rect(cell, M2, 2.65, min(y_device, y_line) - 0.1, 2.95, max(y_device, y_line) + 0.1)
+        rect(cell, M2, tail_drain - 0.15, min(y_device, y_line) - 0.1, tail_drain + 0.15, max(y_device, y_line) + 0.1)
+        rect(cell, M2, 2.65, y_line - 0.1, tail_drain + 0.15, y_line + 0.1)
 
     # enable and header pmos
-    pen = Mos(cell, "pmos", PEN, LEFT, 10.1, "top", LEFT - 0.36)
-    pen.terminal(1, 7.8, 8.12)
-    pen.terminal(0, 12.3, 12.62)
-    tracks["EN_B"] = pen.gate_y
-    head = Mos(cell, "pmos", HEAD, LEFT, 12.9, "top", LEFT - 0.36)
-    head.terminal(1, 12.3, 12.62)
+    pen = Mos(cell, "pmos", PEN, LEFT, rows["pen"], "top", LEFT - 0.36)
+    pen.terminal(1, *rows["pen_drain"])
+    rect(cell, M1, PTOP_X - 0.15, rows["pen_drain"][0], pen.strips[1][1], rows["pen_drain"][1])
+    pen.terminal(0, *rows["top"])
+    head = Mos(cell, "pmos", HEAD, LEFT, rows["head"], "top", LEFT - 0.36)
+    head.terminal(1, *rows["top"])
     head.terminal(0, *VDD_RAIL)
-    tracks["VBP"] = head.gate_y
-
-    # reset pulls, the one on OUTB held off
-    nra = Mos(cell, "nmos", NRESET, 5.2, 2.6, "top")
-    nrb = Mos(cell, "nmos", NRESET, 6.9, 2.6, "top")
-    tracks["RING_RST"] = nra.gate_y
-    for device in (nra, nrb):
-        source = sum(device.strips[0]) / 2
-        drain = sum(device.strips[1]) / 2
-        middle = (device.bottom + device.top) / 2
-        drop(cell, source, middle, 0.3)
-        net = "OUTA" if device is nra else "OUTB"
-        stub(cell, drain, middle, tracks[net])
-        ends[net].append(drain)
-    drop(cell, nrb.gate_x, nrb.gate_y, 0.3)
-
-    # hold pair: tails, then each cross device stacked like an inverter, n under p, so that
-    # its drain and gate reach the OUTA and OUTB tracks without long parallel stubs
-    nt = Mos(cell, "nmos", NTAIL, RIGHT, 1.375, "top")
-    nh = Mos(cell, "nmos", NHOLD, LANE_EN_B - 0.36 - 0.81, 1.375, "bottom", LANE_EN_B)
-    nt.terminal(0, *VSS_RAIL)
-    nh.terminal(0, *VSS_RAIL)
-    nt.terminal(1, 2.4, 2.72)
-    nh.terminal(1, 2.4, 2.72)
-    rect(cell, M1, min(nt.strips[1][0], CROSS_A + 0.07), 2.4, nh.strips[1][1], 2.72)
-
-    hold = {}
-    for side, x, drain_net, gate_net in (("a", CROSS_A, "OUTA", "OUTB"), ("b", CROSS_B, "OUTB", "OUTA")):
-        n = Mos(cell, "nmos", NCROSS, x, 3.1, "top", x - 0.36)
-        p = Mos(cell, "pmos", PCROSS, x, 4.6, "bottom", x - 0.36)
-        n.terminal(0, 2.4, 2.72)
-        p.terminal(0, 5.1, 5.42)
-        left = min(n.strips[1][0], p.strips[1][0])
-        right = max(n.strips[1][1], p.strips[1][1], left + 0.22)
-        rect(cell, M1, left, 3.25, right, 4.75)
-        rect(cell, M1, x - 0.51, n.gate_y, x - 0.21, p.gate_y)
-        drain = (left + right) / 2
-        stub(cell, drain, 4.75, tracks[drain_net])
-        stub(cell, x - 0.36, p.gate_y, tracks[gate_net])
-        ends[drain_net].append(drain)
-        ends[gate_net].append(x - 0.36)
-        hold[side] = (n, p)
-    rect(cell, PSD, CROSS_A - 0.18, 4.3, CROSS_B + 1.0, 5.2)
-
-    pt = Mos(cell, "pmos", PTAIL, RIGHT, 6.1, "bottom", RIGHT - 0.36)
-    ph = Mos(cell, "pmos", PHOLD, HOLD_X, 6.1, "bottom")
-    pt.terminal(1, 5.1, 5.42)
-    ph.terminal(1, 5.1, 5.42)
-    rect(cell, M1, hold["a"][1].strips[0][0], 5.1, ph.strips[1][1], 5.42)
-    pt.terminal(0, 7.8, 8.12)
-    ph.terminal(0, 7.8, 8.12)
-    rect(cell, M1, RIGHT - 0.3, 7.8, ph.strips[0][1], 8.12)
-    strap = max(RIGHT, head.right + 0.5)
-    rect(cell, M1, strap - 0.2, 7.8, strap + 0.2, VDD_RAIL[0])
-    rect(cell, PSD, RIGHT - 0.18, 5.8, ph.right + 0.18, 7.9)
-    rect(cell, NWELL, RIGHT - 0.6, 3.8, STAGE_WIDTH, WELL_BOTTOM + 0.1)
+    drop(cell, PTOP_X, sum(rows["ptop"]) / 2, sum(rows["pen_drain"]) / 2)
+    rect(cell, PSD, LEFT - 0.18, rows["pen"] - 0.3, head.right + 0.18, head.top + 0.3)
 
     # gates onto their tracks
-    for device, net in ((foot, "VBN"), (nen, "EN"), (pen, "EN_B"), (head, "VBP"),
-                        (nt, "VBN"), (pt, "VBP"), (nra, "RING_RST")):
+    for device, net in ((foot, "VBN"), (nen, "EN"), (nra, "RING_RST"), (pen, "EN_B"), (head, "VBP"),
+                        (nt, "VBN"), (pt, "VBP"), (nh, "EN_B"), (ph, "EN")):
         stub(cell, device.gate_x, device.gate_y, tracks[net])
-    stub(cell, nh.gate_x, nh.gate_y, tracks["EN_B"])
-    stub(cell, ph.gate_x, ph.gate_y, tracks["EN"])
+    for net in tracks:
+        track(cell, tracks[net], 0, width)
 
-    for net in ("VBN", "EN", "EN_B", "VBP", "RING_RST"):
-        track(cell, tracks[net], *full)
-    # the OUTB track runs on past the end of OUTA, so both outputs rise to the hops at the far end
-    tap_a = max(ends["OUTA"])
-    tap_b = tap_a + 0.76
-    ends["OUTB"].append(tap_b)
-    for net in ("OUTA", "OUTB"):
-        track(cell, tracks[net], min(ends[net]) - 0.15, max(ends[net]) + 0.15)
+    # phase pins: inputs on their gate pads, outputs on their risers
+    via1(cell, IN_X["INA"], nia.gate_y)
+    via1(cell, IN_X["INB"], nib.gate_y)
+    pins = dict(IN_X, **OUT_X)
+    pin_y = {"INA": nia.gate_y, "INB": nib.gate_y, "OUTA": middle, "OUTB": middle}
+    return cell, pins, pin_y, tracks
 
-    # phase pins: inputs on first metal, outputs at the ends of their tracks
-    pins = {"INA": 0.4, "INB": 4.68, "OUTA": tap_a, "OUTB": tap_b}
-    pin_top = {"INA": nia.gate_y, "INB": nib.gate_y, "OUTA": via_y, "OUTB": tracks["OUTB"]}
-    via1(cell, pins["INA"], nia.gate_y)
-    via1(cell, pins["INB"], nib.gate_y)
-    return cell, pins, pin_top, tracks
 
+def draw_dummy(net):
+    """The gro_dummy of one output, in the stage's own place for it, drawn in stage units so
+    that it is placed with the stage's own transform."""
+    rows = ROWS
+    cell = gdstk.Cell(f"gro_dummy_{net[-1].lower()}")
+    x = DUMMY_X[net]
+    n = place(cell, "nmos", NDUMMY, x, rows["mid"])
+    p = place(cell, "pmos", PDUMMY, x, rows["p"])
+    for a, b in n[0]:
+        rect(cell, M1, a, rows["vss"][0], b, n[2] - 0.05)
+    for a, b in p[0]:
+        rect(cell, M1, a, rows["p"] + 0.05, b, rows["vdd"][1])
+    rect(cell, POLY, n[1][0][0], n[2], n[1][0][1], rows["p"])
+    y = rows["dummy"]
+    if net == "OUTA":
+        contact = 1.45
+        rect(cell, POLY, n[1][0][0], y - 0.15, contact, y + 0.15)
+        rect(cell, M1, contact - 0.15, y - 0.16, OUT_X[net] + 0.08, y + 0.16)
+    else:
+        contact = 4.0
+        rect(cell, POLY, contact, y - 0.15, n[1][0][1], y + 0.15)
+        rect(cell, M1, OUT_X[net] - 0.08, y - 0.16, contact + 0.15, y + 0.16)
+    gate_contact(cell, contact, y)
+    return cell
 
 
 # bias cell, left of the row, with the rppd share under it
 BIAS_WIDTH = 16.2
 ROW_ORDER = (0, 5, 1, 4, 2, 3)
-DUMMY_SHIFT = 0.6
 
 
 def draw_bias(top, tracks):
@@ -388,57 +469,59 @@ def draw_bias(top, tracks):
     rect(top, M1, drain[0], pdiode.bottom, drain[1], pdiode.gate_y + 0.16)
     rect(top, M1, drain[0], pdiode.gate_y - 0.16, pdiode.gate_x, pdiode.gate_y + 0.16)
     stub(top, pdiode.gate_x, pdiode.gate_y, tracks["VBP"])
-    rect(top, NWELL, 0, pdiode.bottom - 0.62, BIAS_WIDTH, 17.4)
+    rect(top, NWELL, 0, pdiode.bottom - 0.62, BIAS_WIDTH, VDD_RAIL[1] + 0.2)
 
     # rails, with the share's supply end strapped up to VDD
     rect(top, M1, 0, VSS_RAIL[0], BIAS_WIDTH, VSS_RAIL[1])
     rect(top, M1, 0, VDD_RAIL[0], BIAS_WIDTH, VDD_RAIL[1])
     tap(top, 0.3, 0.12, BIAS_WIDTH - 0.3, 0.48, False)
     rect(top, PSD, 0, -0.06, BIAS_WIDTH, 0.66)
-    tap(top, 0.3, 16.72, BIAS_WIDTH - 0.3, 17.08, False)
+    tap(top, 0.3, VDD_RAIL[0] + 0.12, BIAS_WIDTH - 0.3, VDD_RAIL[1] - 0.12, False)
     drop(top, supply_end[0], supply_end[1], sum(VDD_RAIL) / 2)
     track(top, tracks["VBN"], diode.gate_x - 0.15, BIAS_WIDTH)
     track(top, tracks["VBP"], sum(line.strips[1]) / 2 - 0.15, BIAS_WIDTH)
 
 
-def dummy(top, x, y_top):
-    """A gro_dummy under the VSS rail: its gate at x, its source and drain on the rails."""
-    nmos = pcell("nmos", w=f"{NDUMMY[0]}u", l=f"{NDUMMY[1]}u", ng=1)
-    pmos = pcell("pmos", w=f"{PDUMMY[0]}u", l=f"{PDUMMY[1]}u", ng=1)
-    finger = sum(nmos[2][0]) / 2
-    vss = (y_top - 0.6, y_top)
-    n_y = vss[0] - 0.45 - nmos[3]
-    p_y = n_y - 0.8 - pmos[3]
-    vdd = (p_y - 0.45 - 0.6, p_y - 0.45)
-    top.add(gdstk.Reference(nmos[0], (x - finger, n_y)))
-    top.add(gdstk.Reference(pmos[0], (x - finger, p_y)))
-    for a, b in nmos[1]:
-        rect(top, M1, x - finger + a, n_y, x - finger + b, vss[1])
-    for a, b in pmos[1]:
-        rect(top, M1, x - finger + a, vdd[0], x - finger + b, p_y + pmos[3])
-    rect(top, POLY, x - 0.065, p_y + pmos[3], x + 0.065, n_y)
-    rect(top, POLY, x - 0.15, n_y - 0.55, x + 0.15, n_y - 0.25)
-    rect(top, CONT, x - 0.08, n_y - 0.48, x + 0.08, n_y - 0.32)
-    rect(top, M1, x - 0.15, n_y - 0.56, x + 0.15, n_y - 0.24)
-    return vss, vdd, n_y - 0.4
+# hop level of each phase: no two hops of a level overlap, and the hops of PHk and PH(k+6), which
+# run side by side and switch against each other, sit at least two levels apart
+HOP_LEVEL = {0: 2, 1: 3, 2: 1, 3: 2, 4: 1, 5: 3, 6: 0, 7: 0, 8: 0, 9: 4, 10: 5, 11: 4}
+
+
+def riser(cell, x, y_pin, y_top, y):
+    """Second metal from a pin at y_pin, which reaches y_top, to a hop level y; above y_top the
+    riser goes on in third metal."""
+    if y <= y_top:
+        rect(cell, M2, x - 0.1, min(y, y_pin), x + 0.1, max(y, y_pin))
+        via2(cell, x, y)
+    else:
+        rect(cell, M2, x - 0.1, min(y_top, y_pin), x + 0.1, max(y_top, y_pin))
+        via2(cell, x, y_top)
+        rect(cell, M3, x - 0.1, y_top, x + 0.1, y)
+    via3(cell, x, y)
+    rect(cell, M3, x - 0.25, y - 0.15, x + 0.25, y + 0.15)
 
 
 def draw_gro():
     top = gdstk.Cell("gro")
-    stage, pins, pin_top, tracks = draw_stage()
+    stage, pins, pin_y, tracks = draw_stage()
     lib.add(stage)
+    dummies = {net: draw_dummy(net) for net in ("OUTA", "OUTB")}
+    for cell in dummies.values():
+        lib.add(cell)
     draw_bias(top, tracks)
-    row_end = BIAS_WIDTH + len(ROW_ORDER) * STAGE_WIDTH
 
-    # the row, every other stage mirrored
+    # the row, every other stage mirrored; each phase but PH0 and PH3 gets its dummy
     pin_x = {}
     for position, k in enumerate(ROW_ORDER):
         x = BIAS_WIDTH + position * STAGE_WIDTH
+        for cell in [stage] + [dummies[net] for net in ("OUTA", "OUTB") if (k, net) not in ((0, "OUTA"), (3, "OUTA"))]:
+            if position % 2:
+                top.add(gdstk.Reference(cell, (x + STAGE_WIDTH, 0), rotation=3.141592653589793, x_reflection=True))
+            else:
+                top.add(gdstk.Reference(cell, (x, 0)))
         if position % 2:
-            top.add(gdstk.Reference(stage, (x + STAGE_WIDTH, 0), rotation=3.141592653589793, x_reflection=True))
             pin_x[k] = {name: x + STAGE_WIDTH - px for name, px in pins.items()}
         else:
-            top.add(gdstk.Reference(stage, (x, 0)))
             pin_x[k] = {name: x + px for name, px in pins.items()}
 
     # phase nets: stage k drives PHk on OUTA and PH(k+6) on OUTB
@@ -446,46 +529,17 @@ def draw_gro():
     for k in range(6):
         after = (k + 1) % 6
         a_in, b_in = ("INA", "INB") if after == 0 else ("INB", "INA")
-        phases[k] = [(k, "OUTA"), (after, a_in)]
-        phases[k + 6] = [(k, "OUTB"), (after, b_in)]
+        phases[k] = ((k, "OUTA"), (after, a_in))
+        phases[k + 6] = ((k, "OUTB"), (after, b_in))
 
-    # hops on fourth metal over the row, between the EN and EN_B tracks: the hops out of plain
-    # stages never overlap each other, nor do those out of mirrored ones, so four tracks serve,
-    # ordered so that a stage's two outputs sit two pitches apart
-    hop_y = {(0, "OUTA"): 8.5, (1, "OUTA"): 7.0, (0, "OUTB"): 11.5, (1, "OUTB"): 10.0}
-    mirrored = {k: position % 2 for position, k in enumerate(ROW_ORDER)}
+    # hops on fourth metal over the row, from the output riser to the input pad
     for number, ((k, out), (after, into)) in phases.items():
-        y = hop_y[(mirrored[k], out)]
-        x_out = pin_x[k][out]
-        x_in = pin_x[after][into]
-        rect(top, M3, x_out - 0.1, pin_top[out], x_out + 0.1, y)
-        via3(top, x_out, y)
-        rect(top, M2, x_in - 0.1, pin_top[into], x_in + 0.1, y)
-        via2(top, x_in, y)
-        via3(top, x_in, y)
-        rect(top, M3, x_in - 0.15, y - 0.25, x_in + 0.15, y + 0.25)
-        rect(top, M4, min(x_in, x_out) - 0.15, y - 0.1, max(x_in, x_out) + 0.15, y + 0.1)
-        label(top, M4, f"PH{number}", x_in, y, size=0.2)
-
-        # dummy load just under the VSS rail, below the input it shares with the next stage
-        if number in (0, 3):
-            continue
-        inward = -1 if mirrored[after] else 1
-        x_dummy = x_in + inward * DUMMY_SHIFT
-        vss, vdd, gate_y = dummy(top, x_dummy, VSS_RAIL[1])
-        rect(top, M2, x_in - 0.1, gate_y, x_in + 0.1, pin_top[into])
-        rect(top, M2, min(x_in, x_dummy) - 0.1, gate_y - 0.1, max(x_in, x_dummy) + 0.1, gate_y + 0.1)
-        via1(top, x_dummy, gate_y)
-
-    # dummy VDD rail, strapped to the row rail beyond the last stage; the dummies share the row's VSS rail
-    rect(top, M1, BIAS_WIDTH, vdd[0], row_end + 1.6, vdd[1])
-    tap(top, BIAS_WIDTH + 0.3, vdd[0] + 0.12, row_end + 1.3, vdd[1] - 0.12, False)
-    rect(top, NWELL, BIAS_WIDTH, vdd[0] - 0.3, row_end + 1.6, gate_y - 0.09)
-    rect(top, M1, row_end, VSS_RAIL[0], row_end + 1.6, VSS_RAIL[1])
-    rect(top, M1, row_end, VDD_RAIL[0], row_end + 1.6, VDD_RAIL[1])
-    rect(top, NWELL, row_end, WELL_BOTTOM, row_end + 1.6, 17.4)
-    tap(top, row_end, 16.72, row_end + 1.3, 17.08, False)
-    drop(top, row_end + 1.1, sum(vdd) / 2, sum(VDD_RAIL) / 2)
+        y = ROWS["hops"][HOP_LEVEL[number]]
+        riser(top, pin_x[k][out], pin_y[out], ROWS["riser"] - 0.3, y)
+        riser(top, pin_x[after][into], pin_y[into], pin_y[into] + 0.6, y)
+        x0, x1 = sorted((pin_x[k][out], pin_x[after][into]))
+        rect(top, M4, x0 - 0.15, y - 0.1, x1 + 0.15, y + 0.1)
+        label(top, M4, f"PH{number}", pin_x[after][into], y, size=0.2)
 
     # ports
     label(top, M1, "VSS", 0.5, sum(VSS_RAIL) / 2)
