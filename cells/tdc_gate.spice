@@ -1,11 +1,11 @@
 * half a ring stage: starve devices as in gro_stage, enables held on
 .subckt tdc_half VDD VSS VBN VBP IN OUT
-xhead top VBP VDD VDD sg13_lv_pmos w=27u l=0.3u ng=9 ad=4.59p as=5.1p pd=31.68u ps=35.2u $ the ring's header
-xpen ptop VSS top VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.36p as=1.7p pd=9.36u ps=11.7u
-xpin OUT IN ptop ptop sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
-xnin OUT IN nbot VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnen nbot VDD bot VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
-xfoot bot VBN VSS VSS sg13_lv_nmos w=6.75u l=0.3u ng=9 ad=1.1475p as=1.275p pd=9.72u ps=10.8u $ the ring's footer
+xhead top VBP VDD VDD sg13_lv_pmos w=31.05u l=0.3u ng=9 ad=5.2785p as=5.865p pd=35.28u ps=39.7u $ the ring's header
+xpen ptop VSS top VDD sg13_lv_pmos w=14.4u l=0.13u ng=4 ad=2.448p as=3.06p pd=15.76u ps=21.3u
+xpin OUT IN ptop ptop sg13_lv_pmos w=3.6u l=0.13u ng=2 ad=0.612p as=1.224p pd=4.28u ps=8.56u
+xnin OUT IN nbot VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
+xnen nbot VDD bot VSS sg13_lv_nmos w=5.4u l=0.13u ng=2 ad=0.918p as=1.836p pd=6.08u ps=12.16u
+xfoot bot VBN VSS VSS sg13_lv_nmos w=7.74u l=0.3u ng=9 ad=1.3158p as=1.462p pd=10.6u ps=11.9u $ the ring's footer
 xnload VSS OUT VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u $ with the gate it drives, about half a phase
 xpload VDD OUT VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 cw_top top VSS 0.5f

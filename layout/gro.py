@@ -9,15 +9,16 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # device sizes, as in cells/gro.spice: (w, l, ng)
-# the rows of the stage are placed for these finger widths, so a wider finger needs its row moved
-HEAD = (27, 0.3, 9)
-PEN = (8, 0.13, 4)
-NEN = (3, 0.13, 2)
-FOOT = (6.75, 0.3, 9)
-PIN = (2, 0.13, 2)
-NIN = (1, 0.13, 1)
-PTAIL = (1.5, 0.3, 1)
-NTAIL = (0.375, 0.3, 1)
+# the rows of the stage stack up from these finger widths, but their x places are fixed, so a
+# change of ng needs the row redrawn
+HEAD = (31.05, 0.3, 9)
+PEN = (14.4, 0.13, 4)
+NEN = (5.4, 0.13, 2)
+FOOT = (7.74, 0.3, 9)
+PIN = (3.6, 0.13, 2)
+NIN = (1.8, 0.13, 1)
+PTAIL = (1.725, 0.3, 1)
+NTAIL = (0.43, 0.3, 1)
 PHOLD = (1.2, 0.13, 1)
 NHOLD = (0.6, 0.13, 1)
 PCROSS = (0.3, 0.13, 1)
