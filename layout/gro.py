@@ -188,9 +188,6 @@ def tap(cell, x0, y0, x1, y1, p_type):
         rect(cell, CONT, start + i * 0.36, yc - 0.08, start + i * 0.36 + 0.16, yc + 0.08)
 
 
-def pad(cell, x, y):
-    rect(cell, M1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
 def place(cell, kind, size, x, y):
     """A bare kit device at (x, y): its strips, fingers and top, for gates drawn by the caller."""
     device, strips, fingers, top, right = pcell(kind, w=f"{size[0]}u", l=f"{size[1]}u", ng=size[2])
@@ -484,7 +481,7 @@ def draw_bias(top, tracks):
 
 
 # hop level of each phase: no two hops of a level overlap, and the hops of PHk and PH(k+6), which
-# run side by side and switch against each other, sit at least two levels apart
+# run side by side and switch against each other, sit at least 2.3 um apart
 HOP_LEVEL = {0: 2, 1: 3, 2: 1, 3: 2, 4: 1, 5: 3, 6: 0, 7: 0, 8: 0, 9: 4, 10: 5, 11: 4}
 
 

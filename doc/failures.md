@@ -401,6 +401,40 @@ of PH0 wherever they fell, so once a cycle exceeded about 1.8 ns the 12th edge f
 low at 23 ns and the figure was no period. The bench now takes the last rising edge before EN falls,
 counts whole cycles from the 2nd edge, and prints no period when fewer than five cycles fit.
 
+**Stage redrawn for its wire.** The stage is now 9.6 um wide instead of 13.2 um and is stacked
+from the footer up: the reset pulls sit under the outputs, then the input pair and the ptop well,
+then the hold pair as two cross-coupled inverters over the outputs, each n device in the substrate
+gap between the ptop well and the VDD well and each p device just inside the VDD well, with the hold
+tails and their switches beside them, and the enable PMOS and the header on top. Each output is one
+second-metal riser from its reset pull past its inverter to its hold inverter. The dummy load of a
+phase sits beside the hold pair with its gate on the output, as its own cell placed with the
+stage's transform, and is left out on PH0 and PH3. The hops run on six fourth-metal levels, and the
+hops of PHk and PH(k+6), which cover the same two stages and switch against each other, sit at least
+2.3 um apart. At the former device sizes each phase carries 4.65 to 5.92 fF of extracted wire
+(`signoff extract signoff/gro.toml gro`, commit 17adb1d) against 6.1 to 8.2 fF before, 0.4 to 0.8 fF
+of it to its complement. The 4 fF aimed at was not reached. Magic takes the fringe of a 0.2 um line
+to the substrate at about 0.06 fF/um and the sidewall coupling out to 8 um, so a hop over two stages
+(about 20 um) carries about 1.2 fF alone, and the risers to the upper hop levels add up to 0.6 fF. A
+lower figure needs shorter hops than the interleaved order gives at this stage width.
+
+**Whole stage scaled for the wire, corners spread apart.** Scaling every device of the stage by
+1.5 for the drawn wire gave 1.39 ns at ss_cold and 0.88 ns at ff_hot, a ratio of 1.58 against the
+1.5 that the period row allows. At ff_hot the starve devices set the edge current and at ss_cold
+the input and enable devices do, so a larger header and footer speed ff_hot more than ss_cold. The
+trials (gro_block, extracted, the layout of commit 17adb1d with the sizes changed) were:
+
+| Starve devices and tails | Inputs and enables | ss_cold | ff_hot |
+|---|---|---|---|
+| 1.5 times | 1.5 times | 1.39 ns | 0.88 ns |
+| 1.3 times | 1.8 times | 1.40 ns | 0.945 ns |
+| 1.0 times | 1.8 times | 1.58 ns | 1.10 ns |
+| 1.15 times | 1.8 times | 1.48 ns | 1.02 ns |
+
+The last row was kept. The bias diodes and the rppd share keep their sizes, because IRING comes
+from the vtc at a fixed 10 uA, and the starve current rises through the wider header and footer.
+With 1.0 times the starve devices the hold drift read 389 mV at ss_cold, which was not looked into
+further.
+
 ## tdc_gate
 
 **Name clash in the netlist.** The NOR2 named en and the EN driver both gave the device name xnenb.
