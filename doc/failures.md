@@ -435,6 +435,24 @@ from the vtc at a fixed 10 uA, and the starve current rises through the wider he
 With 1.0 times the starve devices the hold drift read 389 mV at ss_cold, which was not looked into
 further.
 
+**Ring sized for the drawn wire.** With the inputs and enables at 1.8 times and the header, footer
+and hold tails at 1.15 times their former sizes, each phase carries 5.12 to 6.82 fF of extracted
+wire, because the taller devices lengthen the risers. gro_block on the extracted ring gives:
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Period | 1.479 ns | 1.170 ns | 1.019 ns |
+| Running current | 238 uA | 341 uA | 425 uA |
+| Hold drift | 7.7 mV | 1.1 mV | 0.6 mV |
+
+The figures come from `signoff run signoff/gro.toml` with the sizes of commit 68d2789, which ended
+SIGNOFF PASS. The period row is met with 1.4% to spare at ss_cold and 2% at ff_hot. The running
+current at tt rose from 221 uA for the former drawn ring (commit 8721c63) to 341 uA. In the channel
+with the extracted ring, the convert bench gives the words 328, 418, 509, 515, 606 and 697 at tt and
+350, 430, 510, 514, 593 and 674 at ss_cold for -250 to +250 mV, spans of 369 and 324 codes (commit
+68d2789). gate_count at tt gives a count error of 0.27 codes and an EN extension of 0.32 stages. The
+half-stage replica in tdc_gate has the same sizes as the ring's stage.
+
 ## tdc_gate
 
 **Name clash in the netlist.** The NOR2 named en and the EN driver both gave the device name xnenb.
