@@ -414,14 +414,25 @@ hops of PHk and PH(k+6), which cover the same two stages and switch against each
 (`signoff extract signoff/gro.toml gro`, commit 17adb1d) against 6.1 to 8.2 fF before, 0.4 to 0.8 fF
 of it to its complement. The 4 fF aimed at was not reached. Magic takes the fringe of a 0.2 um line
 to the substrate at about 0.06 fF/um and the sidewall coupling out to 8 um, so a hop over two stages
-(about 20 um) carries about 1.2 fF alone, and the risers to the upper hop levels add up to 0.6 fF. A
-lower figure needs shorter hops than the interleaved order gives at this stage width.
+(about 20 um) carries about 1.2 fF alone, and a riser to one of the upper hop levels adds up to
+9 um of wire. A lower figure needs shorter hops than the interleaved order gives at this stage
+width.
+
+**First draw of the new stage off the rules.** The first GDS of the redrawn stage had five rule
+groups failing: the poly that joins the n and p gates of each hold inverter was as wide as both
+fingers, which are 0.03 um apart in the kit's two PCells, so it came within 0.08 um of a contact
+(Cnt.f) and 0.07 um of an active area (Gat.d); the gate bar of the NMOS hold switch sat 0.13 um
+from the end cap of the PMOS switch above it (Gat.b); and the via pads on the xn bar and on the
+xn and xp lines left notches in first and second metal (M1.b, M2.b). The p devices are now placed
+0.03 um to the right so that the fingers line up, the VDD well and the p row start 0.1 um higher,
+and the bars and lines are as wide as the via pads. A via2 stacked 0.4 um under the via1 at the top
+of each output riser left a second-metal notch (M2.b) and now abuts it.
 
 **Whole stage scaled for the wire, corners spread apart.** Scaling every device of the stage by
 1.5 for the drawn wire gave 1.39 ns at ss_cold and 0.88 ns at ff_hot, a ratio of 1.58 against the
-1.5 that the period row allows. At ff_hot the starve devices set the edge current and at ss_cold
-the input and enable devices do, so a larger header and footer speed ff_hot more than ss_cold. The
-trials (gro_block, extracted, the layout of commit 17adb1d with the sizes changed) were:
+1.5 that the period row allows. A larger header and footer speed ff_hot more than ss_cold, as
+expected where the starve devices set the edge current at ff_hot and the input and enable devices
+set it at ss_cold. The trials (gro_block, extracted, the layout of commit 17adb1d with the sizes changed) were:
 
 | Starve devices and tails | Inputs and enables | ss_cold | ff_hot |
 |---|---|---|---|
