@@ -461,8 +461,18 @@ SIGNOFF PASS. The period row is met with 1.4% to spare at ss_cold and 2% at ff_h
 current at tt rose from 221 uA for the former drawn ring (commit 8721c63) to 341 uA. In the channel
 with the extracted ring, the convert bench gives the words 328, 418, 509, 515, 606 and 697 at tt and
 350, 430, 510, 514, 593 and 674 at ss_cold for -250 to +250 mV, spans of 369 and 324 codes (commit
-68d2789). gate_count at tt gives a count error of 0.27 codes and an EN extension of 0.32 stages. The
-half-stage replica in tdc_gate has the same sizes as the ring's stage.
+68d2789). At ff_hot the convert bench found no operating point (ngspice: source stepping failed,
+then 'Transient op failed, timestep too small'), the channel's failure recorded under Logic and
+co-simulation. gate_count at tt gives a count error of 0.27 codes and an EN extension of 0.32
+stages. The half-stage replica in tdc_gate has the same sizes as the ring's stage, but its load
+is still the former estimate of half a phase.
+
+**Start kick larger with the wider footers.** gate_count at ff_hot (commit 68d2789, extracted
+ring) counts 540 phases against 541.7, an error of 1.73 codes against 1.39 for the former ring.
+The IRING line rises by 33 mV at the start (19 mV at tt), and the period is 1.05 ns over the first
+cycles and 1.13 ns at the end of the 50 ns window, a drift of 8.0%. The wider footers put more
+charge on the line at the start, and the diode that takes it back is unchanged. Open, with the
+entry on the ring being fast for the first nanoseconds of a run.
 
 ## tdc_gate
 
