@@ -401,6 +401,79 @@ of PH0 wherever they fell, so once a cycle exceeded about 1.8 ns the 12th edge f
 low at 23 ns and the figure was no period. The bench now takes the last rising edge before EN falls,
 counts whole cycles from the 2nd edge, and prints no period when fewer than five cycles fit.
 
+**Stage redrawn for its wire.** The stage is now 9.6 um wide instead of 13.2 um and is stacked
+from the footer up: the reset pulls sit under the outputs, then the input pair and the ptop well,
+then the hold pair as two cross-coupled inverters over the outputs, each n device in the substrate
+gap between the ptop well and the VDD well and each p device just inside the VDD well, with the hold
+tails and their switches beside them, and the enable PMOS and the header on top. Each output is one
+second-metal riser from its reset pull past its inverter to its hold inverter. The dummy load of a
+phase sits beside the hold pair with its gate on the output, as its own cell placed with the
+stage's transform, and is left out on PH0 and PH3. The hops run on six fourth-metal levels, and the
+hops of PHk and PH(k+6), which cover the same two stages and switch against each other, sit at least
+2.3 um apart. At the former device sizes each phase carries 4.65 to 5.92 fF of extracted wire
+(`signoff extract signoff/gro.toml gro`, commit 17adb1d) against 6.1 to 8.2 fF before, 0.4 to 0.8 fF
+of it to its complement. The 4 fF aimed at was not reached. Magic takes the fringe of a 0.2 um line
+to the substrate at about 0.06 fF/um and the sidewall coupling out to 8 um, so a hop over two stages
+(about 20 um) carries about 1.2 fF alone, and a riser to one of the upper hop levels adds up to
+9 um of wire. A lower figure needs shorter hops than the interleaved order gives at this stage
+width.
+
+**First draw of the new stage off the rules.** The first GDS of the redrawn stage had five rule
+groups failing: the poly that joins the n and p gates of each hold inverter was as wide as both
+fingers, which are 0.03 um apart in the kit's two PCells, so it came within 0.08 um of a contact
+(Cnt.f) and 0.07 um of an active area (Gat.d); the gate bar of the NMOS hold switch sat 0.13 um
+from the end cap of the PMOS switch above it (Gat.b); and the via pads on the xn bar and on the
+xn and xp lines left notches in first and second metal (M1.b, M2.b). The p devices are now placed
+0.03 um to the right so that the fingers line up, the VDD well and the p row start 0.1 um higher,
+and the bars and lines are as wide as the via pads. A via2 stacked 0.4 um under the via1 at the top
+of each output riser left a second-metal notch (M2.b) and now abuts it.
+
+**Whole stage scaled for the wire, corners spread apart.** Scaling every device of the stage by
+1.5 for the drawn wire gave 1.39 ns at ss_cold and 0.88 ns at ff_hot, a ratio of 1.58 against the
+1.5 that the period row allows. A larger header and footer speed ff_hot more than ss_cold, as
+expected where the starve devices set the edge current at ff_hot and the input and enable devices
+set it at ss_cold. The trials (gro_block, extracted, the layout of commit 17adb1d with the sizes changed) were:
+
+| Starve devices and tails | Inputs and enables | ss_cold | ff_hot |
+|---|---|---|---|
+| 1.5 times | 1.5 times | 1.39 ns | 0.88 ns |
+| 1.3 times | 1.8 times | 1.40 ns | 0.945 ns |
+| 1.0 times | 1.8 times | 1.58 ns | 1.10 ns |
+| 1.15 times | 1.8 times | 1.48 ns | 1.02 ns |
+
+The last row was kept. The bias diodes and the rppd share keep their sizes, because IRING comes
+from the vtc at a fixed 10 uA, and the starve current rises through the wider header and footer.
+With 1.0 times the starve devices the hold drift read 389 mV at ss_cold, which was not looked into
+further.
+
+**Ring sized for the drawn wire.** With the inputs and enables at 1.8 times and the header, footer
+and hold tails at 1.15 times their former sizes, each phase carries 5.12 to 6.82 fF of extracted
+wire, because the taller devices lengthen the risers. gro_block on the extracted ring gives:
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Period | 1.479 ns | 1.170 ns | 1.019 ns |
+| Running current | 238 uA | 341 uA | 425 uA |
+| Hold drift | 7.7 mV | 1.1 mV | 0.6 mV |
+
+The figures come from `signoff run signoff/gro.toml` with the sizes of commit 68d2789, which ended
+SIGNOFF PASS. The period row is met with 1.4% to spare at ss_cold and 2% at ff_hot. The running
+current at tt rose from 221 uA for the former drawn ring (commit 8721c63) to 341 uA. In the channel
+with the extracted ring, the convert bench gives the words 328, 418, 509, 515, 606 and 697 at tt and
+350, 430, 510, 514, 593 and 674 at ss_cold for -250 to +250 mV, spans of 369 and 324 codes (commit
+68d2789). At ff_hot the convert bench found no operating point (ngspice: source stepping failed,
+then 'Transient op failed, timestep too small'), the channel's failure recorded under Logic and
+co-simulation. gate_count at tt gives a count error of 0.27 codes and an EN extension of 0.32
+stages. The half-stage replica in tdc_gate has the same sizes as the ring's stage, but its load
+is still the former estimate of half a phase.
+
+**Start kick larger with the wider footers.** gate_count at ff_hot (commit 68d2789, extracted
+ring) counts 540 phases against 541.7, an error of 1.73 codes against 1.39 for the former ring.
+The IRING line rises by 33 mV at the start (19 mV at tt), and the period is 1.05 ns over the first
+cycles and 1.13 ns at the end of the 50 ns window, a drift of 8.0%. The wider footers put more
+charge on the line at the start, and the diode that takes it back is unchanged. Open, with the
+entry on the ring being fast for the first nanoseconds of a run.
+
 ## tdc_gate
 
 **Name clash in the netlist.** The NOR2 named en and the EN driver both gave the device name xnenb.
