@@ -187,7 +187,10 @@ target, the row of signoff/pending that holds it is named.
      - A conversion cost 80 to 90 s of CPU and CI took 45 minutes.
      - blocks landing later
      - clkgen has 108 devices in place of 244, and the decks run the trapezoidal method at a
-       relative tolerance of 1e-3, which moves crossings by under 1 ps and the window by 4 ps.
+       relative tolerance of 1e-3, which moves crossings by under 1 ps and the window by 4 ps. A
+       step limit above 0.1 ns halves the time of a conversion but moves the bow by 0.13 code, so
+       the limit stays. On the extracted core a conversion still takes about 55 s, and CI is over
+       its 30 minutes (signoff/pending, ci-budget).
      - CPU time of every bench and CI's wall time in the README
    * - R21
      - The logic's output bridge drove DOUT to 1.2 V at every corner.
@@ -202,10 +205,11 @@ target, the row of signoff/pending that holds it is named.
    * - R23
      - Six stages in ring order give a long wrap-around wire and about 4 fF on each phase.
      - can block span extracted
-     - The phase wires are estimated at 3 fF each in adc_front for the interleaved order. The
-       drawn ring (interleaved, every other stage mirrored) carries 6.1 to 8.2 fF a phase inside
-       the block, and its period is 1.62 ns at tt and 2.12 ns at ss_cold.
-     - gro_block on the drawn ring, outside CI; the drawn ring is listed in signoff/pending
+     - The drawn ring places one stage cell in the order 0, 5, 1, 4, 2, 3 with every other cell
+       mirrored and each phase's dummy inside its stage. Its phases still carry 5.1 to 6.8 fF of
+       extracted wire, so the inputs and enables are 1.8 times and the starve devices 1.15 times
+       their former width, which puts the drawn ring's period at 1.02 to 1.48 ns.
+     - gro_block on the extracted ring (row period of signoff/gro.toml); span on the extracted core
    * - R24
      - At 40 s a conversion the benches alone passed the CI budget.
      - blocks the CI budget
@@ -221,6 +225,6 @@ target, the row of signoff/pending that holds it is named.
      - Wire estimates of nets between blocks sat inside the blocks and would be lost with a drawn
        block's estimates.
      - hides a span failure
-     - The estimates of PH0 to PH11, EN, EN_B, IRING and VBP are in adc_front; gro keeps only
-       its internal wire.
-     - span and test_mode on the extracted core, pending until the drawn blocks are landed
+     - The estimates of PH0 to PH11, EN, EN_B, IRING and VBP are in adc_front. The drawn vtc and
+       gro carry only their extracted wire, and their schematics have no estimates of their own.
+     - span and test_mode on the extracted core

@@ -60,23 +60,23 @@ not a thermometer code with one boundary gives 1023 in either mode. The first wo
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 0af90be with an empty HOME, which
-ran `signoff run signoff/adc.toml` whole and ended SIGNOFF OPEN. Every figure is on the schematics
-with estimated wire loads (Layout explains why). Rows that are not met stand in signoff/pending with
-their reason.
+The figures below come from `signoff run signoff/adc.toml` at commit 8ae93c6, which ended SIGNOFF
+OPEN. Every whole-channel figure is on the extracted vtc and gro (capacitance only) with clkgen,
+tdc_gate and the latches as schematics, and no node carries a shunt. Rows that are not met stand in
+signoff/pending with their reason.
 
 | Row | Limit | Worst | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|
-| function_tt: bad codes, whole channel (transistors) | at most 0 | 0 codes | tt | 0 | 0 | met |
-| function: bad codes, every corner (transistors) | at most 0 | 0 codes | tt | 0 | 0 | met |
-| span: codes of the 17-level sweep | at least 256 | 324 codes | ss_cold | 324 | 384 | met |
+| function_tt: bad codes, whole channel | at most 0 | 0 codes | tt | 0 | 0 | met |
+| function: bad codes, every corner | at most 0 | 0 codes | tt | 0 | 0 | met |
+| span: codes of the 17-level sweep | at least 256 | 327 codes | ss_cold | 327 | 374 | met |
 | monotonic: steps that do not rise | at most 0 | 0 steps | tt | 0 | 0 | met |
-| supply_step: code shift from a 20 mV step, share of span | at most 1.2 | 1.86 % | ss_cold | 0.53 | 1.86 | missed |
-| noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.664 mV | ff_hot | 0.564 | 0.664 | met |
-| offset: sigma over 30 mismatch samples | at most 7.8 | 3.27 mV | tt | 3.27 | 3.27 | met |
-| power at 10 MS/s, logic as transistors | at most 250 | 195 uW | tt | | | met (analog 136 uW, logic 59 uW) |
-| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 0.69 codes | tt | 0.12 | 0.69 | met |
-| bow: unrounded crossing-time differences from their end-point line (project row) | at most 0.5 | 0.811 codes | ff_hot | 0.413 | 0.811 | missed |
+| supply_step: code shift from a 20 mV step, share of span | at most 1.2 | 1.84 % | ss_cold | 0.80 | 1.84 | missed |
+| noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.656 mV | ff_hot | 0.553 | 0.656 | met |
+| offset: sigma over 30 mismatch samples | at most 7.8 | 4.29 mV | tt | 4.29 | 4.29 | met |
+| power at 10 MS/s, logic as transistors | at most 250 | 234 uW | tt | | | met (analog 175 uW, logic 59 uW) |
+| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 0.72 codes | ss_cold | 0.46 | 0.72 | met |
+| bow: unrounded crossing-time differences from their end-point line (project row) | at most 0.5 | 0.888 codes | ff_hot | 0.602 | 0.888 | missed |
 | bias_peaking_iref, bias_peaking_vcas: peaking of the vtc bias lines (project rows) | at most 1.15 | 1.00 | tt | 1.00 | 1.00 | met |
 | gate_sign: SIGN against the crossing order, 20 ps and 3 ps apart (project row) | at most 0 | 0 | tt | 0 | 0 | met |
 | sndr, agreement (model) | | | | | | not built |
@@ -85,42 +85,49 @@ their reason.
 | rtl_code_rules: failed code checks in Icarus (project row) | at most 0 | 0 | | | | met |
 | rtl_reset: unknown output bits after reset in Icarus (project row) | at most 0 | 0 | | | | met |
 
-Both planted faults were caught: the logic fault fails rtl_code_rules, and the circuit fault (SIGN
-read from the dummy half of the metastability filter) fails gate_sign.
+Both planted faults of the channel were caught: the logic fault fails rtl_code_rules, and the
+circuit fault (SIGN read from the dummy half of the metastability filter) fails gate_sign. The
+planted layout faults of vtc and gro are caught by LVS in their own configurations.
 
-At tt the convert bench gives the words 320, 415, 509, 515, 608 and 704 for -250, -125, -3.9, +3.9,
-+125 and +250 mV. The earliest and latest crossings are 16.0 and 34.0 ns after the rising edge of
-CLK at tt, 11.9 and 32.2 ns at ss_cold and 21.9 and 37.8 ns at ff_hot. The ring period in the
-channel is 1.12 ns at tt, 1.50 ns at ss_cold and 1.00 ns at ff_hot (step bench). After the 20 mV
-supply step it falls 2.1% at tt, 4.0% at ss_cold and 1.2% at ff_hot, which sets the supply_step
-miss (1.04%, 1.86% and 0.53% of the span). The test-mode count is 0.69, 0.35 and 0.12 codes from
-12 x 50 ns over the mean period of the window, and that period drifts 2.4%, 1.1% and 6.4% across the
-window at tt, ss_cold and ff_hot (signoff sim of the testmode deck). The vtc alone bows 5, 8 and
-13 ps at tt, ss_cold and ff_hot (vtc_sweep), against about 50 to 70 ps in the channel.
+At tt the convert bench gives the words 324, 416, 508, 512, 605 and 698 for -250, -125, -3.9, +3.9,
++125 and +250 mV, at ss_cold 348, 429, 509, 512, 593 and 675, and at ff_hot 327, 415, 507, 512, 604
+and 694. After the 20 mV supply step the code moves by 3, 6 and 3 codes at tt, ss_cold and ff_hot.
+The test-mode words are 544, 395 and 502, and the ring period drifts 2.6%, 1.7% and 7.4% across the
+window at tt, ss_cold and ff_hot. The power bench takes 175 uW in the analog part and 59 uW in the
+logic, 34 uW more than with the schematic ring, because the drawn ring's stages are wider for its
+wire.
+
+The whole-channel benches give the ring's twelve phases their reset state as the initial condition
+of the operating point (benches/channel_fixture.spice), which is released at t=0 and held by
+RING_RST from there. Design failures, Logic and co-simulation, explains why.
 
 Runs outside CI are recorded in doc/corner_runs.md: the block benches at the crossed corners, the
 step bench with a step down, and SIGN against the crossing order over 30 mismatch samples at ff_hot.
 
 ## Layout
 
-vtc and gro have been drawn by short gdstk scripts that take their transistors, resistors and MIM
-capacitors from the kit's PCells, each with a configuration of kind analog that runs DRC with the
-kit's KLayout deck, LVS against the block's schematic, capacitance extraction, one row of the block
-alone and a planted layout fault. They are kept on the branch drawn-blocks and are not part of this
-tree, because LVS needs the block schematics without their estimated wire loads, and without them the
-whole channel loses its operating point (signoff/pending, operating-point). The channel's figures
-above are therefore all on the schematics with estimated wire loads.
+vtc and gro are drawn by short gdstk scripts (layout/vtc.py, layout/gro.py) that take their
+transistors, resistors and MIM capacitors from the kit's PCells, and every bench of the channel runs
+on their extracted netlists (capacitance only). Each block has a configuration of kind analog that
+runs DRC with the kit's KLayout deck, LVS against the block's schematic, capacitance extraction, one
+row of the block alone and a planted layout fault. Estimated wire loads of the nets between blocks
+are in adc_front, and clkgen, tdc_gate and the latches are schematics with their own estimates.
 
 | Block | Area | Extracted wire | DRC, LVS | Own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| vtc | 32,228 um2 | 818 fF | pass | ramp_slope, 11 to 17 mV/ns | 13.85 | 12.27 | 15.69 |
-| gro | 3,310 um2 | 230 fF, 6.1 to 8.2 fF a phase | pass | period, 1.0 to 1.5 ns | 1.62 | 2.12 | 1.54 |
+| vtc | 32,228 um2 | 815 fF | pass | ramp_slope, 11 to 17 mV/ns | 13.77 | 12.20 | 15.58 |
+| gro | 3,156 um2 | 245 fF, 5.1 to 6.8 fF a phase | pass | period, 1.0 to 1.5 ns | 1.170 | 1.479 | 1.019 |
 
-These figures come from `signoff run signoff/vtc.toml` and `signoff run signoff/gro.toml` on that
-branch. The drawn ring misses its period row at ss_cold, because its phases carry about twice the
-3 fF of wire that the starve current was sized for. On the extracted vtc the channel converts every
-word right at tt and ss_cold (convert, spans of 386 and 325 codes) and finds no operating point at
-ff_hot.
+The figures come from `signoff run signoff/vtc.toml` at commit e780fe9 and `signoff run
+signoff/gro.toml` at commit b744407, each SIGNOFF PASS with its planted fault caught by LVS. The
+vtc's sampling capacitors are four units a side in a common-centroid array inside a ring of dummies,
+and both ramp sources and the master share one common-centroid row. The ring places one stage cell
+in the order 0, 5, 1, 4, 2, 3 with every other cell mirrored, each phase's dummy load inside its
+stage, and the hops on Metal4.
+
+![vtc layout](doc/vtc_layout.png)
+
+![gro layout](doc/gro_layout.png)
 
 ## Running
 
@@ -156,7 +163,8 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and signoff.
 | measure/ | Python measurement of words, span, reversals, bow, step shift and test counts |
 | scripts/ | gm/ID and delay tables, synthesis of the logic, gate netlist to SPICE |
 | tests/ | pytest tests, Icarus tests of the logic, planted faults, test inputs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the gdstk scripts of vtc and gro and the plot of a layout |
+| signoff/ | the sign-off configurations of the channel, vtc and gro, the locked limits and the pending list |
 | doc/ | design review table and design failures |
 
 ## Run times

@@ -7,38 +7,47 @@ the design it ran on. Failures are kept.
 
 `make crossed` runs the shortest bench of each block at the crossings of process, supply,
 temperature and passives that the specification's ranges allow, from benches/crossed.toml. The
-rows there carry the block targets of the plan. The run below is on the design of commit e780fe9,
-without a shunt on any node, with vtc and gro as the schematics that their layouts are checked
-against (their own wire estimates taken out).
+rows there carry the block targets of the plan. The run below is on the design of commit 8ae93c6,
+with vtc and gro extracted from their layouts and no shunt on any node (the latch bench ran in a
+second `signoff sim` of the same configuration).
 
-| Corner | WIN width error (ps) | Ramp slope (mV/ns) | Ring period (ns) | Period change after +20 / -20 mV (%) | Ring current (uA) | Window count error (codes) | EN extension (stages) | Latch decision on 5 mV (ps) |
-|---|---|---|---|---|---|---|---|---|
-| ss, 85 C, 1.08 V | 5.3 | 12.65 | 1.485 | 3.14 / 3.43 | 156 | 0.20 | 0.43 | 3501 |
-| ff, 0 C, 1.32 V | 6.8 | 15.54 | 1.020 | 0.18 / 0.25 | 280 | 0.30 | 0.32 | no decision |
-| ff, 85 C, 1.08 V | 11.3 | 15.67 | 1.135 | 1.57 / 1.76 | 216 | 0.23 | 0.50 | 1113 |
-| sf, 27 C, 1.2 V | 1.1 | 13.91 | 1.088 | 1.74 / 1.93 | 242 | 0.05 | 0.48 | 1691 |
-| fs, 27 C, 1.2 V | 7.8 | 13.95 | 1.173 | 1.32 / 1.49 | 224 | 0.51 | 0.29 | 1180 |
-| tt, wcs passives | 6.9 | 12.68 | 1.101 | 1.67 / 1.85 | 238 | 0.58 | 0.39 | 1373 |
-| tt, bcs passives | 6.9 | 15.45 | 1.160 | 1.31 / 1.49 | 227 | 0.16 | 0.37 | 1373 |
+| Corner | WIN width error (ps) | Ramp slope (mV/ns) | Ring period (ns) | Period change after +20 / -20 mV (%) | Ring current (uA) | Hold drift (mV) | Window count error (codes) | EN extension (stages) | Latch decision on 5 mV (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 85 C, 1.08 V | 5.3 | 12.53 | 1.474 | 2.92 / 3.20 | 240 | 251 | 0.34 | 0.41 | 3501 |
+| ff, 0 C, 1.32 V | 6.8 | 15.33 | 0.966, then stops | not measured | 227 | 33 | not measured | not measured | no decision |
+| ff, 85 C, 1.08 V | 11.3 | 15.48 | 1.161 | 1.44 / 1.58 | 319 | 1.2 | 0.26 | 0.47 | 1113 |
+| sf, 27 C, 1.2 V | 1.1 | 13.74 | 1.117 | 1.57 / 1.72 | 357 | 5.7 | 0.16 | 0.51 | 1691 |
+| fs, 27 C, 1.2 V | 7.8 | 13.79 | 1.239 | 1.31 / 1.41 | 323 | 2.5 | 0.27 | 0.18 | 1180 |
+| tt, wcs passives | 6.9 | 12.54 | 1.140 | 1.51 / 1.65 | 350 | 1.3 | 0.95 | 0.34 | 1373 |
+| tt, bcs passives | 6.9 | 15.26 | 1.215 | 1.25 / 1.36 | 329 | 504 | 0.74 | 0.31 | 1373 |
 
 The limits are 10 ps for the window, 11 to 17 mV/ns for the slope, 0.9 to 1.5 ns for the period,
-1% for the period change, 0.6 code for the window count, 0.5 stage within 0.15 for the extension and
-2 ns for the latch decision.
+1% for the period change, 20 mV for the hold drift, 0.6 code for the window count, 0.5 stage within
+0.15 for the extension and 2 ns for the latch decision.
 
 What failed:
-- The ring's period change after a 20 mV step passes 1% at every crossed corner but ff at 0 C and
-  1.32 V. This is the supply_step miss of the locked corners, and it stays in signoff/pending.
+- The drawn ring stops at ff, 0 C, 1.32 V. Its last rising edge of PH0 in gro_block comes at 11.9 ns
+  while EN stays high until 23 ns, so the period after a step and the window count found too few
+  edges. The ring at its former sizes ran there (1.02 ns at commit e780fe9, schematic), so the
+  stall came with the resize for the drawn wire. Its cause is not found yet. This is the gravest
+  miss of the list, because a stalled ring gives a wrong word.
+- The held phase drifts by 251 mV at ss, 85 C, 1.08 V, 504 mV with bcs passives at tt and 33 mV at
+  ff, 0 C, against 20 mV, so a stop in mid-edge is not resolved there within 3 ns.
+- The ring's period change after a 20 mV step passes 1% at every crossed corner that measured it.
+  This is the supply_step miss of the locked corners.
+- The window count is 0.95 and 0.74 codes off with wcs and bcs passives at tt.
+- The EN extension falls to 0.18 stage at fs and to 0.31 and 0.34 stage at tt with bcs and wcs
+  passives, under the 0.35 stage of its window.
 - The WIN width is 11.3 ps off at ff, 85 C, 1.08 V, over its 10 ps target.
-- The EN extension falls to 0.29 stage at fs and 0.32 stage at ff, 0 C, under the 0.35 stage of
-  its window.
 - The latch takes 3.5 ns to decide 5 mV at mid-supply at ss, 85 C, and decides nothing within its
   10 ns strobe at ff, 0 C, with a common mode of VDD/2. A held ring phase is at the rails once the
   hold pair has resolved it, so this matters only for a stop in mid-edge that is still unresolved at
   LAT; it is entered under latch in the design failures.
 
-The window count, which was 1.28 codes off at ff, 0 C, 1.32 V in the run on commit 50f349b, is now
-within 0.6 code at every crossed corner. The other misses are not mended yet, so they are listed
-together, with their figures, under crossed-corners in signoff/pending.
+An earlier run on commit e780fe9, with the ring at its former sizes as a schematic without its wire,
+had no stall and no hold drift over 20 mV, a window count within 0.6 code at every corner and the
+same WIN, slope and latch figures. None of the misses is mended yet, so they are listed together,
+with their figures, under crossed-corners in signoff/pending.
 
 ## Step down
 
@@ -56,8 +65,18 @@ reason.
 
 ## SIGN over mismatch at ff_hot
 
-`make sign-mismatch` runs the offset bench over its 30 fixed-seed mismatch samples at ff_hot, on the
-design of commit 50f349b. Each sample converts -2, 0 and +2 mV of differential input (about 1.4 LSB
-either side) through vtc and tdc_gate, and the bench counts the conversions whose SIGN disagrees
-with the order of the crossings. No conversion disagreed in any sample (sign_errors 0 in all 30),
-and the offset sigma at ff_hot is 3.66 mV.
+`make sign-mismatch` runs the offset bench over its 30 fixed-seed mismatch samples at ff_hot. Each
+sample converts -2, 0 and +2 mV of differential input (about 1.4 LSB either side) through vtc and
+tdc_gate, and the bench counts the conversions whose SIGN disagrees with the order of the crossings.
+On the design of commit 49954b4 (extracted vtc, no shunt) no conversion disagreed in any sample
+(sign_errors 0 in all 30), and the offset sigma at ff_hot is 4.76 mV.
+
+Sample 17 reads 20.7 mV, with TN crossing 1.33 ns after TP at zero input, against -3.7 to 8.8 mV in
+the other 29 samples, whose sigma is 3.39 mV. It lies 5.5 sigma of the others from their mean, so the
+outlier of the offset review is back at ff_hot on the extracted vtc. Its cause is not found yet, and
+it is listed in signoff/pending (offset-outlier).
+
+The first run on the extracted vtc read SIGN at a fixed 44 ns, where the crossings at ff_hot now
+fall, and counted 22 wrong readings in 16 samples; in sample 17 the late crossing of the -2 mV case
+fell past the 45 ns run, so that sample gave no value. The bench now runs 60 ns and reads SIGN 3 ns
+after the later crossing.

@@ -474,6 +474,13 @@ cycles and 1.13 ns at the end of the 50 ns window, a drift of 8.0%. The wider fo
 charge on the line at the start, and the diode that takes it back is unchanged. Open, with the
 entry on the ring being fast for the first nanoseconds of a run.
 
+**Drawn ring stops at ff, 0 C, 1.32 V.** In `make crossed` at commit 8ae93c6 the extracted ring in
+gro_block stops about 7 ns after EN rises (last rising edge of PH0 at 11.9 ns, EN high until 23 ns),
+and gate_count finds too few edges at the same corner. The held phase also drifts by 251 mV at ss,
+85 C, 1.08 V and by 504 mV with bcs passives at tt. At its former sizes the ring ran at that corner
+(commit e780fe9, schematic), so both came with the wider inputs, enables and starve devices of the
+resize for the drawn wire. The cause is not found yet. Open (signoff/pending, crossed-corners).
+
 ## tdc_gate
 
 **Name clash in the netlist.** The NOR2 named en and the EN driver both gave the device name xnenb.
@@ -674,14 +681,17 @@ still has its state from leakage (an NMOS passing a high while EN is low), becau
 device on it pulls OUTB of that stage against the hold pair. A device of 0.15/2 um gated by RING_RST
 took 9 uA and pulled OUTB down by 75 mV, and with 0.15/8 um the clkgen and gro deck failed again.
 
-**Drawn vtc landed.** vtc and gro were drawn (gdstk scripts with the kit's PCells) and pass DRC and
+**Drawn vtc and gro landed.** vtc and gro were drawn (gdstk scripts with the kit's PCells) and pass DRC and
 LVS on their own, but LVS needs the schematics without their ideal wire-load capacitors. With those
 capacitors taken out and the 1 Gohm shunt in place, `signoff run signoff/adc.toml` found no
 operating point for convert, sweep and step at ff_hot and for power and testmode at tt, and op-only
 copies of the convert deck converged once the capacitors were put back, although capacitors carry
 no current at DC. That was the fold of the entry above. With the ring's initial condition and no
 shunt, the channel on the extracted vtc converges at every corner, so the vtc's layout key is set in
-signoff/adc.toml and every bench of the channel runs on its extraction.
+signoff/adc.toml and every bench of the channel runs on its extraction. The redrawn ring (section
+gro) followed, and `signoff run signoff/adc.toml` at commit 8ae93c6, on the extracted vtc and gro
+without a shunt, found the operating point of every bench at every corner, the convert bench at
+ff_hot that had failed on the redrawn ring with the shunt included.
 
 **Bridge levels fixed at the typical supply.** The output bridge drove DOUT to 1.2 V and the input
 bridges switched at 0.6 V at every corner, so DOUT sat 120 mV above VDD at ss_cold. Both now take the
@@ -718,6 +728,12 @@ clkgen with 136 fewer devices took 66 s, and reltol=1e-3 took 41 s with the trap
 45 s with gear, with the crossing difference within 2 ps and the EN and WIN widths within 4 ps of
 the gear 1e-4 run. Raising the 0.1 ns step limit to 0.2 or 0.4 ns moved the crossing difference by
 5 and 15 ps, and trtol=7 (xtrtol) moved the EN width by 22 ps and WIN by up to 18 ps, so both stay.
+
+**SIGN read too early on the extracted vtc.** The offset bench read SIGN at a fixed 44 ns. On the
+extracted vtc the crossings at ff_hot fall near 44 ns, so `make sign-mismatch` counted 22 readings
+against the crossing order in 16 of 30 samples, and in sample 17 the late crossing of the -2 mV case
+fell past the 45 ns run. The bench now runs 60 ns and reads SIGN 3 ns after the later crossing, and
+no reading disagrees in any sample (commit 49954b4).
 
 **Step limit and the bow.** On the extracted vtc a conversion costs about 60 s of wall time in the
 convert bench (423 s for seven at tt, `signoff run` at commit e780fe9, eight runs at a time). The
