@@ -189,7 +189,7 @@ target, the row of signoff/pending that holds it is named.
      - clkgen has 108 devices in place of 244, and the decks run the trapezoidal method at a
        relative tolerance of 1e-3, which moves crossings by under 1 ps and the window by 4 ps. A
        step limit above 0.1 ns halves the time of a conversion but moves the bow by 0.13 code, so
-       the limit stays. On the extracted core a conversion still takes about 55 s, and CI is over
+       the limit stays. On the extracted core a conversion still takes 60 to 70 s, and CI is over
        its 30 minutes (signoff/pending, ci-budget).
      - CPU time of every bench and CI's wall time in the README
    * - R21

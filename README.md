@@ -169,22 +169,26 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and signoff.
 
 ## Run times
 
-Wall time of each ngspice run in `.ci/run` at commit 0af90be, one thread a run on 8 cores, taken
-from the times of each run's deck and log. CPU time was not recorded apart; under load a run's wall
-time exceeds its CPU time. Block benches are not run by signoff unless a row uses them.
+Wall time of each ngspice run in `.ci/run` at commit 9ce6dfd, in a fresh clone with an empty HOME,
+one thread a run on 8 cores, taken from the times of each run's deck and log. CPU time was not
+recorded apart; signoff starts at most one run a core, so a run's wall time is close to its CPU
+time. Block benches are not run by signoff unless a row uses them.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert (7 conversions) | 354 s | 343 s | 346 s |
-| sweep (18 conversions) | 840 s | 808 s | 828 s |
-| step (5 conversions) | 327 s | 315 s | 329 s |
-| testmode (4 windows) | 542 s | 419 s | 436 s |
-| power (2 conversions, logic as transistors) | 938 s | | |
-| gate_sign | 20 s | 21 s | 19 s |
-| noise | 2 s | 2 s | 2 s |
-| vtc_bias | 6 s | 6 s | 5 s |
-| offset, 30 samples | 2007 s in all | | |
+| convert (7 conversions) | 492 s | 435 s | 469 s |
+| sweep (18 conversions) | 1195 s | 1062 s | 1144 s |
+| step (5 conversions) | 469 s | 404 s | 422 s |
+| testmode (4 windows) | 642 s | 480 s | 643 s |
+| power (2 conversions, logic as transistors) | 1072 s | | |
+| gate_sign | 36 s | 44 s | 37 s |
+| noise | 6 s | 8 s | 6 s |
+| vtc_bias | 16 s | 15 s | 14 s |
+| offset, 30 samples at tt | 5284 s in all | | |
+| gro_block in signoff/gro.toml, three corners | 565 s in all | | |
+| vtc_block in signoff/vtc.toml, three corners | 46 s in all | | |
 
-The runs add up to about 8,900 s, or 2.5 core-hours. `.ci/run` took 1822 s of wall time, 22 s over
-its 30-minute aim, and the power bench, at 938 s, is 38 s over its 15-minute aim. The power bench
-now averages one conversion after the unjudged one (it was two), which took it from 27 to 16 minutes.
+The runs add up to about 15,000 s, or 4.2 core-hours, and `.ci/run` took 3151 s of wall time,
+against aims of 2.5 core-hours and 30 minutes. A conversion on the extracted core takes 60 to 70 s
+in the convert bench, and the offset bench now runs each of its 30 samples for 60 ns through the
+extracted vtc and gro. Both are listed under ci-budget in signoff/pending.
