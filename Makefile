@@ -1,7 +1,7 @@
 LOGIC_RTL = rtl/phase_encoder.sv rtl/ring_counter.sv rtl/adc_logic.sv
 CORNERS = tt,ss_cold,ff_hot
 
-.PHONY: all tables logic gates layout test logic-test logic-report pytest convert signoff crossed step-down sign-mismatch clean
+.PHONY: all tables logic gates layout test logic-test logic-report pytest convert signoff crossed step-down sign-mismatch datasheet-plots clean
 
 all: tables logic gates layout
 
@@ -74,6 +74,13 @@ convert: logic
 
 signoff: all
 	signoff run signoff/adc.toml
+
+# datasheet curves from a signoff run, outside all; the ring period table comes from its own run
+SIGNOFF_RUN ?= build/signoff/adc
+RING_CSV ?= build/ring_period/ring_period_tt.csv
+
+datasheet-plots:
+	python3 scripts/datasheet_plots.py --run $(SIGNOFF_RUN) --ring-csv $(RING_CSV) --out doc
 
 # runs outside CI, whose results are recorded in doc/corner_runs.md
 # block benches at the crossed corners

@@ -29,13 +29,18 @@ def judge(levels, codes):
     return last - first, reversals, error
 
 
-def bow(levels, differences, period):
-    """Largest distance in codes of the crossing-time differences from their end-point line."""
+def bow_distances(levels, differences, period):
+    """Signed distance in codes of each crossing-time difference from their end-point line."""
     if period <= 0:
         raise MeasureError(f"ring period {period} is not positive")
     codes = [PHASES_PER_PERIOD * difference / period for difference in differences]
     line = endpoint_line(levels, codes[0], codes[-1])
-    return max(abs(code - expected) for code, expected in zip(codes, line))
+    return [code - expected for code, expected in zip(codes, line)]
+
+
+def bow(levels, differences, period):
+    """Largest distance in codes of the crossing-time differences from their end-point line."""
+    return max(abs(distance) for distance in bow_distances(levels, differences, period))
 
 
 def main():

@@ -151,7 +151,7 @@ on every configuration in signoff/ and then `make test`.
 
 The project needs ngspice 45 (with OSDI and d_cosim), Verilator 5 and g++ for the co-simulated logic,
 Icarus Verilog 13 for the logic tests, Yosys with read_slang,
-the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and signoff.
+the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy, pytest and Matplotlib, and signoff.
 
 ## Files
 
@@ -160,8 +160,8 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest, and signoff.
 | cells/ | one SPICE subcircuit a block (vtc, clkgen, tdc_gate, gro, latch), adc_front and adc_channel above them, and the co-simulation cell of the logic |
 | benches/ | ngspice testbenches, one a row of the specification and one a block, the fixtures that the whole-channel benches and the vtc benches share, and the crossed-corner configuration |
 | rtl/ | the conversion logic in SystemVerilog |
-| measure/ | Python measurement of words, span, reversals, bow, step shift and test counts |
-| scripts/ | gm/ID and delay tables, synthesis of the logic, gate netlist to SPICE |
+| measure/ | Python measurement of words, span, reversals, bow, step shift, test counts, SNDR and sidebands |
+| scripts/ | gm/ID and delay tables, synthesis of the logic, gate netlist to SPICE, datasheet plots |
 | tests/ | pytest tests, Icarus tests of the logic, planted faults, test inputs |
 | layout/ | the gdstk scripts of vtc and gro and the plot of a layout |
 | signoff/ | the sign-off configurations of the channel, vtc and gro, the locked limits and the pending list |
