@@ -43,6 +43,7 @@ meas tran t_lat_rise when v(lat)=half rise=2
 meas tran t_lat_fall when v(lat)=half fall=2
 meas tran t_done_rise when v(done)=half rise=2
 meas tran t_rmp_fall when v(rmp)=half fall=2
+meas tran t_rmp_rise when v(rmp)=half rise=2
 meas tran t_phr_rise when v(phr)=half rise=2
 meas tran t_phhb_rise when v(phh_b)=half rise=2
 meas tran t_phi_rise when v(phi)=half rise=2
@@ -53,6 +54,7 @@ meas tran i_avg avg i(vdd) from=100n to=200n
 let phr_open_ns = (t_phr_fall - t_clk_rise)*1e9
 let phi_open_ns = (t_phi_fall - t_clk_rise)*1e9
 let plate_ns = (t_phhb_fall - t_clk_rise)*1e9
+let ramp_start_ns = (t_rmp_rise - t_clk_rise)*1e9
 let win_rise_ns = (t_win_rise - t_clk_rise)*1e9
 let win_fall_ns = (t_win_fall - t_clk_fall)*1e9
 let win_width_error_ps = abs((t_win_fall - t_win_rise) - (t_clk_fall - t_clk_rise))*1e12
@@ -70,6 +72,7 @@ let power_uw = -i_avg*v(vdd)[0]*1e6
 echo "phr_open_ns = $&phr_open_ns"
 echo "phi_open_ns = $&phi_open_ns"
 echo "plate_ns = $&plate_ns"
+echo "ramp_start_ns = $&ramp_start_ns"
 echo "win_rise_ns = $&win_rise_ns"
 echo "win_fall_ns = $&win_fall_ns"
 echo "win_width_error_ps = $&win_width_error_ps"

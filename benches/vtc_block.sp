@@ -4,8 +4,9 @@ vtc block bench
 .include benches/vtc_fixture.spice
 
 * +fs, then -fs from 5 ns after the first clk edge
-vinp inps 0 pwl(0 0.725 15n 0.725 15.1n 0.475)
-vinn inns 0 pwl(0 0.475 15n 0.475 15.1n 0.725)
+.param level_high=0.725 level_low=0.475
+vinp inps 0 pwl(0 {level_high} 15n {level_high} 15.1n {level_low})
+vinn inns 0 pwl(0 {level_low} 15n {level_low} 15.1n {level_high})
 
 * tdc_gate input and gro bias pin stand-ins
 ctp tp 0 10f
