@@ -1,9 +1,11 @@
 LOGIC_RTL = rtl/phase_encoder.sv rtl/ring_counter.sv rtl/adc_logic.sv
+MODEL = model/adc_front_model.sv
+MODEL_PARAMS = tests/cases/model_params_tt.txt
 CORNERS = tt,ss_cold,ff_hot
 
-.PHONY: all tables logic gates layout test logic-test logic-report pytest convert signoff crossed step-down sign-mismatch clean
+.PHONY: all tables logic gates layout model test logic-test logic-report logic-bench logic-bench-report pytest convert signoff crossed step-down sign-mismatch clean
 
-all: tables logic gates layout
+all: tables logic gates layout model
 
 # gm/id and delay tables for sizing
 tables: build/tables/delay_tt.csv
@@ -33,6 +35,13 @@ build/logic/adc_logic_gates.v: scripts/synth_logic.tcl $(LOGIC_RTL)
 build/logic/adc_logic_gates.spice: build/logic/adc_logic_gates.v scripts/logic_to_spice.py
 	python3 scripts/logic_to_spice.py $< $@
 
+# real-number model of the front with the logic, run by the command benches
+model: build/model/adc_model_top.vvp
+
+build/model/adc_model_top.vvp: $(LOGIC_RTL) $(MODEL) model/adc_model_top.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -s adc_model_top -o $@ $^
+
 # drawn blocks, as GDS for signoff; the scripts use the kit's PCells, which need KLayout's python
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -47,7 +56,7 @@ doc/%_layout.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # tests of the logic and of the measurement code
-test: logic-test pytest
+test: logic-test logic-bench pytest
 
 # both tests are compiled afresh every time, so a patched copy of the RTL is never judged by an old image
 define logic_tests
@@ -64,6 +73,21 @@ logic-test: $(LOGIC_RTL) tests/logic/code_test.sv tests/logic/reset_test.sv
 # the same tests printing their figures without a verdict, for signoff
 logic-report: $(LOGIC_RTL) tests/logic/code_test.sv tests/logic/reset_test.sv
 	$(call logic_tests,+report)
+
+# the self-checking bench of the logic around the model, and the reset test, compiled afresh likewise
+define logic_bench
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -s logic_bench -o build/logic/logic_bench.vvp $(LOGIC_RTL) $(MODEL) tests/logic/logic_bench.sv
+	vvp -n build/logic/logic_bench.vvp +params=$(MODEL_PARAMS) $(1)
+	iverilog -g2012 -Wall -s reset_test -o build/logic/reset_test.vvp $(LOGIC_RTL) tests/logic/reset_test.sv
+	vvp -n build/logic/reset_test.vvp $(1)
+endef
+
+logic-bench: $(LOGIC_RTL) $(MODEL) tests/logic/logic_bench.sv tests/logic/reset_test.sv $(MODEL_PARAMS)
+	$(call logic_bench)
+
+logic-bench-report: $(LOGIC_RTL) $(MODEL) tests/logic/logic_bench.sv tests/logic/reset_test.sv $(MODEL_PARAMS)
+	$(call logic_bench,+report)
 
 pytest:
 	python3 -m pytest -q tests
