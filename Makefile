@@ -1,7 +1,7 @@
 LOGIC_RTL = rtl/phase_encoder.sv rtl/ring_counter.sv rtl/adc_logic.sv
 CORNERS = tt,ss_cold,ff_hot
 
-.PHONY: all tables logic gates layout test logic-test logic-report pytest convert signoff crossed step-down sign-mismatch clean
+.PHONY: all tables logic gates layout flow test logic-test logic-report pytest convert signoff crossed step-down sign-mismatch clean
 
 all: tables logic gates layout
 
@@ -44,6 +44,20 @@ build/layout/%.gds: layout/%.py
 
 # plots of the drawn blocks for the documents, outside all
 doc/%_layout.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+# the logic through the kit's OpenROAD flow, outside all; prints the routing violations and the
+# slack at the slow and fast library corners
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/adc_logic/base
+FLOW_FILES = flow/run.sh flow/config.mk flow/adc_logic.sdc flow/post_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/timing.tcl
+
+flow:
+	flow/run.sh
+
+$(FLOW_RESULTS)/6_final.gds: $(FLOW_FILES) $(LOGIC_RTL)
+	flow/run.sh
+
+doc/logic_layout.png: $(FLOW_RESULTS)/6_final.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # tests of the logic and of the measurement code
