@@ -3,7 +3,7 @@ MODEL = model/adc_front_model.sv
 MODEL_PARAMS = tests/cases/model_params_tt.txt
 CORNERS = tt,ss_cold,ff_hot
 
-.PHONY: all tables logic gates layout model test logic-test logic-report logic-bench logic-bench-report pytest convert signoff crossed step-down sign-mismatch datasheet-plots clean
+.PHONY: all tables logic gates layout model flow test logic-test logic-report logic-bench logic-bench-report pytest convert signoff crossed step-down sign-mismatch datasheet-plots clean
 
 all: tables logic gates layout model
 
@@ -53,6 +53,20 @@ build/layout/%.gds: layout/%.py
 
 # plots of the drawn blocks for the documents, outside all
 doc/%_layout.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+# the logic through the kit's OpenROAD flow, outside all; prints the routing violations and the
+# slack at the slow and fast library corners
+FLOW_RESULTS = build/flow/results/ihp-sg13g2/adc_logic/base
+FLOW_FILES = flow/run.sh flow/config.mk flow/adc_logic.sdc flow/post_cts.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/timing.tcl
+
+flow:
+	flow/run.sh
+
+$(FLOW_RESULTS)/6_final.gds: $(FLOW_FILES) $(LOGIC_RTL)
+	flow/run.sh
+
+doc/logic_layout.png: $(FLOW_RESULTS)/6_final.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # tests of the logic and of the measurement code
