@@ -1,0 +1,292 @@
+# anaphase-ramp ADC channel
+
+anaphase-ramp is a time-domain ADC channel of 8 bits at 10 MS/s for IHP SG13G2, made for the receive
+path of a wearable ultrasound receiver. It runs from 1.2 V (1.08 to 1.32 V) over 0 to 85 C, takes a
+differential input of 500 mVpp around 0.6 V and delivers a 10-bit word every 100 ns. Its supply is
+shared with the beamforming logic.
+
+While CLK is low, each input is tracked on a 500 fF MIM capacitor with bottom-plate sampling. When
+CLK rises, the bottom plate is switched to VDD and a cascoded PMOS source of 7 uA charges the top
+plate until a crossing detector fires at a fixed gate-source voltage below VDD. The two sides cross
+at times whose difference follows the differential input. Because the sampled voltage, the ramp and
+the trip point all move with VDD, a step on the supply leaves the crossing times in place.
+
+A gated ring oscillator of six stages and 12 phases runs from the first crossing to the second. Its
+stages are starved by long-channel mirrors of a 10 uA current taken from the same reference as the
+ramps, so the time LSB follows the ramp slope over process. The logic combines two coarse counters,
+the latched phase state and the order of the crossings into the signed count of the conversion.
+
+## Block diagram
+
+```
+            CLK  TEST  RST_N                                   IREF
+             |     |     |                                       |
+          +--v-----v--+  | phases, WIN, LAT, DONE,   +-----------v-----------+
+          |  clkgen   |--+ RING_RST, TEST_Q -------->|   vtc (both sides)    |
+          +-----------+  |                           | sample, C_S, source,  |
+ VINP, VINN -------------|-------------------------->| steering, detectors   |
+                         |                           +---+-------+------+----+
+                         |                            TP |    TN |      | IRING
+                         |                    +----------v-------v-+  +-v-----+
+                         |   WIN, TEST_Q ---->|  tdc_gate          |  |  gro  |
+                         |                    |  EN, sign mutex    |->| 6 st. |
+                         |                    +----------+---------+EN| 12 ph |
+                         |                          SIGN |            +-+---+-+
+                         |                               |       ph0, ph3|   | 6 pairs
+                         |                               |               |  +v------------+
+                         |                               |               |  | latch x 6   |<- LAT
+                         v                               v               v  +-----+-------+
+                       +---------------------------------------------------------v-------+
+                       |  adc_logic (SystemVerilog): ring counters, phase encoder,       |
+                       |  conversion control, output register       clocks: CLK, DONE  |
+                       +---------------------------------+-------------------------------+
+                                                         v
+                                                     DOUT[9:0]
+```
+
+clkgen derives the switch phases, the conversion window WIN, the latch strobe LAT, the capture
+clock DONE and the ring reset RING_RST from CLK. vtc holds both sampling sides, their ramp sources
+and crossing detectors, and the bias of the ring (IRING). tdc_gate enables the ring between the two
+crossings and decides which side crossed first (SIGN). The six latches capture the phase pairs of
+the ring, and adc_logic turns them and the counts of PH0 and PH3 into the output word.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, shared with the beamforming logic |
+| VINP, VINN | analog in | 0.6 V common mode, 500 mVpp differential full scale |
+| IREF | analog in | 5 uA reference current sunk from the pin, which is a diode-connected PMOS to VDD |
+| CLK | digital in | 10 MHz, 50% duty; low tracks, high converts |
+| RST_N | digital in | asynchronous reset of the logic, active low |
+| TEST | digital in | sampled at each rising edge of CLK; high selects test mode for the window that this edge opens |
+| DOUT[9:0] | digital out | word of the previous conversion, updated at the rising edge of CLK |
+
+## Timing
+
+A conversion takes one period of CLK. The input is tracked while CLK is low and sampled when the
+reset switch of the top plate opens after the rising edge. The ramps then run and both crossings
+must fall inside WIN, which lasts the high time of CLK. After the falling edge the latches capture
+the ring, DONE hands the result to the logic, and the ring is held in reset while the next sample
+is tracked. The word of a conversion appears on DOUT at the next rising edge of CLK, so the latency
+is one period.
+
+The delays below are from `signoff sim signoff/adc.toml clkgen_block --corner tt` at commit
+15c8509 (clkgen schematic with the gate loads of the bench, 1.2 V, 27 C). Every delay is measured
+between the 50% points of CLK and of the signal.
+
+| Event | Signal | Edge of CLK | Delay (ns) |
+|---|---|---|---|
+| TEST_Q follows TEST | TEST_Q rises | rising | 0.22 |
+| reset switch opens, the sampling instant | PHR falls | rising | 0.60 |
+| ring reset released | RING_RST falls | rising | 0.64 |
+| window opens | WIN rises | rising | 0.84 |
+| input switch opens | PHI falls | rising | 0.89 |
+| bottom plate to VDD | PHH_B falls | rising | 1.23 |
+| ramp starts | RMP rises | rising | 1.28 |
+| window closes | WIN falls | falling | 0.84 |
+| latch strobe | LAT rises | falling | 1.98 |
+| capture by the logic | DONE rises | falling | 3.07 |
+| reset switch closes | PHR rises | falling | 4.94 |
+| latch strobe ends | LAT falls | falling | 5.08 |
+| bottom plate released | PHH_B rises | falling | 5.08 |
+| ramp stops | RMP falls | falling | 5.22 |
+| input switch closes | PHI rises | falling | 5.43 |
+| ring held | RING_RST rises | falling | 6.04 |
+
+The same run gives a WIN width within 6.9 ps of the CLK high time. The waveforms below keep the
+order of the events but are not to scale.
+
+### Conversion
+
+```
+              0                                   50 ns                   100 ns
+               ___________________________________                         _______
+CLK       ____|                                   |_______________________|
+          _______                                              ___________________
+PHR              |____________________________________________|
+          ___________                                             ________________
+PHI                  |___________________________________________|
+          _____________                                         __________________
+PHH_B                  |_______________________________________|
+                         _______________________________________
+RMP       ______________|                                       |_________________
+                     ________________________________
+WIN       __________|                                |____________________________
+                                 _________
+EN        ______________________|         |_______________________________________
+                                                         ______
+LAT       ______________________________________________|      |__________________
+                                                            ________________
+DONE      _________________________________________________|                |_____
+          ________                                                   ________
+RING_RST          |_________________________________________________|        |____
+DOUT      == previous word ================================================X== new word ==
+```
+
+EN is high from the first crossing of TP and TN to the second, and its width is the measured
+interval. In test mode the ramps stay off and EN follows WIN, so the ring runs for the high time of
+CLK.
+
+### Test mode
+
+```
+              0                                   50 ns                   100 ns
+               ___________________________________                         _______
+CLK       ____|                                   |_______________________|
+            ______________________________________________________________________
+TEST      _|
+                 _________________________________________________________________
+TEST_Q    ______|
+RMP       ________________________________________________________________________
+                     ________________________________
+WIN       __________|                                |____________________________
+                       ________________________________
+EN        ____________|                                |__________________________
+                                                         ______
+LAT       ______________________________________________|      |__________________
+                                                            ________________
+DONE      _________________________________________________|                |_____
+          ________                                                   ________
+RING_RST          |_________________________________________________|        |____
+DOUT      == previous word ================================================X== ring count ==
+```
+
+## Output coding
+
+| Condition | DOUT |
+|---|---|
+| conversion | 512 plus the signed phase count, clipped to 0 and 1023 (offset binary) |
+| test mode | phase count of the window, saturated at 1023 |
+| captured phase state that is not a thermometer code with one boundary | 1023, in either mode |
+| first word after RST_N | 0 |
+
+A positive differential input (VINP above VINN) gives codes above 512. At the typical corner the
+convert testbench gives 324 at -250 mV and 698 at +250 mV, from `signoff run signoff/adc.toml` at
+commit 8ae93c6.
+
+## Integration
+
+The channel shares VDD (1.08 to 1.32 V) with the logic around it and needs no supply of its own.
+IREF must sink 5 uA from the pin, where a diode-connected PMOS to VDD inside the channel sets the
+pin voltage. CLK is a 10 MHz clock of 50% duty. Because WIN lasts the high time of CLK, the duty
+sets both the time that the ramps have to cross and the window of test mode.
+
+VINP and VINN are driven at a common mode of 0.6 V with a differential full scale of 500 mVpp. The
+whole-channel testbenches drive each input through 500 ohm, load every DOUT bit with 10 fF and give
+CLK edges of 100 ps.
+
+For simulation at the top level, the real-number model model/adc_front_model.sv stands in for the
+analog blocks and runs with the RTL of the logic (rtl/*.sv). model/adc_model_top.sv is the top that
+connects them. The model reads a parameter file of `name = value` lines for one corner, which the
+bench model_blocks writes by running `python3 -m measure.blocks` under signoff on the block
+testbenches of that corner. A parameter file belongs to its corner and must not be used at another.
+
+## Production test mode
+
+With TEST high at a rising edge of CLK, the channel counts the ring over the window that this edge
+opens and delivers the count on DOUT at the next rising edge. The count is 12 times 50 ns over the
+ring period. The period row of the gro configuration keeps the ring period between 1.0 and 1.5 ns,
+so the count lies between about 400 and 600. Because the time LSB of a conversion is the ring
+period over 12, it equals 50 ns divided by the test-mode count. The test_mode row bounds the count
+against the ring period of the same transient.
+
+The ring period drifts across the 50 ns window by 2.6%, 1.7% and 7.4% at tt, ss_cold and ff_hot,
+because the start of the ring kicks its bias lines (`signoff run signoff/adc.toml` at commit
+8ae93c6). The LSB that test mode reports can therefore differ from the LSB of a conversion, which
+runs the ring for a shorter time.
+
+The ring period at the typical process is given below over the supply and temperature range. It
+comes from `make ring-period` at commit 15c8509, which runs the bench gate_ring on the extracted gro,
+with tdc_gate and the latch loads as schematics and a ring bias of 10 uA from an ideal source in
+place of the vtc's mirror. At 1.2 V and 27 C its period of 1.172 ns gives a time LSB of about 98 ps.
+
+| VDD (V) | 0 C (ns) | 27 C (ns) | 85 C (ns) |
+|---|---|---|---|
+| 1.08 | 1.306 | 1.299 | 1.281 |
+| 1.20 | 1.176 | 1.172 | 1.160 |
+| 1.32 | 1.051 | 1.048 | 1.041 |
+
+## Specification and results
+
+The worst figures, their corners, margins and runs are filled in from a sign-off run of
+signoff/adc.toml. Every row must hold at tt, ss_cold and ff_hot unless its limit names a condition.
+The source is the view of the block that a row judges, where extracted layout means vtc and gro
+extracted (capacitance only) with clkgen, tdc_gate and the latches as schematics.
+
+| Corner | Process | VDD (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| ss_cold | ss | 1.08 | 0 | wcs |
+| ff_hot | ff | 1.32 | 85 | bcs |
+
+| Row | Limit | Worst | Corner of the worst | Margin | Source | Run |
+|---|---|---|---|---|---|---|
+| function_tt, bad codes of back-to-back conversions | at most 0 codes, tt only | - | - | - | extracted layout | - |
+| function, bad codes of back-to-back conversions | at most 0 codes | - | - | - | extracted layout | - |
+| span, codes covered by the 17-level sweep over 500 mVpp | at least 256 codes | - | - | - | extracted layout | - |
+| monotonic, steps of the sweep whose code does not rise | at most 0 steps | - | - | - | extracted layout | - |
+| supply_step, code shift from a 20 mV VDD step in a full-scale conversion, share of span | at most 1.2% | - | - | - | extracted layout | - |
+| noise, input-referred rms from .noise | at most 0.8 mV, at 85 C | - | - | - | extracted layout | - |
+| offset, untrimmed input-referred | sigma at most 7.8 mV over 30 samples | - | - | - | extracted layout | - |
+| power at 10 MS/s, logic included | at most 250 uW, tt only | - | - | - | extracted layout | - |
+| test_mode, count against 12 x 50 ns over the ring period | at most 1 code | - | - | - | extracted layout | - |
+| sndr, -1 dBFS sine near 1 MHz | at least 43 dB | - | - | - | model | - |
+| agreement, model against transistors on the 17-level sweep | at most 2 codes | - | - | - | model and extracted layout | - |
+| sndr_stretch, -1 dBFS sine near 1 MHz | at least 46 dB, stretch | - | - | - | model | - |
+| ripple_sidebands, 20 mVpp supply ripple at 1.1 MHz | at most -45 dBc, stretch | - | - | - | model | - |
+| logic_bench, failed checks of the logic around the model | at most 0 checks, tt only | - | - | - | model | - |
+| logic_reset, output bits unknown after reset | at most 0 bits, tt only | - | - | - | RTL | - |
+| flow_route, routing violations of the logic | at most 0 violations | - | - | - | routed logic | - |
+| flow_setup_slow, setup slack at the slow library corner, 5% derate | at least 0 ns | - | - | - | routed logic | - |
+| flow_hold_slow, hold slack at the slow library corner, 5% derate | at least 0 ns | - | - | - | routed logic | - |
+| flow_setup_fast, setup slack at the fast library corner, 5% derate | at least 0 ns | - | - | - | routed logic | - |
+| flow_hold_fast, hold slack at the fast library corner, 5% derate | at least 0 ns | - | - | - | routed logic | - |
+| bow, crossing-time differences of the sweep from their end-point line, over the ring LSB | at most 0.5 codes | - | - | - | extracted layout | - |
+| bias_peaking_iref, impedance of the IREF line over its value at 1 kHz | at most 1.15 | - | - | - | extracted layout | - |
+| bias_peaking_vcas, response of the vcas line to a current at IREF over its value at 1 kHz | at most 1.15 | - | - | - | extracted layout | - |
+| gate_sign, SIGN against the crossing order 20 ps and 3 ps apart | at most 0 readings | - | - | - | schematic | - |
+
+Stretch rows are printed and gate nothing. The flow rows come from the OpenROAD flow of the logic,
+which times its own library corners. The last four rows are the project's own.
+
+## Power
+
+The power bench at the typical corner and 10 MS/s, with the logic as transistors, gives the split
+below, filled in from the same sign-off run.
+
+| Part | Power (uW) | Run |
+|---|---|---|
+| analog (clkgen, vtc, tdc_gate, gro, latches, buffers) | - | - |
+| logic | - | - |
+| total | - | - |
+
+## Figures
+
+![Transfer curve](transfer.png)
+
+DOUT over the 17-level sweep at the three corners, with the model's codes as open circles.
+
+![Bow](bow.png)
+
+Distance of the unrounded crossing-time differences from their end-point line, in codes.
+
+![Spectrum](spectrum.png)
+
+Spectrum of the model for a -1 dBFS sine near 1 MHz at the corner of the lowest SNDR.
+
+![Ring period](ring_period.png)
+
+Ring period at the typical process against VDD at 0, 27 and 85 C, from `make ring-period`.
+
+![vtc layout](vtc_layout.png)
+
+Layout of vtc, both sampling sides, ramp sources and detectors.
+
+![gro layout](gro_layout.png)
+
+Layout of the gated ring oscillator.
+
+![logic layout](logic_layout.png)
+
+Layout of adc_logic from the OpenROAD flow.
