@@ -3,7 +3,7 @@ MODEL = model/adc_front_model.sv
 MODEL_PARAMS = tests/cases/model_params_tt.txt
 CORNERS = tt,ss_cold,ff_hot
 
-.PHONY: all tables logic gates layout model flow test logic-test logic-report logic-bench logic-bench-report pytest convert signoff crossed step-down sign-mismatch datasheet-plots ring-period clean
+.PHONY: all tables logic gates layout model flow test logic-bench logic-bench-report pytest convert signoff crossed step-down sign-mismatch datasheet-plots ring-period clean
 
 all: tables logic gates layout model
 
@@ -70,25 +70,10 @@ doc/logic_layout.png: $(FLOW_RESULTS)/6_final.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # tests of the logic and of the measurement code
-test: logic-test logic-bench pytest
+test: logic-bench pytest
 
-# both tests are compiled afresh every time, so a patched copy of the RTL is never judged by an old image
-define logic_tests
-	mkdir -p build/logic
-	iverilog -g2012 -Wall -s code_test -o build/logic/code_test.vvp $(LOGIC_RTL) tests/logic/code_test.sv
-	vvp -n build/logic/code_test.vvp $(1)
-	iverilog -g2012 -Wall -s reset_test -o build/logic/reset_test.vvp $(LOGIC_RTL) tests/logic/reset_test.sv
-	vvp -n build/logic/reset_test.vvp $(1)
-endef
-
-logic-test: $(LOGIC_RTL) tests/logic/code_test.sv tests/logic/reset_test.sv
-	$(call logic_tests)
-
-# the same tests printing their figures without a verdict, for signoff
-logic-report: $(LOGIC_RTL) tests/logic/code_test.sv tests/logic/reset_test.sv
-	$(call logic_tests,+report)
-
-# the self-checking bench of the logic around the model, and the reset test, compiled afresh likewise
+# the self-checking bench of the logic around the model, and the reset test, compiled afresh every
+# time, so a patched copy of the RTL is never judged by an old image
 define logic_bench
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -s logic_bench -o build/logic/logic_bench.vvp $(LOGIC_RTL) $(MODEL) tests/logic/logic_bench.sv

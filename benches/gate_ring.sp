@@ -61,26 +61,35 @@ let en_delay_ns = (en_fall - t_second)*1e9
 echo "start_latency_ns = $&start_latency_ns"
 echo "en_delay_ns = $&en_delay_ns"
 
+* rises of a phase before a time, counted on the saved points
+let points = length(time)
+let later = time[1,points-1]
+let pos = v(p0) gt $&thr
+let ring_rises = pos[1,points-1] gt pos[0,points-2]
+let pos = v(s0) gt $&thr
+let step_rises = pos[1,points-1] gt pos[0,points-2]
+let before_stop = later lt en_fall
+let cycles = floor(mean(ring_rises*before_stop)*(points-1) + 0.5) - 2
+let step_cycles = floor(mean(step_rises*before_stop)*(points-1) + 0.5) - 2
+
 * mean period over the whole cycles of the run, from the second rise, at both supplies
 meas tran p_second when v(p0)=$&thr rise=2
-meas tran p_third when v(p0)=$&thr rise=3
 meas tran p_last when v(p0)=$&thr rise=last from=0 to=$&en_fall
-let cycles = floor((p_last - p_second)/(p_third - p_second) + 0.5)
 let period_ns = (p_last - p_second)/cycles*1e9
 meas tran s_second when v(s0)=$&thr rise=2
 meas tran s_last when v(s0)=$&thr rise=last from=0 to=$&en_fall
-let step_cycles = floor((s_last - s_second)/(p_third - p_second) + 0.5)
 let period_step_ns = (s_last - s_second)/step_cycles*1e9
 let period_vdd_ns_v = (period_step_ns - period_ns)/0.02
 echo "ring_cycles = $&cycles"
+echo "step_ring_cycles = $&step_cycles"
 echo "period_ns = $&period_ns"
 echo "period_step_ns = $&period_step_ns"
 echo "period_vdd_ns_v = $&period_vdd_ns_v"
 
 * transitions made, from the PH0 rises and the held state 3 ns after EN falls
 let t_end = en_fall + 3n
-meas tran p_end when v(p0)=$&thr rise=last from=0 to=$&t_end
-let rises = floor((p_end - p_second)/(p_third - p_second) + 0.5) + 2
+let before_end = later lt t_end
+let rises = floor(mean(ring_rises*before_end)*(points-1) + 0.5)
 let ones = 0
 let low_bit = 0
 let k = 0
@@ -108,10 +117,10 @@ if fine eq 0
 end
 echo "transitions = $&transitions"
 
-* the ring stops where the last counted transition and the next are equally far, which leaves half
-* a stage of uncertainty for one run
+* the extension that puts this interval in the middle of its count's step for a ring whose latch
+* takes the edge in flight once it is half way; one run leaves half a stage of uncertainty
 let stage_ns = period_ns/12
-let en_extension_ns = start_latency_ns + (transitions - 0.5)*stage_ns - (t_second - t_first)*1e9
+let en_extension_ns = start_latency_ns + (transitions - 1)*stage_ns - (t_second - t_first)*1e9
 echo "en_extension_ns = $&en_extension_ns"
 .endc
 .end

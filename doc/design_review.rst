@@ -32,15 +32,15 @@ logic.
      - costs sndr margin
      - RING_RST holds the ring in its start state and clears both counters from 55 ns until 0.3 ns
        after the next rising edge of CLK.
-     - tests/logic/code_test.sv counts from cleared counters; rows sndr and sndr_stretch are
-       pending until the model exists
+     - logic bench (row logic_bench) counts from cleared counters; the model bench gives rows sndr
+       and sndr_stretch
    * - R3
      - After its crossing, the early side's source left saturation and kicked the gate line that it
        shares with the late side, bowing both ends of the transfer curve by 2 to 3 LSB.
      - can block agreement
      - In vtc each side's current is steered into a dummy node near the trip level after its own
        crossing, so both sources stay saturated until the ramp ends.
-     - sweep bench prints endpoint_error_codes; row agreement is pending until the model exists
+     - sweep bench prints endpoint_error_codes and compares the model's sweep (row agreement)
    * - R4
      - A StrongARM sign arbiter armed for tens of ns leaks enough to decide on its own mismatch.
      - can block function
@@ -76,27 +76,27 @@ logic.
      - blocks the flow rows
      - The only write into the ring domain is the RING_RST clear, released while the ring is held.
        CLK, DONE and RING_RST are asynchronous to PH0 and PH3.
-     - rows flow_* are pending until the flow script exists
+     - flow bench, with RING_RST, CLK and DONE in one asynchronous group against the ring clocks
+       and the reason beside each exception in flow/adc_logic.sdc (rows flow_*)
    * - R9
      - ph0 and ph6 freeze together, so one counter on ph0 and one on ph6 can both see a half edge.
      - costs sndr
      - Counter B counts ph3. The logic takes the counter whose edges are at least 1.5 positions
        from the captured phase.
-     - tests/logic/code_test.sv stops the ring in mid-edge of PH0 and PH3
+     - logic bench stops the model's ring in mid-edge of PH0's and PH3's stages (row logic_bench)
    * - R10
      - TEST applied at the capture edge turned the window before a mode change into the wrong
        format, a full-scale spike in the receive data.
      - wrong word at each mode change
      - TEST is registered into TEST_Q by a kit flip-flop at the rising edge of CLK that opens the
        window, and the logic captures TEST_Q with the phase state at DONE.
-     - tests/logic/code_test.sv toggles TEST between windows
+     - logic bench toggles TEST between windows and checks every word against its own window
    * - R11
      - A ring in a three-wave mode counts about 1500 phases, which wrap to a plausible test word.
      - a bad part passes test
      - The counters are seven bits with a sticky overflow, the test word saturates at 1023, and a
        phase state that is not a thermometer code with one boundary gives 1023.
-     - tests/logic/code_test.sv drives a three-wave count and invalid states; the same cases
-       through the model are pending (row logic_bench)
+     - logic bench runs the model with a three-wave ring and with stuck latches (row logic_bench)
    * - R12
      - The power bench with the logic as transistors is the longest single run of CI.
      - costs CI time
@@ -110,8 +110,9 @@ logic.
      - costs sndr, about 1% of conversions
      - Both edges of a counted phase are avoided: counter A is used where the captured position F
        mod 6 is 2, 3 or 4, and counter B where it is 5, 0 or 1.
-     - tests/logic/code_test.sv stops the ring in mid-edge on the rising and the falling edge of PH0
-       and PH3 and checks the word; the rebounding phase in a transistor run is not built yet
+     - logic bench stops the model's ring in mid-edge on the rising and the falling edge of PH0 and
+       PH3, with the counter catching a runt edge or not and the latch taking either side (row
+       logic_bench); the rebounding phase in a transistor run is not built yet
 
 The first whole-channel cut was reviewed once it converted at every corner, with its netlists, its
 figures from CI and a few runs on its decks. The faults below were found there. The table gives

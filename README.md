@@ -135,13 +135,25 @@ Everything is built from source by make. The channel at the typical corner, with
 
     make convert
 
-The tests of the logic (Icarus) and of the measurement code (pytest), as CI runs them:
+The tests of the logic (the logic bench around the model and the reset test, in Icarus) and of the
+measurement code (pytest), as CI runs them:
 
     make test
 
+The model's parameters of one corner come from the block benches of that corner:
+
+    signoff sim signoff/adc.toml model_blocks --corner tt
+
+The bench writes model_params.txt in its run folder, and the model runs on it with
+`vvp -n build/model/adc_model_top.vvp +params=FILE +out=WORDS` and either `+levels=FILE` (one
+differential level in mV a line) or `+sine=N +cycles=M +amplitude_mv=A`, with `+ripple_mv=R
++ripple_hz=F` for supply ripple. `make flow` runs the logic through the OpenROAD flow.
+
 Runs outside CI, each a make target: `make crossed` (block benches at the crossed corners, from
-benches/crossed.toml), `make step-down` (the step bench with a 20 mV step down) and
-`make sign-mismatch` (the offset bench over 30 mismatch samples at ff_hot).
+benches/crossed.toml), `make step-down` (the step bench with a 20 mV step down),
+`make sign-mismatch` (the offset bench over 30 mismatch samples at ff_hot), `make ring-period` (the
+ring period at tt over supply and temperature) and `make datasheet-plots` (the curves of the
+datasheet from a signoff run folder).
 
 Sign-off is `signoff run signoff/adc.toml` (or `make signoff`). It needs the signoff command, which
 is a tool of this project's flow and is not part of the repository. Its last line is the verdict,
@@ -150,8 +162,9 @@ signoff/pending, which CI prints. `.ci/run` installs what it uses, builds everyt
 on every configuration in signoff/ and then `make test`.
 
 The project needs ngspice 45 (with OSDI and d_cosim), Verilator 5 and g++ for the co-simulated logic,
-Icarus Verilog 13 for the logic tests, Yosys with read_slang,
-the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy, pytest and Matplotlib, and signoff.
+Icarus Verilog 13 for the model and the logic tests, Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts in $FLOW_HOME for the flow of the logic, the IHP SG13G2 kit under $PDK_ROOT,
+Python 3 with NumPy, pytest and Matplotlib, and signoff.
 
 ## Files
 
@@ -160,12 +173,14 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy, pytest and Matplotlib, 
 | cells/ | one SPICE subcircuit a block (vtc, clkgen, tdc_gate, gro, latch), adc_front and adc_channel above them, and the co-simulation cell of the logic |
 | benches/ | ngspice testbenches, one a row of the specification and one a block, the fixtures that the whole-channel benches and the vtc benches share, and the crossed-corner configuration |
 | rtl/ | the conversion logic in SystemVerilog |
-| measure/ | Python measurement of words, span, reversals, bow, step shift, test counts, SNDR and sidebands |
-| scripts/ | gm/ID and delay tables, synthesis of the logic, gate netlist to SPICE, datasheet plots |
-| tests/ | pytest tests, Icarus tests of the logic, planted faults, test inputs |
+| model/ | the real-number model of the analog front and the top that runs it with the logic |
+| flow/ | the OpenROAD flow of the logic: configuration, constraints and timing script |
+| measure/ | Python measurement of words, span, reversals, bow, step shift, test counts and spectra, and the command benches that run block benches and the model |
+| scripts/ | gm/ID and delay tables, synthesis of the logic, gate netlist to SPICE, datasheet plots, ring period table |
+| tests/ | pytest tests, the logic bench and reset test in Icarus, planted faults, test inputs |
 | layout/ | the gdstk scripts of vtc and gro and the plot of a layout |
 | signoff/ | the sign-off configurations of the channel, vtc and gro, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| doc/ | datasheet, design review table, design failures and the runs outside CI |
 
 ## Run times
 

@@ -704,6 +704,36 @@ word would have been 0. The enabling flop now sets on the falling edge of RING_R
 legalised to a flop with its reset tied inactive. A false undriven DOUT from check -assert went away
 once the Liberty cells were read as black boxes.
 
+**Tree builder on the ripple counters.** With the divide-by-two clocks of the counter stages in the
+constraints from the start, the flow's clock-inverter repair and then the tree builder stopped with a
+segmentation fault. The generated clocks are now created only once the tree is built, when the
+constraints are read again after the tree.
+
+**Arming flop untimed.** The flop that arms the first word is clocked by the falling edge of RING_RST,
+so OpenSTA reported it as unclocked. RING_RST is a clock of its own (high from 55 ns to 100.3 ns) in
+the group of CLK and DONE, against the ring clocks.
+
+**Recovery of RST_N against RING_RST.** RST_N releases the arming flop asynchronously, and its
+recovery against the fall of RING_RST 0.3 ns after CLK failed. RST_N is released while the ring is
+held and the channel is idle, so it is a false path with its reason beside it.
+
+## Model
+
+**Extension on the latch's boundary.** The first parameter run took EN's effective extension from
+the ring's count as if the ring stopped half way between the last counted transition and the next.
+The model's latch already takes the edge in flight once it is half way, so the interval of that run
+sat exactly on the model's decision between two counts. The extension is now the one that puts the
+run's interval in the middle of its count's step.
+
+**Cycle count of the ring copies.** gate_ring counted the cycles of each ring copy by dividing the run
+by its first period. The ring slows by about 3% over a 20 ns run at tt (the start kicks IRING), so
+the copy on the higher supply was counted one cycle long and read a period change of -4.05 ns/V
+against -0.63. The rises are now counted on the saved points.
+
+**Step limit of the ring runs.** With a 20 ps step limit, gate_ring gave a period 0.5% longer than with
+5 ps. With 10 ps and the header's reltol of 1e-3 it is within 0.14% of the 5 ps run and takes 138 s
+against 239 s at tt.
+
 ## Benches
 
 **Operating point of the power bench.** With the logic as sg13g2 transistors and the bias loop of the
