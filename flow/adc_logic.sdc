@@ -3,11 +3,12 @@ set ring_period 0.9
 
 # conversion clocks
 create_clock -name CLK -period $clk_period [get_ports CLK]
-create_clock -name DONE -period $clk_period -waveform {53 103} [get_ports DONE]
+# event times after the rising edge of CLK from clkgen_block at tt; only the rising edge of DONE
+# clocks the logic
+create_clock -name DONE -period $clk_period -waveform {53.07 103.07} [get_ports DONE]
 
-# RING_RST clocks the flop that arms the first word on its falling edge, so it is a clock too:
-# high from 55 ns until 0.3 ns after the next rising edge of CLK
-create_clock -name RING_RST -period $clk_period -waveform {55 100.3} [get_ports RING_RST]
+# RING_RST clocks the flop that arms the first word on its falling edge, so it is a clock as well
+create_clock -name RING_RST -period $clk_period -waveform {56.04 100.64} [get_ports RING_RST]
 
 # ring phases, faster than the fastest ring
 create_clock -name PH0 -period $ring_period [get_ports PH0]
@@ -44,10 +45,9 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
   lappend ring_clocks {*}[ring_stage_clocks counter_a PH0 7] {*}[ring_stage_clocks counter_b PH3 7]
 }
 
-# The ring is stopped from 50.7 ns after the rising edge of CLK, before DONE rises at 53 ns, so
-# the counters are static when DONE captures them. RING_RST clears the counters from 55 ns until
-# 0.3 ns after the next rising edge of CLK and is released while the ring is held in its reset
-# state. No other signal from the CLK side is written into the ring domain.
+# The ring stops about 51.4 ns after the rising edge of CLK, before DONE rises at 53.07 ns, so the
+# counters are static when DONE captures them. RING_RST clears the counters and is released while
+# the ring is held in its reset state. No other signal from the CLK side enters the ring domain.
 set_clock_groups -name ring_apart -asynchronous -group {CLK DONE RING_RST} -group $ring_clocks
 
 set_clock_uncertainty -setup 0.1 [all_clocks]
@@ -57,9 +57,11 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
+# the latches settle about 0.5 ns after LAT (51.98 ns), so 0.57 ns before DONE, and RING_RST clears
+# them 2.97 ns after DONE
 set capture_inputs [get_ports {Q[*] SIGN TEST_Q}]
-set_input_delay -clock DONE -max 2.0 $capture_inputs
-set_input_delay -clock DONE -min 0.5 $capture_inputs
+set_input_delay -clock DONE -max 99.43 $capture_inputs
+set_input_delay -clock DONE -min 2.97 $capture_inputs
 
 set_input_delay -clock CLK -max 10.0 [get_ports RST_N]
 set_input_delay -clock CLK -min 0.5 [get_ports RST_N]

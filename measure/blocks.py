@@ -18,7 +18,7 @@ NAMES = [
     "tp_mid_ns", "tn_mid_ns", "tp_gain_ns_v", "tn_gain_ns_v", "tp_vdd_ns_v", "tn_vdd_ns_v",
     "period_ns", "period_vdd_ns_v", "start_latency_ns", "en_extension_ns",
     "noise_mv",
-    "ramp_start_ns", "win_fall_ns", "lat_ns", "done_ns", "ring_rst_ns", "ring_release_ns", "sample_ns",
+    "ramp_start_ns", "win_rise_ns", "win_fall_ns", "lat_ns", "done_ns", "ring_rst_ns", "ring_release_ns", "sample_ns",
 ]
 
 
@@ -53,12 +53,15 @@ def vtc_parameters(nominal, stepped, ramp_start_ns):
 
 
 def clock_parameters(figures):
-    names = ["ramp_start_ns", "phi_open_ns", "win_fall_ns", "lat_ns", "done_ns", "ring_rst_ns", "ring_release_ns"]
-    ramp, sample, win_fall, lat, done, ring_rst, ring_release = spice.need(figures, names, "clkgen_block")
-    # the clkgen bench times its late events from the falling edge of CLK
+    names = ["ramp_start_ns", "phr_open_ns", "win_rise_ns", "win_fall_ns", "lat_ns", "done_ns", "ring_rst_ns",
+             "ring_release_ns"]
+    ramp, sample, win_rise, win_fall, lat, done, ring_rst, ring_release = spice.need(figures, names, "clkgen_block")
+    # the top plate is released from VSS when the reset switch opens, which takes the sample; the clkgen
+    # bench times its late events from the falling edge of CLK
     return {
         "ramp_start_ns": ramp,
         "sample_ns": sample,
+        "win_rise_ns": win_rise,
         "win_fall_ns": HALF_PERIOD_NS + win_fall,
         "lat_ns": HALF_PERIOD_NS + lat,
         "done_ns": HALF_PERIOD_NS + done,

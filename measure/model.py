@@ -13,8 +13,10 @@ SAMPLE_RATE = 10e6
 
 def convert(folder, parameters, out, *plusargs):
     """Run the model's top in Icarus and return its words, one a judged conversion."""
-    if not IMAGE.exists():
-        raise MeasureError(f"{IMAGE} is not built; run make model")
+    # made here, so that a changed model or RTL is never run from an old image
+    built = subprocess.run(["make", "-s", "-C", str(ROOT), "model"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if built.returncode != 0 or not IMAGE.exists():
+        raise MeasureError(f"make model failed: {built.stdout.strip()[-300:]}")
     folder = Path(folder)
     log = folder / f"{Path(out).stem}.log"
     done = subprocess.run(

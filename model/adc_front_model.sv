@@ -1,5 +1,8 @@
 `timescale 1ns / 1ps
 
+// The three held-edge constants (the latch's offset spread, the counter buffer's trip above mid-rail
+// and the band in which it passes a runt pulse) are the model's own and no block run measures them.
+// They only decide stops in mid-edge, which the logic bench must show in every combination.
 module adc_front_model #(
     parameter bit         THREE_WAVE     = 1'b0,
     parameter bit         STUCK          = 1'b0,
@@ -37,7 +40,7 @@ module adc_front_model #(
   real vdd_v, temp_c, vcm_v;
   real tp_mid_ns, tn_mid_ns, tp_gain_ns_v, tn_gain_ns_v, tp_vdd_ns_v, tn_vdd_ns_v;
   real period_ns, period_vdd_ns_v, start_latency_ns, en_extension_ns, noise_mv;
-  real ramp_start_ns, win_fall_ns, lat_ns, done_ns, ring_rst_ns, ring_release_ns, sample_ns;
+  real ramp_start_ns, win_rise_ns, win_fall_ns, lat_ns, done_ns, ring_rst_ns, ring_release_ns, sample_ns;
 
   function automatic bit is_space(byte character);
     // tab, line feed, carriage return and space
@@ -131,6 +134,7 @@ module adc_front_model #(
     en_extension_ns = required("en_extension_ns");
     noise_mv = required("noise_mv");
     ramp_start_ns = required("ramp_start_ns");
+    win_rise_ns = required("win_rise_ns");
     win_fall_ns = required("win_fall_ns");
     lat_ns = required("lat_ns");
     done_ns = required("done_ns");
@@ -139,7 +143,8 @@ module adc_front_model #(
     sample_ns = required("sample_ns");
 
     // the conversion process runs its events in this order within one clock period
-    if (!(ring_release_ns < ramp_start_ns && sample_ns < ramp_start_ns && ramp_start_ns < win_fall_ns
+    if (!(ring_release_ns < ramp_start_ns && sample_ns < ramp_start_ns && win_rise_ns < win_fall_ns
+          && ramp_start_ns < win_fall_ns
           && win_fall_ns + en_extension_ns < lat_ns && lat_ns < done_ns && done_ns < ring_rst_ns
           && ring_rst_ns < 100.0))
       $fatal(1, "model parameters: event times out of order in %s", path);
@@ -190,6 +195,10 @@ module adc_front_model #(
   realtime edge_time;
   bit      busy = 1'b0;
 
+  // the conversion process waits through its own period, so an early edge is caught here
+  always @(posedge CLK)
+    if (busy && $realtime > edge_time) $fatal(1, "CLK rose before the conversion of %0t ended", edge_time);
+
   always @(posedge CLK) begin : conversion
     real        vinp_sampled, vinn_sampled, side_sigma, latch_offset;
     real        tp_time, tn_time, first, second, ramp_time, window_end, en_rise, en_fall;
@@ -198,7 +207,6 @@ module adc_front_model #(
     int         steps, stage;
     logic [5:0] state;
 
-    if (busy) $fatal(1, "CLK rose before the conversion of %0t ended", edge_time);
     busy = 1'b1;
     edge_time = $realtime;
     TEST_Q = TEST;
@@ -223,7 +231,7 @@ module adc_front_model #(
     window_end = edge_time + win_fall_ns;
     if (TEST_Q) begin
       running = 1'b1;
-      en_rise = ramp_time;
+      en_rise = edge_time + win_rise_ns;
       en_fall = window_end + en_extension_ns;
     end else begin
       first = tp_time < tn_time ? tp_time : tn_time;

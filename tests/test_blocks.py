@@ -49,12 +49,13 @@ def test_missing_measure_fails():
 
 
 def test_clock_events_from_the_falling_edge():
-    figures = {"ramp_start_ns": 1.28, "phi_open_ns": 0.89, "win_fall_ns": 0.84, "lat_ns": 1.98,
-               "done_ns": 3.07, "ring_rst_ns": 6.04, "ring_release_ns": 0.64}
+    figures = {"ramp_start_ns": 1.28, "phr_open_ns": 0.60, "phi_open_ns": 0.89, "win_rise_ns": 0.84,
+               "win_fall_ns": 0.84, "lat_ns": 1.98, "done_ns": 3.07, "ring_rst_ns": 6.04, "ring_release_ns": 0.64}
     clock = blocks.clock_parameters(figures)
+    assert clock["win_rise_ns"] == pytest.approx(0.84)
     assert clock["win_fall_ns"] == pytest.approx(50.84)
     assert clock["ring_release_ns"] == pytest.approx(0.64)
-    assert clock["sample_ns"] == pytest.approx(0.89)
+    assert clock["sample_ns"] == pytest.approx(0.60)
 
 
 def test_write_needs_every_name(tmp_path):

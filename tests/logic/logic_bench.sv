@@ -83,7 +83,7 @@ module logic_bench;
   // model parameters, for choosing inputs
   real vdd_v, vcm_v, period_ns, period_vdd_ns_v, start_latency_ns, en_extension_ns;
   real tp_mid_ns, tn_mid_ns, tp_gain_ns_v, tn_gain_ns_v, tp_vdd_ns_v, tn_vdd_ns_v;
-  real ramp_start_ns, win_fall_ns;
+  real ramp_start_ns, win_rise_ns, win_fall_ns;
 
   function automatic real stage_ns();
     return period_ns / 12.0;
@@ -100,11 +100,11 @@ module logic_bench;
     return start_latency_ns - en_extension_ns + (steps - 1 + fraction) * stage_ns();
   endfunction
 
-  // A window from the ramp start to WIN fall (test mode, or both sides over range) is set by the
-  // ring's speed alone, so the supply is moved to choose its count. Counts above about 520 need
-  // a supply far outside the range of the channel, which the linear model accepts.
-  function automatic real supply_for(int steps, real fraction);
-    real length = win_fall_ns + en_extension_ns - ramp_start_ns - start_latency_ns;
+  // A window that ends at WIN fall (test mode from WIN rise, both sides over range from the ramp
+  // start) is set by the ring's speed alone, so the supply is moved to choose its count. Counts
+  // beyond those of the supply range need a supply far outside it, which the linear model accepts.
+  function automatic real supply_for(int steps, real fraction, real start_ns);
+    real length = win_fall_ns + en_extension_ns - start_ns - start_latency_ns;
     real period = 12.0 * length / (steps - 1 + fraction);
     if (period_vdd_ns_v == 0.0) return vdd_v;
     return vdd_v + (period - period_ns) / period_vdd_ns_v;
@@ -335,11 +335,11 @@ module logic_bench;
   endtask
 
   task automatic test_window(int steps, real fraction, string label);
-    window(0.0, supply_for(steps, fraction), 1'b1, label);
+    window(0.0, supply_for(steps, fraction, win_rise_ns), 1'b1, label);
   endtask
 
   task automatic over_range(int steps, bit sign, string label);
-    real supply = supply_for(steps, 0.25);
+    real supply = supply_for(steps, 0.25, ramp_start_ns);
     window(over_range_input(sign, supply), supply, 1'b0, label);
   endtask
 
@@ -379,6 +379,7 @@ module logic_bench;
     tp_vdd_ns_v = main.front.tp_vdd_ns_v;
     tn_vdd_ns_v = main.front.tn_vdd_ns_v;
     ramp_start_ns = main.front.ramp_start_ns;
+    win_rise_ns = main.front.win_rise_ns;
     win_fall_ns = main.front.win_fall_ns;
     VINP = vcm_v;
     VINN = vcm_v;

@@ -144,8 +144,8 @@ The model's parameters of one corner come from the block benches of that corner:
 
     signoff sim signoff/adc.toml model_blocks --corner tt
 
-The bench writes model_params.txt in its run folder, and the model runs on it with
-`vvp -n build/model/adc_model_top.vvp +params=FILE +out=WORDS` and either `+levels=FILE` (one
+The bench writes model_params.txt in its run folder, and the model (built by `make model`) runs on it
+with `vvp -n build/model/adc_model_top.vvp +params=FILE +out=WORDS` and either `+levels=FILE` (one
 differential level in mV a line) or `+sine=N +cycles=M +amplitude_mv=A`, with `+ripple_mv=R
 +ripple_hz=F` for supply ripple. `make flow` runs the logic through the OpenROAD flow.
 
