@@ -58,10 +58,9 @@ def read_sweep(folder, corner):
     }
 
 
-def read_spectrum(path):
+def read_spectrum(path, cycles):
     codes = spectrum.read_codes(str(path))
     powers = spectrum.bin_powers(codes)
-    cycles = spectrum.largest_bin(powers)
     try:
         spectrum.check_carrier(powers, cycles, len(codes))
     except MeasureError as error:
@@ -169,7 +168,7 @@ def main():
     parser.add_argument("--out", required=True, type=Path, help="folder of the PNG files")
     parser.add_argument("--ring-csv", required=True, type=Path, help="ring period table, columns vdd_v,temp_c,period_ns")
     parser.add_argument("--spectrum-corner", choices=CORNERS, help="corner of the spectrum, the lowest SNDR by default")
-    parser.add_argument("--full-scale-codes", type=float, default=357, help="codes of a 500 mVpp full-scale input")
+    parser.add_argument("--cycles", type=int, default=819, help="input cycles in the model's record")
     args = parser.parse_args()
 
     # every input is checked before any plot is written, so a failed run leaves no partial set
@@ -183,7 +182,7 @@ def main():
 
     curves = read_ring(args.ring_csv)
     sweeps = {corner: read_sweep(args.run, corner) for corner in CORNERS}
-    records = {corner: read_spectrum(model_record(args.run, corner)) for corner in spectrum_corners}
+    records = {corner: read_spectrum(model_record(args.run, corner), args.cycles) for corner in spectrum_corners}
     for corner, record in records.items():
         print(f"sndr_db_{corner} = {record['sndr']:.3f}")
     corner = worst_corner(records)
@@ -191,7 +190,9 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
     plot_transfer(sweeps, args.out / "transfer.png")
     plot_bow(sweeps, args.out / "bow.png")
-    plot_spectrum(corner, records[corner], args.full_scale_codes, args.out / "spectrum.png")
+    # full scale is the span of the transistor sweep at that corner
+    codes = sweeps[corner]["codes"]
+    plot_spectrum(corner, records[corner], codes[-1] - codes[0], args.out / "spectrum.png")
     plot_ring(curves, args.out / "ring_period.png")
 
 

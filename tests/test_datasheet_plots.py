@@ -59,7 +59,7 @@ def png_size(path):
 
 def plots(run, out, ring=RING_CSV):
     return subprocess.run(
-        [sys.executable, str(SCRIPT), "--run", str(run), "--out", str(out), "--ring-csv", str(ring)],
+        [sys.executable, str(SCRIPT), "--run", str(run), "--out", str(out), "--ring-csv", str(ring), "--cycles", "31"],
         cwd=ROOT,
         capture_output=True,
         text=True,
@@ -87,7 +87,7 @@ def test_spectrum_corner_is_the_lowest_sndr(tmp_path, worst):
     noise[worst] = 3.0
     make_run(tmp_path, noise, sweeps=False)
     script = load_script()
-    records = {corner: script.read_spectrum(script.model_record(tmp_path, corner)) for corner in CORNERS}
+    records = {corner: script.read_spectrum(script.model_record(tmp_path, corner), 31) for corner in CORNERS}
     assert script.worst_corner(records) == worst
 
 
