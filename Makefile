@@ -105,13 +105,13 @@ RING_CSV ?= build/ring_period/ring_period_tt.csv
 datasheet-plots:
 	python3 scripts/datasheet_plots.py --run $(SIGNOFF_RUN) --ring-csv $(RING_CSV) --out doc
 
-# ring period of gate_ring at tt over supply and temperature, nine runs
+# mean ring period of front_block at tt over supply and temperature, nine runs
 RING_VDD = 1.08,1.2,1.32
 RING_TEMP = 0,27,85
 RING_SIM = build/ring_period/sim
 
 ring-period: layout
-	signoff sim signoff/adc.toml gate_ring --corner tt --at vdd=$(RING_VDD) --at temp=$(RING_TEMP) -j 2 --out $(RING_SIM)
+	signoff sim signoff/adc.toml front_block --corner tt --at vdd=$(RING_VDD) --at temp=$(RING_TEMP) -j 2 --out $(RING_SIM)
 	python3 scripts/ring_period.py --sim $(RING_SIM) --corner tt --vdd $(RING_VDD) --temp $(RING_TEMP) --out $(RING_CSV)
 
 # runs outside CI, whose results are recorded in doc/corner_runs.md

@@ -8,12 +8,11 @@ front block runs for the model
 .include benches/vtc_fixture.spice
 .include benches/ring_load.spice
 
-* +fs, then -fs from 5 ns after the first clk edge
-.param level_high=0.725 level_low=0.475
-vinp inps 0 pwl(0 {level_high} 15n {level_high} 15.1n {level_low})
-vinn inns 0 pwl(0 {level_low} 15n {level_low} 15.1n {level_high})
+* one conversion at +fs, where the ring runs longest
+vinp inps 0 0.725
+vinn inns 0 0.475
 
-* window, ring reset and latch strobe of the two conversions, as clkgen times them at tt
+* window, ring reset and latch strobe, as clkgen times them at tt
 vwin win_s 0 pulse(0 {vdd} 10.84n 100p 100p 50n 100n)
 rwin win_s win 100
 vtest test_s 0 0
@@ -51,109 +50,101 @@ xsload vdd_step 0 en en_b iring_step vbp_step lat s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 
 .control
 set num_threads=1
 option method=gear
-tran 10p 170n
+tran 10p 52n
 
 let thr = 0.5*v(vdd)[0]
-
-* crossings, the first conversion at +fs and the second at -fs
-meas tran t_ramp when v(rmp)=$&thr rise=1
-meas tran t_tp when v(tp)=$&thr rise=1
-meas tran t_tn when v(tn)=$&thr rise=1
-meas tran t_tp2 when v(tp)=$&thr rise=2
-meas tran t_tn2 when v(tn)=$&thr rise=2
-meas tran i_ring avg i(vsense) from=10n to=110n
+meas tran t_first when v(tn)=$&thr rise=1
+meas tran t_second when v(tp)=$&thr rise=1
+meas tran en_rise when v(en)=$&thr rise=1
+meas tran en_fall when v(en)=$&thr fall=1
+meas tran ph0_first when v(p0)=$&thr rise=1
+meas tran i_ring avg i(vsense) from=10n to=50n
 let iring_ua = i_ring*1e6
+let start_latency_ns = (ph0_first - t_first)*1e9
 echo "iring_ua = $&iring_ua"
+echo "start_latency_ns = $&start_latency_ns"
 
-* rises of a phase, counted on the saved points
+* rises of a phase before a time, counted on the saved points
 let points = length(time)
 let later = time[1,points-1]
 let pos = v(p0) gt $&thr
 let ring_rises = pos[1,points-1] gt pos[0,points-2]
 let pos = v(s0) gt $&thr
 let step_rises = pos[1,points-1] gt pos[0,points-2]
+let before_stop = later lt en_fall
+let cycles = floor(mean(ring_rises*before_stop)*(points-1) + 0.5) - 2
+let step_cycles = floor(mean(step_rises*before_stop)*(points-1) + 0.5) - 2
 
-* each conversion: start, mean period of both rings, transitions and the extension that puts the
-* interval in the middle of its count's step for a ring whose latch takes the edge in flight once it
-* is half way; one run leaves half a stage of uncertainty, so the two conversions are averaged
-let latency = vector(2)
-let period = vector(2)
-let period_step = vector(2)
-let extension = vector(2)
-let counts = vector(2)
-let run = 0
-while run lt 2
-  let which = run + 1
-  meas tran en_rise when v(en)=$&thr rise=$&which
-  meas tran en_fall when v(en)=$&thr fall=$&which
-  meas tran first_tn when v(tn)=$&thr rise=$&which
-  meas tran first_tp when v(tp)=$&thr rise=$&which
-  let t_first = first_tn
-  let t_second = first_tp
-  if first_tp lt first_tn
-    let t_first = first_tp
-    let t_second = first_tn
-  end
-  meas tran ph0_first when v(p0)=$&thr rise=1 from=$&en_rise
-  let latency[run] = ph0_first - t_first
+* mean period over the whole cycles of the run, from the second rise, at both supplies
+meas tran p_second when v(p0)=$&thr rise=2
+meas tran p_last when v(p0)=$&thr rise=last from=0 to=$&en_fall
+let mean_period_ns = (p_last - p_second)/cycles*1e9
+meas tran s_second when v(s0)=$&thr rise=2
+meas tran s_last when v(s0)=$&thr rise=last from=0 to=$&en_fall
+let mean_period_step_ns = (s_last - s_second)/step_cycles*1e9
+echo "ring_cycles = $&cycles"
+echo "mean_period_ns = $&mean_period_ns"
+echo "mean_period_step_ns = $&mean_period_step_ns"
 
-  let inside = (later gt en_rise)*(later lt en_fall)
-  let cycles = floor(mean(ring_rises*inside)*(points-1) + 0.5) - 2
-  let step_cycles = floor(mean(step_rises*inside)*(points-1) + 0.5) - 2
-  meas tran p_second when v(p0)=$&thr rise=2 from=$&en_rise
-  meas tran p_last when v(p0)=$&thr rise=last from=$&en_rise to=$&en_fall
-  meas tran s_second when v(s0)=$&thr rise=2 from=$&en_rise
-  meas tran s_last when v(s0)=$&thr rise=last from=$&en_rise to=$&en_fall
-  let period[run] = (p_last - p_second)/cycles
-  let period_step[run] = (s_last - s_second)/step_cycles
-
-  * held state 3 ns after EN falls, before the ring is reset
-  let t_end = en_fall + 3n
-  let before_end = (later gt en_rise)*(later lt t_end)
-  let rises = floor(mean(ring_rises*before_end)*(points-1) + 0.5)
-  let ones = 0
-  let low_bit = 0
-  let k = 0
-  foreach node p0 p1 p2 p3 p4 p5
-    let pair = k + 6
-    meas tran v_k find v($node) at=$&t_end
-    meas tran v_pair find v(p$&pair) at=$&t_end
-    if v_k gt v_pair
-      let ones = ones + 1
-      if k eq 0
-        let low_bit = 1
-      end
-    end
-    let k = k + 1
-  end
-  let fine = ones
-  if low_bit eq 0
-    if ones gt 0
-      let fine = 12 - ones
-    end
-  end
-  let transitions = 12*(rises - 1) + fine
-  if fine eq 0
-    let transitions = 12*rises
-  end
-  let counts[run] = transitions
-  let extension[run] = latency[run] + (transitions - 1)*period[run]/12 - (t_second - t_first)
-  let run = run + 1
-end
-
-let start_latency_ns = mean(latency)*1e9
-let period_ns = mean(period)*1e9
-let period_step_ns = mean(period_step)*1e9
-let period_vdd_ns_v = (period_step_ns - period_ns)/0.02
-let en_extension_ns = mean(extension)*1e9
-let transitions_high = counts[0]
-let transitions_low = counts[1]
-echo "start_latency_ns = $&start_latency_ns"
+* the ring slows as the kick of its start on IRING settles; the period over the first and the last
+* four cycles gives its period at EN rise and its drift, to first order in the time since then
+let last_rise = cycles + 2
+let early_end = 6
+let late_start = last_rise - 4
+meas tran early_b when v(p0)=$&thr rise=$&early_end
+meas tran late_a when v(p0)=$&thr rise=$&late_start
+let early_period = (early_b - p_second)/4
+let late_period = (p_last - late_a)/4
+let early_time = 0.5*(p_second + early_b) - t_first
+let late_time = 0.5*(late_a + p_last) - t_first
+let period_slope = (late_period - early_period)/(late_time - early_time)
+let start_period = early_period - period_slope*early_time
+let period_ns = start_period*1e9
+let period_drift_per_ns = period_slope/start_period*1e-9
+let period_vdd_ns_v = period_ns*(mean_period_step_ns/mean_period_ns - 1)/0.02
 echo "period_ns = $&period_ns"
-echo "period_step_ns = $&period_step_ns"
+echo "period_drift_per_ns = $&period_drift_per_ns"
 echo "period_vdd_ns_v = $&period_vdd_ns_v"
-echo "transitions_high = $&transitions_high"
-echo "transitions_low = $&transitions_low"
+
+* transitions made, from the PH0 rises and the held state 3 ns after EN falls
+let t_end = en_fall + 3n
+let before_end = later lt t_end
+let rises = floor(mean(ring_rises*before_end)*(points-1) + 0.5)
+let ones = 0
+let low_bit = 0
+let k = 0
+foreach node p0 p1 p2 p3 p4 p5
+  let pair = k + 6
+  meas tran v_k find v($node) at=$&t_end
+  meas tran v_pair find v(p$&pair) at=$&t_end
+  if v_k gt v_pair
+    let ones = ones + 1
+    if k eq 0
+      let low_bit = 1
+    end
+  end
+  let k = k + 1
+end
+let fine = ones
+if low_bit eq 0
+  if ones gt 0
+    let fine = 12 - ones
+  end
+end
+let transitions = 12*(rises - 1) + fine
+if fine eq 0
+  let transitions = 12*rises
+end
+echo "transitions = $&transitions"
+
+* the extension that puts this interval in the middle of its count's step for a ring whose latch
+* takes the edge in flight once it is half way, and whose stage delay grows as the model's does;
+* one run leaves half a stage of uncertainty
+let stage_ns = period_ns/12
+let steps = transitions - 1
+let reach = 1/period_drift_per_ns
+let step_time_ns = (start_latency_ns + reach)*(1 + period_drift_per_ns*stage_ns)^steps - reach
+let en_extension_ns = step_time_ns - (t_second - t_first)*1e9
 echo "en_extension_ns = $&en_extension_ns"
 .endc
 

@@ -16,7 +16,7 @@ CLOCK_PERIOD_NS = 100.0
 NAMES = [
     "vdd_v", "temp_c", "vcm_v",
     "tp_mid_ns", "tn_mid_ns", "tp_gain_ns_v", "tn_gain_ns_v", "tp_vdd_ns_v", "tn_vdd_ns_v",
-    "period_ns", "period_vdd_ns_v", "start_latency_ns", "en_extension_ns",
+    "period_ns", "period_vdd_ns_v", "period_drift_per_ns", "start_latency_ns", "en_extension_ns",
     "noise_mv",
     "ramp_start_ns", "win_rise_ns", "win_fall_ns", "lat_ns", "done_ns", "ring_rst_ns", "ring_release_ns", "sample_ns",
 ]
@@ -39,19 +39,16 @@ def side_line(high, low):
     return low + gain * (VCM - LEVEL_LOW), gain
 
 
-def vtc_parameters(front, nominal, stepped, ramp_start_ns):
-    """Lines of both sides from the front run, with the ring running on IRING, and their supply
-    sensitivity from the vtc alone at two supplies."""
+def vtc_parameters(nominal, stepped, ramp_start_ns):
     parameters = {}
     for side in ("tp", "tn"):
-        middle, gain = side_line(front[f"{side}_high"], front[f"{side}_low"])
-        middle_nominal, _ = side_line(nominal[f"{side}_high"], nominal[f"{side}_low"])
+        middle, gain = side_line(nominal[f"{side}_high"], nominal[f"{side}_low"])
         middle_stepped, _ = side_line(stepped[f"{side}_high"], stepped[f"{side}_low"])
         if gain <= 0:
             raise MeasureError(f"{side} crosses earlier at the higher input ({gain:.3g} ns/V)")
         parameters[f"{side}_mid_ns"] = ramp_start_ns + middle
         parameters[f"{side}_gain_ns_v"] = gain
-        parameters[f"{side}_vdd_ns_v"] = (middle_stepped - middle_nominal) / SUPPLY_STEP
+        parameters[f"{side}_vdd_ns_v"] = (middle_stepped - middle) / SUPPLY_STEP
     return parameters
 
 
@@ -87,15 +84,16 @@ def measure(folder):
     clock = clock_parameters(spice.run("clkgen_block", body("benches/clkgen_block.sp"), folder))
 
     levels = {"level_high": LEVEL_HIGH, "level_low": LEVEL_LOW}
-    front = spice.run("front_block", body("benches/front_block.sp", **levels), folder)
     vtc_deck = body("benches/vtc_block.sp", **levels)
     vtc = spice.run("vtc_block", vtc_deck, folder)
     vtc_stepped = spice.run("vtc_block_stepped", vtc_deck, folder, vdd=vdd + SUPPLY_STEP)
+    # the ring on the vtc's own IRING, because an ideal source of the same current runs it 1% slower
+    front = spice.run("front_block", body("benches/front_block.sp"), folder)
     noise = spice.run("noise", body("benches/noise.sp"), folder)
 
     parameters = {"vdd_v": vdd, "temp_c": temp, "vcm_v": VCM}
-    parameters |= vtc_parameters(crossings(front), crossings(vtc), crossings(vtc_stepped), clock["ramp_start_ns"])
-    names = ["period_ns", "period_vdd_ns_v", "start_latency_ns", "en_extension_ns"]
+    parameters |= vtc_parameters(crossings(vtc), crossings(vtc_stepped), clock["ramp_start_ns"])
+    names = ["period_ns", "period_vdd_ns_v", "period_drift_per_ns", "start_latency_ns", "en_extension_ns"]
     parameters |= dict(zip(names, spice.need(front, names, "front_block")))
     parameters["noise_mv"], = spice.need(noise, ["noise_mv"], "noise")
     parameters |= clock

@@ -39,7 +39,7 @@ module adc_front_model #(
 
   real vdd_v, temp_c, vcm_v;
   real tp_mid_ns, tn_mid_ns, tp_gain_ns_v, tn_gain_ns_v, tp_vdd_ns_v, tn_vdd_ns_v;
-  real period_ns, period_vdd_ns_v, start_latency_ns, en_extension_ns, noise_mv;
+  real period_ns, period_vdd_ns_v, period_drift_per_ns, start_latency_ns, en_extension_ns, noise_mv;
   real ramp_start_ns, win_rise_ns, win_fall_ns, lat_ns, done_ns, ring_rst_ns, ring_release_ns, sample_ns;
 
   function automatic bit is_space(byte character);
@@ -130,6 +130,7 @@ module adc_front_model #(
     tn_vdd_ns_v = required("tn_vdd_ns_v");
     period_ns = required("period_ns");
     period_vdd_ns_v = required("period_vdd_ns_v");
+    period_drift_per_ns = required("period_drift_per_ns");
     start_latency_ns = required("start_latency_ns");
     en_extension_ns = required("en_extension_ns");
     noise_mv = required("noise_mv");
@@ -162,9 +163,10 @@ module adc_front_model #(
     return mid_ns + gain_ns_v * (input_v - vcm_v) + vdd_ns_v * (supply_v - vdd_v);
   endfunction
 
-  function automatic real stage_delay();
+  // the ring starts at period_ns and slows as its start's kick on IRING settles
+  function automatic real stage_delay(real running_ns);
     real period;
-    period = period_ns + period_vdd_ns_v * (VDD - vdd_v);
+    period = (period_ns + period_vdd_ns_v * (VDD - vdd_v)) * (1.0 + period_drift_per_ns * running_ns);
     if (period <= 0.0) $fatal(1, "ring period %g ns at VDD %g V", period, VDD);
     return period / 12.0;
   endfunction
@@ -244,7 +246,7 @@ module adc_front_model #(
     // ring
     steps = 0;
     next = 0.0;
-    delay = stage_delay();
+    delay = stage_delay(0.0);
     if (running) begin
       wait_until(en_rise);
       if (!TEST_Q) SIGN = tn_time < tp_time;
@@ -253,13 +255,14 @@ module adc_front_model #(
       next = en_rise + start_latency_ns;
       while (next < en_fall) begin
         wait_until(next);
-        delay = stage_delay();
         steps++;
         PH0 = phase_level(0, steps);
         PH3 = phase_level(3, steps);
+        delay = stage_delay(next - en_rise);
         next += delay;
         for (int quiet = THREE_WAVE ? 0 : 2; quiet > 0 && next < en_fall; quiet--) begin
           steps++;
+          delay = stage_delay(next - en_rise);
           next += delay;
         end
       end

@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import spice
 from measure.bus import MeasureError, run
 
-BENCH = "gate_ring"
-FIGURE = "period_ns"
+BENCH = "front_block"
+FIGURE = "mean_period_ns"
 COLUMNS = ["vdd_v", "temp_c", "period_ns"]
 FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?[\d.]+)_vdd_(?P<vdd>-?[\d.]+)$")
 
@@ -86,7 +86,7 @@ def write(rows, path, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(prog="ring_period", description="ring period table from the gate_ring runs")
+    parser = argparse.ArgumentParser(prog="ring_period", description="ring period table from the front_block runs")
     parser.add_argument("--sim", required=True, type=Path, help="signoff sim output folder")
     parser.add_argument("--out", required=True, type=Path, help="CSV file to write")
     parser.add_argument("--corner", default="tt")

@@ -19,7 +19,7 @@ def test_side_line_and_sign():
     # 73 ns/V around 27.6 ns, as the vtc gives at tt
     nominal = blocks.crossings(vtc_figures(10.7, 36.75, 18.5, 18.5, 36.75))
     stepped = blocks.crossings(vtc_figures(10.7, 36.95, 18.7, 18.7, 36.95))
-    parameters = blocks.vtc_parameters(nominal, nominal, stepped, ramp_start_ns=1.0)
+    parameters = blocks.vtc_parameters(nominal, stepped, ramp_start_ns=1.0)
     assert parameters["tp_gain_ns_v"] == pytest.approx(73.0, rel=1e-6)
     assert parameters["tn_gain_ns_v"] == pytest.approx(73.0, rel=1e-6)
     assert parameters["tp_mid_ns"] == pytest.approx(1.0 + 27.625, rel=1e-6)
@@ -28,7 +28,7 @@ def test_side_line_and_sign():
 
 def test_unequal_sides_keep_their_own_lines():
     nominal = blocks.crossings(vtc_figures(10.0, 40.0, 20.0, 15.0, 30.0))
-    parameters = blocks.vtc_parameters(nominal, nominal, nominal, ramp_start_ns=0.0)
+    parameters = blocks.vtc_parameters(nominal, nominal, ramp_start_ns=0.0)
     assert parameters["tp_gain_ns_v"] == pytest.approx(100.0)
     assert parameters["tn_gain_ns_v"] == pytest.approx(40.0)
     assert parameters["tp_mid_ns"] == pytest.approx(27.5)
@@ -38,7 +38,7 @@ def test_unequal_sides_keep_their_own_lines():
 def test_swapped_side_fails():
     nominal = blocks.crossings(vtc_figures(10.0, 18.5, 18.5, 36.75, 36.75))
     with pytest.raises(MeasureError, match="earlier"):
-        blocks.vtc_parameters(nominal, nominal, nominal, ramp_start_ns=0.0)
+        blocks.vtc_parameters(nominal, nominal, ramp_start_ns=0.0)
 
 
 def test_missing_measure_fails():
@@ -107,12 +107,3 @@ def test_model_error_in_both_orders():
     with pytest.raises(MeasureError):
         agreement.model_error([500], [500, 501])
 
-
-def test_front_sets_the_lines_and_the_vtc_runs_the_supply_share():
-    front = blocks.crossings(vtc_figures(10.0, 40.0, 20.0, 20.0, 40.0))
-    nominal = blocks.crossings(vtc_figures(10.0, 36.75, 18.5, 18.5, 36.75))
-    stepped = blocks.crossings(vtc_figures(10.0, 36.85, 18.6, 18.6, 36.85))
-    parameters = blocks.vtc_parameters(front, nominal, stepped, ramp_start_ns=0.0)
-    assert parameters["tp_gain_ns_v"] == pytest.approx(80.0)
-    assert parameters["tp_mid_ns"] == pytest.approx(30.0)
-    assert parameters["tn_vdd_ns_v"] == pytest.approx(0.1 / 0.02)

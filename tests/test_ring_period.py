@@ -29,9 +29,9 @@ def make_sim(folder, skip=None, log=None):
         for temperature in TEMPERATURES:
             if (vdd, temperature) == skip:
                 continue
-            run = folder / "spec" / "gate_ring" / f"tt_temp_{float(temperature)}_vdd_{vdd}"
+            run = folder / "spec" / "front_block" / f"tt_temp_{float(temperature)}_vdd_{vdd}"
             run.mkdir(parents=True)
-            text = f"ring_cycles = 15\nperiod_ns = {expected_period(vdd, temperature)}\nperiod_step_ns = 9.9\n"
+            text = f"ring_cycles = 15\nmean_period_ns = {expected_period(vdd, temperature)}\nperiod_step_ns = 9.9\n"
             if log and (vdd, temperature) == log[0]:
                 text = log[1]
             (run / "run.log").write_text(text)
@@ -63,9 +63,9 @@ def test_table(tmp_path):
 
 def test_other_corner_not_read(tmp_path):
     sim = make_sim(tmp_path / "sim", skip=(1.2, 27))
-    other = sim / "spec" / "gate_ring" / "ff_hot_temp_27.0_vdd_1.2"
+    other = sim / "spec" / "front_block" / "ff_hot_temp_27.0_vdd_1.2"
     other.mkdir()
-    (other / "run.log").write_text("period_ns = 1.0\n")
+    (other / "run.log").write_text("mean_period_ns = 1.0\n")
     result = ring_period(sim, tmp_path / "out.csv")
     assert result.returncode != 0
     assert "vdd=1.2 temp=27" in result.stderr
@@ -75,9 +75,9 @@ def test_other_corner_not_read(tmp_path):
     "log",
     [
         "ring_cycles = 15\n",
-        "period_ns = nan\n",
-        "period_ns = -1.2\n",
-        "period_ns = 1.2\nError: no such vector p_last\n",
+        "mean_period_ns = nan\n",
+        "mean_period_ns = -1.2\n",
+        "mean_period_ns = 1.2\nError: no such vector p_last\n",
     ],
 )
 def test_bad_run_fails(tmp_path, log):

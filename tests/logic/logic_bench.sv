@@ -81,7 +81,7 @@ module logic_bench;
   always #50 CLK = ~CLK;
 
   // model parameters, for choosing inputs
-  real vdd_v, vcm_v, period_ns, period_vdd_ns_v, start_latency_ns, en_extension_ns;
+  real vdd_v, vcm_v, period_ns, period_vdd_ns_v, period_drift_per_ns, start_latency_ns, en_extension_ns;
   real tp_mid_ns, tn_mid_ns, tp_gain_ns_v, tn_gain_ns_v, tp_vdd_ns_v, tn_vdd_ns_v;
   real ramp_start_ns, win_rise_ns, win_fall_ns;
 
@@ -95,17 +95,30 @@ module logic_bench;
     return 2.0 * (difference_ns - offset_ns) / (tp_gain_ns_v + tn_gain_ns_v);
   endfunction
 
+  // time from EN rise to step x of the model's ring, whose stage delay grows with the time since EN
+  // rose, so each step scales the time plus 1/drift by (1 + drift * stage)
+  function automatic real step_time(real steps, real stage);
+    real reach;
+    if (period_drift_per_ns == 0.0) return start_latency_ns + stage * steps;
+    reach = 1.0 / period_drift_per_ns;
+    return (start_latency_ns + reach) * (1.0 + period_drift_per_ns * stage) ** steps - reach;
+  endfunction
+
   // crossing difference that leaves a given number of whole steps and a fraction of the next
   function automatic real difference_for(int steps, real fraction);
-    return start_latency_ns - en_extension_ns + (steps - 1 + fraction) * stage_ns();
+    return step_time(steps - 1 + fraction, stage_ns()) - en_extension_ns;
   endfunction
 
   // A window that ends at WIN fall (test mode from WIN rise, both sides over range from the ramp
   // start) is set by the ring's speed alone, so the supply is moved to choose its count. Counts
   // beyond those of the supply range need a supply far outside it, which the linear model accepts.
   function automatic real supply_for(int steps, real fraction, real start_ns);
-    real length = win_fall_ns + en_extension_ns - start_ns - start_latency_ns;
-    real period = 12.0 * length / (steps - 1 + fraction);
+    real length = win_fall_ns + en_extension_ns - start_ns;
+    real count = steps - 1 + fraction;
+    real reach = period_drift_per_ns == 0.0 ? 0.0 : 1.0 / period_drift_per_ns;
+    real stage = period_drift_per_ns == 0.0 ? (length - start_latency_ns) / count
+               : (((length + reach) / (start_latency_ns + reach)) ** (1.0 / count) - 1.0) * reach;
+    real period = 12.0 * stage;
     if (period_vdd_ns_v == 0.0) return vdd_v;
     return vdd_v + (period - period_ns) / period_vdd_ns_v;
   endfunction
@@ -370,6 +383,7 @@ module logic_bench;
     vcm_v = main.front.vcm_v;
     period_ns = main.front.period_ns;
     period_vdd_ns_v = main.front.period_vdd_ns_v;
+    period_drift_per_ns = main.front.period_drift_per_ns;
     start_latency_ns = main.front.start_latency_ns;
     en_extension_ns = main.front.en_extension_ns;
     tp_mid_ns = main.front.tp_mid_ns;

@@ -725,12 +725,33 @@ The model's latch already takes the edge in flight once it is half way, so the i
 sat exactly on the model's decision between two counts. The extension is now the one that puts the
 run's interval in the middle of its count's step.
 
-**Cycle count of the ring copies.** gate_ring counted the cycles of each ring copy by dividing the run
+**Model sweep 3 codes from the transistors.** With the ring's parameters from a run of tdc_gate and
+the ring alone (gate_ring, since replaced), where an ideal source of the vtc's measured IRING (9.96
+uA at tt) feeds the ring, the model's 17-level sweep at tt read 326 to 696 against 324 to 698 on
+transistors (`signoff sim signoff/adc.toml sweep --corner tt` at commit 5f7edc4, words of the model
+computed afterwards from the same corner's block runs), 3 codes apart at -156, -94 and +156 mV. The
+crossing-time differences of the vtc alone agree with the channel's within 0.6%, and a run of the
+vtc, tdc_gate and the ring together gave the same crossings within 17 ps. The same run gave a mean
+period of 1.1647 ns against 1.1756 ns with the ideal source, and counts of 186 and 188 at +FS and
+-FS, which are the channel's. The ring runs 1% faster on the vtc's cascoded mirror than on an ideal
+source of the same current, because the start of the ring kicks IRING differently. The model now
+takes the ring's period, start and extension from front_block, which runs the vtc, tdc_gate and the
+ring together for one +FS conversion.
+
+**Model sweep bowed against the transistors.** With a constant period from front_block, the model's
+sweep at tt met the transistors' end codes but sat 1 to 2 codes nearer to zero at small inputs,
+because the ring runs fastest just after EN rises and slows by about 4% over a full-scale run as
+the kick of its start on IRING settles. A count is then not proportional to its interval, which is
+also the shape of the bow. The model's stage delay now grows with the time since EN rose, from a
+start period and a drift that front_block takes from the first and the last four cycles of its run
+(1.1199 ns and 0.37% a ns at tt), and the model's sweep at tt is within 2 codes at every level.
+
+**Cycle count of the ring copies.** The ring run counted the cycles of each ring copy by dividing the run
 by its first period. The ring slows by about 3% over a 20 ns run at tt (the start kicks IRING), so
 the copy on the higher supply was counted one cycle long and read a period change of -4.05 ns/V
 against -0.63. The rises are now counted on the saved points.
 
-**Step limit of the ring runs.** With a 20 ps step limit, gate_ring gave a period 0.5% longer than with
+**Step limit of the ring runs.** With a 20 ps step limit, the ring run gave a period 0.5% longer than with
 5 ps. With 10 ps and the header's reltol of 1e-3 it is within 0.14% of the 5 ps run and takes 138 s
 against 239 s at tt.
 
