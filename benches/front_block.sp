@@ -50,7 +50,7 @@ xsload vdd_step 0 en en_b iring_step vbp_step lat s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 
 .control
 set num_threads=1
 option method=gear
-tran 10p 52n
+tran 10p 62n
 
 let thr = 0.5*v(vdd)[0]
 meas tran t_first when v(tn)=$&thr rise=1
@@ -58,7 +58,7 @@ meas tran t_second when v(tp)=$&thr rise=1
 meas tran en_rise when v(en)=$&thr rise=1
 meas tran en_fall when v(en)=$&thr fall=1
 meas tran ph0_first when v(p0)=$&thr rise=1
-meas tran i_ring avg i(vsense) from=10n to=50n
+meas tran i_ring avg i(vsense) from=10n to=60n
 let iring_ua = i_ring*1e6
 let start_latency_ns = (ph0_first - t_first)*1e9
 echo "iring_ua = $&iring_ua"

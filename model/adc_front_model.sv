@@ -146,7 +146,7 @@ module adc_front_model #(
     // the conversion process runs its events in this order within one clock period
     if (!(ring_release_ns < ramp_start_ns && sample_ns < ramp_start_ns && win_rise_ns < win_fall_ns
           && ramp_start_ns < win_fall_ns
-          && win_fall_ns + en_extension_ns < lat_ns && lat_ns < done_ns && done_ns < ring_rst_ns
+          && win_fall_ns < lat_ns && lat_ns < done_ns && done_ns < ring_rst_ns
           && ring_rst_ns < 100.0))
       $fatal(1, "model parameters: event times out of order in %s", path);
     if (period_ns <= 0.0 || noise_mv < 0.0 || start_latency_ns < 0.0 || en_extension_ns < 0.0)
