@@ -86,24 +86,47 @@ echo "ring_cycles = $&cycles"
 echo "mean_period_ns = $&mean_period_ns"
 echo "mean_period_step_ns = $&mean_period_step_ns"
 
-* the ring slows as the kick of its start on IRING settles; the period over the first and the last
-* four cycles gives its period at EN rise and its drift, to first order in the time since then
+* The ring starts fast and slows as the kick of its start on IRING settles. The periods over the
+* first four cycles, the middle and the last four give its start period, its settled period and
+* the time constant of an exponential settling between them, in ns from the first crossing.
 let last_rise = cycles + 2
 let early_end = 6
 let late_start = last_rise - 4
 meas tran early_b when v(p0)=$&thr rise=$&early_end
 meas tran late_a when v(p0)=$&thr rise=$&late_start
-let early_period = (early_b - p_second)/4
-let late_period = (p_last - late_a)/4
-let early_time = 0.5*(p_second + early_b) - t_first
-let late_time = 0.5*(late_a + p_last) - t_first
-let period_slope = (late_period - early_period)/(late_time - early_time)
-let start_period = early_period - period_slope*early_time
-let period_ns = start_period*1e9
-let period_drift_per_ns = period_slope/start_period*1e-9
+let t1 = (early_b - p_second)/4*1e9
+let t2 = (late_a - early_b)/(late_start - early_end)*1e9
+let t3 = (p_last - late_a)/4*1e9
+let c1 = (0.5*(p_second + early_b) - t_first)*1e9
+let c2 = (0.5*(early_b + late_a) - t_first)*1e9
+let c3 = (0.5*(late_a + p_last) - t_first)*1e9
+let settle = 1000
+let period_ns = mean_period_ns
+let period_start_ns = mean_period_ns
+if t2 gt t1
+  if t3 gt t2
+    let ratio = (t3 - t2)/(t2 - t1)
+    let low = 0.2
+    let high = 1000
+    repeat 60
+      let settle = 0.5*(low + high)
+      let trial = (exp(-c2/settle) - exp(-c3/settle))/(exp(-c1/settle) - exp(-c2/settle))
+      if trial gt ratio
+        let high = settle
+      else
+        let low = settle
+      end
+    end
+    let swing = (t2 - t1)/(exp(-c1/settle) - exp(-c2/settle))
+    let period_ns = t2 + swing*exp(-c2/settle)
+    let period_start_ns = period_ns - swing
+  end
+end
+let period_settle_ns = settle
 let period_vdd_ns_v = period_ns*(mean_period_step_ns/mean_period_ns - 1)/0.02
 echo "period_ns = $&period_ns"
-echo "period_drift_per_ns = $&period_drift_per_ns"
+echo "period_start_ns = $&period_start_ns"
+echo "period_settle_ns = $&period_settle_ns"
 echo "period_vdd_ns_v = $&period_vdd_ns_v"
 
 * transitions made, from the PH0 rises and the held state 3 ns after EN falls
@@ -138,12 +161,14 @@ end
 echo "transitions = $&transitions"
 
 * the extension that puts this interval in the middle of its count's step for a ring whose latch
-* takes the edge in flight once it is half way, and whose stage delay grows as the model's does;
-* one run leaves half a stage of uncertainty
-let stage_ns = period_ns/12
-let steps = transitions - 1
-let reach = 1/period_drift_per_ns
-let step_time_ns = (start_latency_ns + reach)*(1 + period_drift_per_ns*stage_ns)^steps - reach
+* takes the edge in flight once it is half way, stepped as the model steps it; one run leaves half
+* a stage of uncertainty
+let step_time_ns = start_latency_ns
+let k = 1
+while k lt transitions
+  let step_time_ns = step_time_ns + (period_ns - (period_ns - period_start_ns)*exp(-step_time_ns/period_settle_ns))/12
+  let k = k + 1
+end
 let en_extension_ns = step_time_ns - (t_second - t_first)*1e9
 echo "en_extension_ns = $&en_extension_ns"
 .endc

@@ -16,7 +16,7 @@ CLOCK_PERIOD_NS = 100.0
 NAMES = [
     "vdd_v", "temp_c", "vcm_v",
     "tp_mid_ns", "tn_mid_ns", "tp_gain_ns_v", "tn_gain_ns_v", "tp_vdd_ns_v", "tn_vdd_ns_v",
-    "period_ns", "period_vdd_ns_v", "period_drift_per_ns", "start_latency_ns", "en_extension_ns",
+    "period_ns", "period_start_ns", "period_settle_ns", "period_vdd_ns_v", "start_latency_ns", "en_extension_ns",
     "noise_mv",
     "ramp_start_ns", "win_rise_ns", "win_fall_ns", "lat_ns", "done_ns", "ring_rst_ns", "ring_release_ns", "sample_ns",
 ]
@@ -93,7 +93,7 @@ def measure(folder):
 
     parameters = {"vdd_v": vdd, "temp_c": temp, "vcm_v": VCM}
     parameters |= vtc_parameters(crossings(vtc), crossings(vtc_stepped), clock["ramp_start_ns"])
-    names = ["period_ns", "period_vdd_ns_v", "period_drift_per_ns", "start_latency_ns", "en_extension_ns"]
+    names = ["period_ns", "period_start_ns", "period_settle_ns", "period_vdd_ns_v", "start_latency_ns", "en_extension_ns"]
     parameters |= dict(zip(names, spice.need(front, names, "front_block")))
     parameters["noise_mv"], = spice.need(noise, ["noise_mv"], "noise")
     parameters |= clock

@@ -39,7 +39,7 @@ module adc_front_model #(
 
   real vdd_v, temp_c, vcm_v;
   real tp_mid_ns, tn_mid_ns, tp_gain_ns_v, tn_gain_ns_v, tp_vdd_ns_v, tn_vdd_ns_v;
-  real period_ns, period_vdd_ns_v, period_drift_per_ns, start_latency_ns, en_extension_ns, noise_mv;
+  real period_ns, period_start_ns, period_settle_ns, period_vdd_ns_v, start_latency_ns, en_extension_ns, noise_mv;
   real ramp_start_ns, win_rise_ns, win_fall_ns, lat_ns, done_ns, ring_rst_ns, ring_release_ns, sample_ns;
 
   function automatic bit is_space(byte character);
@@ -130,7 +130,8 @@ module adc_front_model #(
     tn_vdd_ns_v = required("tn_vdd_ns_v");
     period_ns = required("period_ns");
     period_vdd_ns_v = required("period_vdd_ns_v");
-    period_drift_per_ns = required("period_drift_per_ns");
+    period_start_ns = required("period_start_ns");
+    period_settle_ns = required("period_settle_ns");
     start_latency_ns = required("start_latency_ns");
     en_extension_ns = required("en_extension_ns");
     noise_mv = required("noise_mv");
@@ -149,7 +150,8 @@ module adc_front_model #(
           && win_fall_ns < lat_ns && lat_ns < done_ns && done_ns < ring_rst_ns
           && ring_rst_ns < 100.0))
       $fatal(1, "model parameters: event times out of order in %s", path);
-    if (period_ns <= 0.0 || noise_mv < 0.0 || start_latency_ns < 0.0 || en_extension_ns < 0.0)
+    if (period_ns <= 0.0 || period_start_ns <= 0.0 || period_settle_ns <= 0.0 || noise_mv < 0.0
+        || start_latency_ns < 0.0 || en_extension_ns < 0.0)
       $fatal(1, "model parameters: period, noise, latency or extension out of range in %s", path);
     loaded = 1'b1;
   end
@@ -163,10 +165,12 @@ module adc_front_model #(
     return mid_ns + gain_ns_v * (input_v - vcm_v) + vdd_ns_v * (supply_v - vdd_v);
   endfunction
 
-  // the ring starts at period_ns and slows as its start's kick on IRING settles
+  // the ring starts at period_start_ns and settles to period_ns as the kick of its start on IRING
+  // decays; VDD scales both
   function automatic real stage_delay(real running_ns);
-    real period;
-    period = (period_ns + period_vdd_ns_v * (VDD - vdd_v)) * (1.0 + period_drift_per_ns * running_ns);
+    real period, scale;
+    scale = 1.0 + period_vdd_ns_v * (VDD - vdd_v) / period_ns;
+    period = scale * (period_ns - (period_ns - period_start_ns) * $exp(-running_ns / period_settle_ns));
     if (period <= 0.0) $fatal(1, "ring period %g ns at VDD %g V", period, VDD);
     return period / 12.0;
   endfunction

@@ -81,13 +81,9 @@ module logic_bench;
   always #50 CLK = ~CLK;
 
   // model parameters, for choosing inputs
-  real vdd_v, vcm_v, period_ns, period_vdd_ns_v, period_drift_per_ns, start_latency_ns, en_extension_ns;
+  real vdd_v, vcm_v, period_ns, period_start_ns, period_settle_ns, period_vdd_ns_v, start_latency_ns, en_extension_ns;
   real tp_mid_ns, tn_mid_ns, tp_gain_ns_v, tn_gain_ns_v, tp_vdd_ns_v, tn_vdd_ns_v;
   real ramp_start_ns, win_rise_ns, win_fall_ns;
-
-  function automatic real stage_ns();
-    return period_ns / 12.0;
-  endfunction
 
   // differential input that puts TP the given time after TN
   function automatic real input_for(real difference_ns, real supply_v);
@@ -95,18 +91,21 @@ module logic_bench;
     return 2.0 * (difference_ns - offset_ns) / (tp_gain_ns_v + tn_gain_ns_v);
   endfunction
 
-  // time from EN rise to step x of the model's ring, whose stage delay grows with the time since EN
-  // rose, so each step scales the time plus 1/drift by (1 + drift * stage)
-  function automatic real step_time(real steps, real stage);
-    real reach;
-    if (period_drift_per_ns == 0.0) return start_latency_ns + stage * steps;
-    reach = 1.0 / period_drift_per_ns;
-    return (start_latency_ns + reach) * (1.0 + period_drift_per_ns * stage) ** steps - reach;
+  // time from EN rise to step x of the model's ring, stepped as the model steps it, with its
+  // period scaled by the supply
+  function automatic real step_time(real steps, real scale);
+    real time_ns = start_latency_ns;
+    real delay;
+    for (int k = 0; k <= int'($floor(steps)); k++) begin
+      delay = scale * (period_ns - (period_ns - period_start_ns) * $exp(-time_ns / period_settle_ns)) / 12.0;
+      time_ns += k < $floor(steps) ? delay : (steps - $floor(steps)) * delay;
+    end
+    return time_ns;
   endfunction
 
   // crossing difference that leaves a given number of whole steps and a fraction of the next
   function automatic real difference_for(int steps, real fraction);
-    return step_time(steps - 1 + fraction, stage_ns()) - en_extension_ns;
+    return step_time(steps - 1 + fraction, 1.0) - en_extension_ns;
   endfunction
 
   // A window that ends at WIN fall (test mode from WIN rise, both sides over range from the ramp
@@ -115,12 +114,14 @@ module logic_bench;
   function automatic real supply_for(int steps, real fraction, real start_ns);
     real length = win_fall_ns + en_extension_ns - start_ns;
     real count = steps - 1 + fraction;
-    real reach = period_drift_per_ns == 0.0 ? 0.0 : 1.0 / period_drift_per_ns;
-    real stage = period_drift_per_ns == 0.0 ? (length - start_latency_ns) / count
-               : (((length + reach) / (start_latency_ns + reach)) ** (1.0 / count) - 1.0) * reach;
-    real period = 12.0 * stage;
+    real low = 0.1, high = 10.0, scale;
     if (period_vdd_ns_v == 0.0) return vdd_v;
-    return vdd_v + (period - period_ns) / period_vdd_ns_v;
+    repeat (50) begin
+      scale = 0.5 * (low + high);
+      if (step_time(count, scale) > length) high = scale;
+      else low = scale;
+    end
+    return vdd_v + (scale - 1.0) * period_ns / period_vdd_ns_v;
   endfunction
 
   // early side at the ramp start and late side after WIN fall, 1 ns clear of both
@@ -383,7 +384,8 @@ module logic_bench;
     vcm_v = main.front.vcm_v;
     period_ns = main.front.period_ns;
     period_vdd_ns_v = main.front.period_vdd_ns_v;
-    period_drift_per_ns = main.front.period_drift_per_ns;
+    period_start_ns = main.front.period_start_ns;
+    period_settle_ns = main.front.period_settle_ns;
     start_latency_ns = main.front.start_latency_ns;
     en_extension_ns = main.front.en_extension_ns;
     tp_mid_ns = main.front.tp_mid_ns;

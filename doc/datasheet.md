@@ -182,6 +182,16 @@ connects them. The model reads a parameter file of `name = value` lines for one 
 bench model_blocks writes by running `python3 -m measure.blocks` under signoff on the block
 testbenches of that corner. A parameter file belongs to its corner and must not be used at another.
 
+The model's equations follow the circuit. Each side crosses at its intercept plus its gain times its
+input's distance from 0.6 V, plus its supply sensitivity times the supply's distance from the
+corner's. EN rises at the first crossing (at WIN rise in test mode) and falls the extension after
+the second crossing or after WIN falls. The ring makes its first step the start latency after EN
+rises, and its stage delay is a twelfth of its period at EN rise, which follows VDD and grows with
+the time since EN rose by the drift that front_block measures. Each side's sample carries Gaussian
+noise from a seeded generator, sized by the noise testbench. A stop in mid-edge is decided by three
+constants of the model itself (the latch's offset spread, and the trip and runt band of the counter
+buffers), which no block run measures.
+
 ## Production test mode
 
 With TEST high at a rising edge of CLK, the channel counts the ring over the window that this edge

@@ -740,11 +740,15 @@ ring together for one +FS conversion.
 
 **Model sweep bowed against the transistors.** With a constant period from front_block, the model's
 sweep at tt met the transistors' end codes but sat 1 to 2 codes nearer to zero at small inputs,
-because the ring runs fastest just after EN rises and slows by about 4% over a full-scale run as
-the kick of its start on IRING settles. A count is then not proportional to its interval, which is
-also the shape of the bow. The model's stage delay now grows with the time since EN rose, from a
-start period and a drift that front_block takes from the first and the last four cycles of its run
-(1.1199 ns and 0.37% a ns at tt), and the model's sweep at tt is within 2 codes at every level.
+because the ring runs fastest just after EN rises and slows as the kick of its start on IRING
+settles. A count is then not proportional to its interval, which is also the shape of the bow. A
+period that grows linearly with the time since EN rose, fitted to the first and the last four cycles
+of the run (0.37% a ns at tt, 0.71% a ns at ff_hot), brought the sweep at tt within 2 codes, but it
+bent the model's transfer too far at ff_hot, where the model's SNDR fell to 41.6 dB (`signoff sim
+signoff/adc.toml model --corner ff_hot` at commit e12a2fd). The periods over the first four cycles,
+the middle and the last four cycles slow less and less (1.009, 1.055 and 1.083 ns at ff_hot), so
+the settling is exponential. The model's stage delay now settles from a start period to a settled
+period with a time constant, all three fitted to those three windows by front_block.
 
 **Cycle count of the ring copies.** The ring run counted the cycles of each ring copy by dividing the run
 by its first period. The ring slows by about 3% over a 20 ns run at tt (the start kicks IRING), so
