@@ -60,10 +60,11 @@ not a thermometer code with one boundary gives 1023 in either mode. The first wo
 
 ## Results
 
-The figures below come from `signoff run signoff/adc.toml` at commit 8ae93c6, which ended SIGNOFF
-OPEN. Every whole-channel figure is on the extracted vtc and gro (capacitance only) with clkgen,
-tdc_gate and the latches as schematics, and no node carries a shunt. Rows that are not met stand in
-signoff/pending with their reason.
+The figures below come from `.ci/run` in a fresh clone of commit e79e3fb with an empty HOME, whose
+`signoff run signoff/adc.toml` ended SIGNOFF OPEN. Every whole-channel figure is on the extracted
+vtc and gro (capacitance only) with clkgen, tdc_gate and the latches as schematics, and no node
+carries a shunt. The model's figures come from block runs of the same corner on the same netlists.
+Rows that are not met stand in signoff/pending with their reason.
 
 | Row | Limit | Worst | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|
@@ -76,26 +77,39 @@ signoff/pending with their reason.
 | offset: sigma over 30 mismatch samples | at most 7.8 | 4.29 mV | tt | 4.29 | 4.29 | met |
 | power at 10 MS/s, logic as transistors | at most 250 | 234 uW | tt | | | met (analog 175 uW, logic 59 uW) |
 | test_mode: count against 12 x 50 ns over the ring period | at most 1 | 0.72 codes | ss_cold | 0.46 | 0.72 | met |
+| sndr: -1 dBFS sine near 1 MHz (model) | at least 43 | 39.7 dB | ff_hot | 39.7 | 46.6 | missed (43.9 dB at tt, 46.6 dB at ss_cold) |
+| agreement: model against transistors on the 17-level sweep | at most 2 | 2 codes | ff_hot | 1 | 2 | met |
+| sndr_stretch (model, stretch) | at least 46 | 39.7 dB | ff_hot | 39.7 | 46.6 | missed, gates nothing |
+| ripple_sidebands: 20 mVpp at 1.1 MHz (model, stretch) | at most -45 | -42.2 dBc | ss_cold | -56.0 | -42.2 | missed, gates nothing (-50.8 dBc at tt) |
+| logic_bench: failed checks of the logic around the model | at most 0 | 0 | | | | met (105 cases) |
+| logic_reset: unknown output bits after reset | at most 0 | 0 | | | | met |
+| flow_route: routing violations | at most 0 | 0 | | | | met |
+| flow_setup_slow, flow_hold_slow: slack at the slow library corner, 5% derate | at least 0 | 0.247 ns, 0.307 ns | | | | met |
+| flow_setup_fast, flow_hold_fast: slack at the fast library corner, 5% derate | at least 0 | 0.466 ns, 0.101 ns | | | | met |
 | bow: unrounded crossing-time differences from their end-point line (project row) | at most 0.5 | 0.888 codes | ff_hot | 0.602 | 0.888 | missed |
 | bias_peaking_iref, bias_peaking_vcas: peaking of the vtc bias lines (project rows) | at most 1.15 | 1.00 | tt | 1.00 | 1.00 | met |
 | gate_sign: SIGN against the crossing order, 20 ps and 3 ps apart (project row) | at most 0 | 0 | tt | 0 | 0 | met |
-| sndr, agreement (model) | | | | | | not built |
-| logic_bench, logic_reset (RTL around the model) | | | | | | not built |
-| flow rows (OpenROAD flow of the logic) | | | | | | not built |
-| rtl_code_rules: failed code checks in Icarus (project row) | at most 0 | 0 | | | | met |
-| rtl_reset: unknown output bits after reset in Icarus (project row) | at most 0 | 0 | | | | met |
 
-Both planted faults of the channel were caught: the logic fault fails rtl_code_rules, and the
-circuit fault (SIGN read from the dummy half of the metastability filter) fails gate_sign. The
-planted layout faults of vtc and gro are caught by LVS in their own configurations.
+The planted faults of the channel are a logic fault (counter A read at a ring stopped in mid-fall of
+PH0), which fails logic_bench, the circuit fault of SIGN read from the dummy half of the
+metastability filter, which fails gate_sign, and a circuit fault in tdc_gate (the PMOS that starts
+conv at the first crossing drawn 1.3 um long), which takes the model's SNDR to 31.8, 31.3 and 34.8 dB
+at tt, ss_cold and ff_hot. The first two are caught. The third cannot show its catch while sndr
+already misses at ff_hot without it, and stands in signoff/pending. The planted layout faults of
+vtc and gro are caught by LVS in their own configurations.
 
 At tt the convert bench gives the words 324, 416, 508, 512, 605 and 698 for -250, -125, -3.9, +3.9,
 +125 and +250 mV, at ss_cold 348, 429, 509, 512, 593 and 675, and at ff_hot 327, 415, 507, 512, 604
-and 694. After the 20 mV supply step the code moves by 3, 6 and 3 codes at tt, ss_cold and ff_hot.
-The test-mode words are 544, 395 and 502, and the ring period drifts 2.6%, 1.7% and 7.4% across the
-window at tt, ss_cold and ff_hot. The power bench takes 175 uW in the analog part and 59 uW in the
-logic, 34 uW more than with the schematic ring, because the drawn ring's stages are wider for its
-wire.
+and 694. The crossings fall between 15.7 and 42.6 ns after the rising edge of CLK. After the 20 mV
+supply step the code moves by 3, 6 and 3 codes at tt, ss_cold and ff_hot, while the ring's period
+changes by -2.0%, -3.9% and -1.4%. The test-mode words are 502, 395 and 543, and the ring period
+drifts 2.6%, 1.7% and 7.4% across the window at tt, ss_cold and ff_hot.
+
+The model's sweep lies within 1, 1 and 2 codes of the transistors' at tt, ss_cold and ff_hot. Its
+SNDR is 43.9, 46.6 and 39.7 dB. At ff_hot the ring starts at 0.960 ns and settles to 1.121 ns with a
+time constant of 9.8 ns (front_block), because the start of the ring kicks its bias lines, so small
+counts come out high. The transistors' words at ff_hot lie up to 2.8 codes from their end-point
+line in the same shape, and the model with the start period set to the settled one gives 46.2 dB.
 
 The whole-channel benches give the ring's twelve phases their reset state as the initial condition
 of the operating point (benches/channel_fixture.spice), which is released at t=0 and held by
@@ -103,6 +117,31 @@ RING_RST from there. Design failures, Logic and co-simulation, explains why.
 
 Runs outside CI are recorded in doc/corner_runs.md: the block benches at the crossed corners, the
 step bench with a step down, and SIGN against the crossing order over 30 mismatch samples at ff_hot.
+
+## Model
+
+model/adc_front_model.sv is a real-number model of the analog front (sampling, both ramps and
+detectors, EN, SIGN, the gated ring and the latches) that drives the same RTL as the transistors.
+model/adc_model_top.sv runs it with adc_logic on a list of levels or on a coherent sine, with
+supply ripple if asked, and writes one word a conversion. The model reads its parameters from a
+file of `name = value` lines, which `python3 -m measure.blocks` writes from block benches of one
+corner through the netlists that signoff gives (extracted vtc and gro). The sweep and model benches
+make their own block runs, and the bench model_blocks runs them alone.
+
+| Parameter | Meaning | Block run |
+|---|---|---|
+| tp_mid_ns, tn_mid_ns | crossing time of each side after the rising edge of CLK, input at 0.6 V | vtc_block at +FS and -FS, and clkgen_block for the ramp start |
+| tp_gain_ns_v, tn_gain_ns_v | crossing time per volt of that side's input | vtc_block |
+| tp_vdd_ns_v, tn_vdd_ns_v | crossing time per volt of VDD | vtc_block at VDD and VDD + 20 mV |
+| period_ns, period_start_ns, period_settle_ns | settled ring period, period at EN rise and time constant of the settling | front_block (vtc, tdc_gate, gro and latch loads, one +FS conversion) |
+| period_vdd_ns_v | ring period per volt of VDD | front_block, a ring copy 20 mV higher on the same current |
+| start_latency_ns, en_extension_ns | first ring step after the first crossing, and the end of EN after the second that gives the ring's count | front_block |
+| noise_mv | input-referred rms noise | noise |
+| ramp_start_ns, win_rise_ns, win_fall_ns, lat_ns, done_ns, ring_rst_ns, ring_release_ns, sample_ns | event times of the clock generator | clkgen_block |
+| vdd_v, temp_c, vcm_v | the corner and the input common mode | the corner |
+
+The latch's offset spread and the counter buffers' trip and runt band, which decide a stop in
+mid-edge, are constants of the model and no block run measures them.
 
 ## Layout
 
@@ -128,6 +167,15 @@ stage, and the hops on Metal4.
 ![vtc layout](doc/vtc_layout.png)
 
 ![gro layout](doc/gro_layout.png)
+
+The logic goes through the kit's OpenROAD flow for sg13g2_stdcell by flow/run.sh (`make flow`),
+which runs the stock flow into build/flow with the slow and fast Liberty corners and a 5% derate,
+and then times the routed design with OpenSTA at one library corner at a time. The constraints in
+flow/adc_logic.sdc have CLK, DONE, RING_RST, PH0 and PH3 as clocks, a divided clock on every stage
+of the two ripple counters once the clock tree is built, and the ring clocks in an asynchronous
+group against the others, with the reason beside each exception.
+
+![logic layout](doc/logic_layout.png)
 
 ## Running
 

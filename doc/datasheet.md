@@ -202,8 +202,7 @@ period over 12, it equals 50 ns divided by the test-mode count. The test_mode ro
 against the ring period of the same transient.
 
 The ring period drifts across the 50 ns window by 2.6%, 1.7% and 7.4% at tt, ss_cold and ff_hot,
-because the start of the ring kicks its bias lines (`signoff run signoff/adc.toml` at commit
-8ae93c6). The LSB that test mode reports can therefore differ from the LSB of a conversion, which
+because the start of the ring kicks its bias lines (CI of e79e3fb). The LSB that test mode reports can therefore differ from the LSB of a conversion, which
 runs the ring for a shorter time.
 
 The ring period at the typical process is given below over the supply and temperature range. It
@@ -219,8 +218,9 @@ place of the vtc's mirror. At 1.2 V and 27 C its period of 1.172 ns gives a time
 
 ## Specification and results
 
-The worst figures, their corners, margins and runs are filled in from a sign-off run of
-signoff/adc.toml. Every row must hold at tt, ss_cold and ff_hot unless its limit names a condition.
+The worst figures, their corners and margins come from `.ci/run` in a fresh clone of commit e79e3fb
+(CI of e79e3fb below), whose `signoff run signoff/adc.toml` ended SIGNOFF OPEN with supply_step,
+sndr and bow missed. Every row must hold at tt, ss_cold and ff_hot unless its limit names a condition.
 The source is the view of the block that a row judges, where extracted layout means vtc and gro
 extracted (capacitance only) with clkgen, tdc_gate and the latches as schematics.
 
@@ -232,30 +232,30 @@ extracted (capacitance only) with clkgen, tdc_gate and the latches as schematics
 
 | Row | Limit | Worst | Corner of the worst | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| function_tt, bad codes of back-to-back conversions | at most 0 codes, tt only | - | - | - | extracted layout | - |
-| function, bad codes of back-to-back conversions | at most 0 codes | - | - | - | extracted layout | - |
-| span, codes covered by the 17-level sweep over 500 mVpp | at least 256 codes | - | - | - | extracted layout | - |
-| monotonic, steps of the sweep whose code does not rise | at most 0 steps | - | - | - | extracted layout | - |
-| supply_step, code shift from a 20 mV VDD step in a full-scale conversion, share of span | at most 1.2% | - | - | - | extracted layout | - |
-| noise, input-referred rms from .noise | at most 0.8 mV, at 85 C | - | - | - | extracted layout | - |
-| offset, untrimmed input-referred | sigma at most 7.8 mV over 30 samples | - | - | - | extracted layout | - |
-| power at 10 MS/s, logic included | at most 250 uW, tt only | - | - | - | extracted layout | - |
-| test_mode, count against 12 x 50 ns over the ring period | at most 1 code | - | - | - | extracted layout | - |
-| sndr, -1 dBFS sine near 1 MHz | at least 43 dB | - | - | - | model | - |
-| agreement, model against transistors on the 17-level sweep | at most 2 codes | - | - | - | model and extracted layout | - |
-| sndr_stretch, -1 dBFS sine near 1 MHz | at least 46 dB, stretch | - | - | - | model | - |
-| ripple_sidebands, 20 mVpp supply ripple at 1.1 MHz | at most -45 dBc, stretch | - | - | - | model | - |
-| logic_bench, failed checks of the logic around the model | at most 0 checks, tt only | - | - | - | model | - |
-| logic_reset, output bits unknown after reset | at most 0 bits, tt only | - | - | - | RTL | - |
-| flow_route, routing violations of the logic | at most 0 violations | - | - | - | routed logic | - |
-| flow_setup_slow, setup slack at the slow library corner, 5% derate | at least 0 ns | - | - | - | routed logic | - |
-| flow_hold_slow, hold slack at the slow library corner, 5% derate | at least 0 ns | - | - | - | routed logic | - |
-| flow_setup_fast, setup slack at the fast library corner, 5% derate | at least 0 ns | - | - | - | routed logic | - |
-| flow_hold_fast, hold slack at the fast library corner, 5% derate | at least 0 ns | - | - | - | routed logic | - |
-| bow, crossing-time differences of the sweep from their end-point line, over the ring LSB | at most 0.5 codes | - | - | - | extracted layout | - |
-| bias_peaking_iref, impedance of the IREF line over its value at 1 kHz | at most 1.15 | - | - | - | extracted layout | - |
-| bias_peaking_vcas, response of the vcas line to a current at IREF over its value at 1 kHz | at most 1.15 | - | - | - | extracted layout | - |
-| gate_sign, SIGN against the crossing order 20 ps and 3 ps apart | at most 0 readings | - | - | - | schematic | - |
+| function_tt, bad codes of back-to-back conversions | at most 0 codes, tt only | 0 codes | tt | 0 | extracted layout | CI of e79e3fb |
+| function, bad codes of back-to-back conversions | at most 0 codes | 0 codes | all | 0 | extracted layout | CI of e79e3fb |
+| span, codes covered by the 17-level sweep over 500 mVpp | at least 256 codes | 327 codes | ss_cold | 71 codes | extracted layout | CI of e79e3fb |
+| monotonic, steps of the sweep whose code does not rise | at most 0 steps | 0 steps | all | 0 | extracted layout | CI of e79e3fb |
+| supply_step, code shift from a 20 mV VDD step in a full-scale conversion, share of span | at most 1.2% | 1.84% | ss_cold | missed by 0.64% | extracted layout | CI of e79e3fb |
+| noise, input-referred rms from .noise | at most 0.8 mV, at 85 C | 0.656 mV | ff_hot | 0.144 mV | extracted layout | CI of e79e3fb |
+| offset, untrimmed input-referred | sigma at most 7.8 mV over 30 samples | 4.29 mV | tt, 30 samples | 3.51 mV | extracted layout | CI of e79e3fb |
+| power at 10 MS/s, logic included | at most 250 uW, tt only | 234 uW | tt | 16 uW | extracted layout | CI of e79e3fb |
+| test_mode, count against 12 x 50 ns over the ring period | at most 1 code | 0.72 codes | ss_cold | 0.28 codes | extracted layout | CI of e79e3fb |
+| sndr, -1 dBFS sine near 1 MHz | at least 43 dB | 39.7 dB | ff_hot | missed by 3.3 dB | model | CI of e79e3fb |
+| agreement, model against transistors on the 17-level sweep | at most 2 codes | 2 codes | ff_hot | 0 | model and extracted layout | CI of e79e3fb |
+| sndr_stretch, -1 dBFS sine near 1 MHz | at least 46 dB, stretch | 39.7 dB | ff_hot | missed by 6.3 dB | model | CI of e79e3fb |
+| ripple_sidebands, 20 mVpp supply ripple at 1.1 MHz | at most -45 dBc, stretch | -42.2 dBc | ss_cold | missed by 2.8 dB | model | CI of e79e3fb |
+| logic_bench, failed checks of the logic around the model | at most 0 checks, tt only | 0 checks | - | 0 | model | CI of e79e3fb |
+| logic_reset, output bits unknown after reset | at most 0 bits, tt only | 0 bits | - | 0 | RTL | CI of e79e3fb |
+| flow_route, routing violations of the logic | at most 0 violations | 0 | - | 0 | routed logic | CI of e79e3fb |
+| flow_setup_slow, setup slack at the slow library corner, 5% derate | at least 0 ns | 0.247 ns | slow | 0.247 ns | routed logic | CI of e79e3fb |
+| flow_hold_slow, hold slack at the slow library corner, 5% derate | at least 0 ns | 0.307 ns | slow | 0.307 ns | routed logic | CI of e79e3fb |
+| flow_setup_fast, setup slack at the fast library corner, 5% derate | at least 0 ns | 0.466 ns | fast | 0.466 ns | routed logic | CI of e79e3fb |
+| flow_hold_fast, hold slack at the fast library corner, 5% derate | at least 0 ns | 0.101 ns | fast | 0.101 ns | routed logic | CI of e79e3fb |
+| bow, crossing-time differences of the sweep from their end-point line, over the ring LSB | at most 0.5 codes | 0.888 codes | ff_hot | missed by 0.39 | extracted layout | CI of e79e3fb |
+| bias_peaking_iref, impedance of the IREF line over its value at 1 kHz | at most 1.15 | 1.00 | all | 0.15 | extracted layout | CI of e79e3fb |
+| bias_peaking_vcas, response of the vcas line to a current at IREF over its value at 1 kHz | at most 1.15 | 1.00 | all | 0.15 | extracted layout | CI of e79e3fb |
+| gate_sign, SIGN against the crossing order 20 ps and 3 ps apart | at most 0 readings | 0 readings | all | 0 | schematic | CI of e79e3fb |
 
 Stretch rows are printed and gate nothing. The flow rows come from the OpenROAD flow of the logic,
 which times its own library corners. The last four rows are the project's own.
@@ -267,9 +267,18 @@ below, filled in from the same sign-off run.
 
 | Part | Power (uW) | Run |
 |---|---|---|
-| analog (clkgen, vtc, tdc_gate, gro, latches, buffers) | - | - |
-| logic | - | - |
-| total | - | - |
+| analog (clkgen, vtc, tdc_gate, gro, latches, buffers) | 175 | CI of e79e3fb |
+| logic | 59 | CI of e79e3fb |
+| total | 234 | CI of e79e3fb |
+
+## Open items
+
+Three rows are not met on the present design, and signoff/pending holds each with its reason. The
+code moves by 1.84% of span after a 20 mV supply step at ss_cold against 1.2%, because the ring's
+period still follows VDD there. The model's SNDR at ff_hot is 39.7 dB against 43 dB, because the
+ring starts about 17% fast and settles over about 10 ns after the kick of its start on its bias
+lines. The crossing-time differences bow by up to 0.89 code against the project's 0.5. The ring
+also misses at some crossed corners (doc/corner_runs.md).
 
 ## Figures
 

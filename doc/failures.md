@@ -719,6 +719,15 @@ held and the channel is idle, so it is a false path with its reason beside it.
 
 ## Model
 
+**SNDR at ff_hot (open).** The model gives 39.7 dB at ff_hot for a -1 dBFS sine, against 43.9 dB at
+tt and 46.6 dB at ss_cold (8192 conversions each, parameters from the block runs of each corner at
+commit e79e3fb). At ff_hot the ring starts at 0.960 ns and settles to 1.121 ns with a time constant
+of 9.8 ns, because the start of the ring kicks IRING and VBP, so small counts come out high against
+the line through the end codes. The transistor sweep at ff_hot shows the same shape (its words lie
+up to 2.8 codes from their end-point line, and the model's sweep is within 2 codes of them). With
+the start period set to the settled one, the model gives 46.2 dB at ff_hot. The fix belongs to the
+bias lines of the ring (a lower impedance at the ring's start) and is not made yet.
+
 **Extension on the latch's boundary.** The first parameter run took EN's effective extension from
 the ring's count as if the ring stopped half way between the last counted transition and the next.
 The model's latch already takes the edge in flight once it is half way, so the interval of that run
@@ -741,14 +750,15 @@ ring together for one +FS conversion.
 **Model sweep bowed against the transistors.** With a constant period from front_block, the model's
 sweep at tt met the transistors' end codes but sat 1 to 2 codes nearer to zero at small inputs,
 because the ring runs fastest just after EN rises and slows as the kick of its start on IRING
-settles. A count is then not proportional to its interval, which is also the shape of the bow. A
-period that grows linearly with the time since EN rose, fitted to the first and the last four cycles
-of the run (0.37% a ns at tt, 0.71% a ns at ff_hot), brought the sweep at tt within 2 codes, but it
-bent the model's transfer too far at ff_hot, where the model's SNDR fell to 41.6 dB (`signoff sim
-signoff/adc.toml model --corner ff_hot` at commit e12a2fd). The periods over the first four cycles,
-the middle and the last four cycles slow less and less (1.009, 1.055 and 1.083 ns at ff_hot), so
-the settling is exponential. The model's stage delay now settles from a start period to a settled
-period with a time constant, all three fitted to those three windows by front_block.
+settles. A count is then not proportional to its interval. That shows in the words' distance from
+their end-point line (2.8 codes at ff_hot), but not in the bow row, which is taken from crossing
+times. A period that grows linearly with the time since EN rose, fitted to the first and the last
+four cycles of the run (0.37% a ns at tt, 0.71% a ns at ff_hot), brought the sweep at tt within 2
+codes, but it bent the model's transfer too far at ff_hot, where the model's SNDR fell to 41.6 dB
+(`signoff sim signoff/adc.toml model --corner ff_hot` at commit e12a2fd). The periods over the first
+four cycles, the middle and the last four cycles slow less and less (1.009, 1.055 and 1.083 ns at
+ff_hot), so the settling is exponential. The model's stage delay now settles from a start period to
+a settled period with a time constant, all three fitted to those three windows by front_block.
 
 **Cycle count of the ring copies.** The ring run counted the cycles of each ring copy by dividing the run
 by its first period. The ring slows by about 3% over a 20 ns run at tt (the start kicks IRING), so
