@@ -60,11 +60,15 @@ not a thermometer code with one boundary gives 1023 in either mode. The first wo
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit e79e3fb with an empty HOME, whose
-`signoff run signoff/adc.toml` ended SIGNOFF OPEN. Every whole-channel figure is on the extracted
+The figures below come from `.ci/run` in a fresh clone of commit 4707908 with an empty HOME, whose
+`signoff run signoff/adc.toml` ended SIGNOFF OPEN (the run of e79e3fb gave the same figures and
+stopped at its faults check). Every whole-channel figure is on the extracted
 vtc and gro (capacitance only) with clkgen, tdc_gate and the latches as schematics, and no node
 carries a shunt. The model's figures come from block runs of the same corner on the same netlists.
-Rows that are not met stand in signoff/pending with their reason.
+Rows that are not met stand in signoff/pending with their reason. The datasheet, doc/datasheet.md,
+gives the same rows with their margins, the timing and the integration of the channel, and its
+curves (doc/transfer.png, doc/bow.png, doc/spectrum.png, doc/ring_period.png) were made from the run
+folders of that run by `make datasheet-plots SIGNOFF_RUN=FOLDER` and from `make ring-period`.
 
 | Row | Limit | Worst | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|
@@ -232,26 +236,31 @@ Python 3 with NumPy, pytest and Matplotlib, and signoff.
 
 ## Run times
 
-Wall time of each ngspice run in `.ci/run` at commit 9ce6dfd, in a fresh clone with an empty HOME,
-one thread a run on 8 cores, taken from the times of each run's deck and log. CPU time was not
-recorded apart; signoff starts at most one run a core, so a run's wall time is close to its CPU
-time. Block benches are not run by signoff unless a row uses them.
+Wall time of each run of `.ci/run` at commit 4707908, in a fresh clone with an empty HOME, one
+thread a run on 8 cores, taken from the times of each run's deck or command and its log. signoff
+starts at most one run a core, so a run's wall time is close to its CPU time, which is not recorded
+for each run apart. `.ci/run` now prints the CPU time of everything that it ran. Block benches are
+not run by signoff unless a row uses them.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert (7 conversions) | 492 s | 435 s | 469 s |
-| sweep (18 conversions) | 1195 s | 1062 s | 1144 s |
-| step (5 conversions) | 469 s | 404 s | 422 s |
-| testmode (4 windows) | 642 s | 480 s | 643 s |
-| power (2 conversions, logic as transistors) | 1072 s | | |
-| gate_sign | 36 s | 44 s | 37 s |
-| noise | 6 s | 8 s | 6 s |
-| vtc_bias | 16 s | 15 s | 14 s |
-| offset, 30 samples at tt | 5284 s in all | | |
-| gro_block in signoff/gro.toml, three corners | 565 s in all | | |
-| vtc_block in signoff/vtc.toml, three corners | 46 s in all | | |
+| convert (7 conversions) | 447 s | 420 s | 431 s |
+| sweep (18 conversions, then the model's block runs and sweep) | 1320 s | 1197 s | 1264 s |
+| model (block runs, then 2 x 8192 conversions in Icarus) | 294 s | 299 s | 300 s |
+| step (5 conversions) | 385 s | 348 s | 365 s |
+| testmode (4 windows) | 510 s | 392 s | 522 s |
+| power (2 conversions, logic as transistors) | 834 s | | |
+| gate_sign | 22 s | 22 s | 21 s |
+| noise | 5 s | 5 s | 4 s |
+| vtc_bias | 9 s | 9 s | 10 s |
+| offset, 30 samples at tt | 3950 s in all | | |
+| logic (logic bench and reset test in Icarus) | 33 s | | |
+| flow (OpenROAD flow and timing at two corners) | 219 s | | |
+| faults of signoff/adc.toml (logic, gate_sign and the model at three corners) | 533 s of wall time | | |
+| gro_block in signoff/gro.toml | 394 s | 398 s | 386 s |
+| vtc_block in signoff/vtc.toml | 38 s | 38 s | 38 s |
 
-The runs add up to about 15,000 s, or 4.2 core-hours, and `.ci/run` took 3151 s of wall time,
-against aims of 2.5 core-hours and 30 minutes. A conversion on the extracted core takes 60 to 70 s
-in the convert bench, and the offset bench now runs each of its 30 samples for 60 ns through the
-extracted vtc and gro. Both are listed under ci-budget in signoff/pending.
+The model's block runs take about 5 minutes a corner, most of it front_block, and the sweep and the
+model benches each make their own. `.ci/run` took 3149 s of wall time and 238 minutes of user CPU
+time (about 4.0 core-hours), against aims of 30 minutes and 2.5 core-hours, which stand under
+ci-budget in signoff/pending.

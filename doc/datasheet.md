@@ -205,16 +205,18 @@ The ring period drifts across the 50 ns window by 2.6%, 1.7% and 7.4% at tt, ss_
 because the start of the ring kicks its bias lines (CI of e79e3fb). The LSB that test mode reports can therefore differ from the LSB of a conversion, which
 runs the ring for a shorter time.
 
-The ring period at the typical process is given below over the supply and temperature range. It
-comes from `make ring-period` at commit 15c8509, which runs the bench gate_ring on the extracted gro,
-with tdc_gate and the latch loads as schematics and a ring bias of 10 uA from an ideal source in
-place of the vtc's mirror. At 1.2 V and 27 C its period of 1.172 ns gives a time LSB of about 98 ps.
+The mean ring period of a +FS conversion at the typical process is given below over the supply and
+temperature range. It comes from `make ring-period` at commit 4707908, which runs front_block (the
+extracted vtc and gro with tdc_gate and the latch loads as schematics, the ring on the vtc's own
+IRING) with the clock generator's timing at tt. At 1.2 V and 27 C the mean period of 1.166 ns gives
+a time LSB of about 97 ps. Within each run the ring starts faster than this mean and slows as the
+kick of its start on IRING settles.
 
 | VDD (V) | 0 C (ns) | 27 C (ns) | 85 C (ns) |
 |---|---|---|---|
-| 1.08 | 1.306 | 1.299 | 1.281 |
-| 1.20 | 1.176 | 1.172 | 1.160 |
-| 1.32 | 1.051 | 1.048 | 1.041 |
+| 1.08 | 1.314 | 1.301 | 1.272 |
+| 1.20 | 1.176 | 1.166 | 1.144 |
+| 1.32 | 1.109 | 1.099 | 1.077 |
 
 ## Specification and results
 
@@ -282,6 +284,9 @@ also misses at some crossed corners (doc/corner_runs.md).
 
 ## Figures
 
+The curves below were made by `make datasheet-plots` from the run folders of `.ci/run` at commit
+4707908, whose figures equal those of the run of e79e3fb, and by `make ring-period`.
+
 ![Transfer curve](transfer.png)
 
 DOUT over the 17-level sweep at the three corners, with the model's codes as open circles.
@@ -296,7 +301,8 @@ Spectrum of the model for a -1 dBFS sine near 1 MHz at the corner of the lowest 
 
 ![Ring period](ring_period.png)
 
-Ring period at the typical process against VDD at 0, 27 and 85 C, from `make ring-period`.
+Mean ring period of a +FS conversion at the typical process against VDD at 0, 27 and 85 C, from
+`make ring-period`.
 
 ![vtc layout](vtc_layout.png)
 
