@@ -43,39 +43,14 @@ module logic_bench;
   real                      VINP, VINN, VDD;
   logic [Channels-1:0][9:0] dout;
 
-  bench_channel main (
-      .CLK(CLK),
-      .RST_N(RST_N),
-      .TEST(TEST),
-      .VINP(VINP),
-      .VINN(VINN),
-      .VDD(VDD),
-      .DOUT(dout[0])
-  );
-
-  bench_channel #(.THREE_WAVE(1'b1)) wave (
-      .CLK(CLK),
-      .RST_N(RST_N),
-      .TEST(TEST),
-      .VINP(VINP),
-      .VINN(VINN),
-      .VDD(VDD),
-      .DOUT(dout[1])
-  );
+  bench_channel main (.*, .DOUT(dout[0]));
+  bench_channel #(.THREE_WAVE(1'b1)) wave (.*, .DOUT(dout[1]));
 
   for (genvar i = 0; i < 3; i++) begin : stuck
     bench_channel #(
         .STUCK(1'b1),
         .STUCK_STATE(StuckStates[6*i+:6])
-    ) channel (
-        .CLK(CLK),
-        .RST_N(RST_N),
-        .TEST(TEST),
-        .VINP(VINP),
-        .VINN(VINN),
-        .VDD(VDD),
-        .DOUT(dout[2+i])
-    );
+    ) channel (.*, .DOUT(dout[2+i]));
   end
 
   always #50 CLK = ~CLK;
