@@ -86,14 +86,19 @@ class Bus:
         return [self.word(first + index) for index in range(count)]
 
 
-def read_values(name, count, low, high):
-    """Numbers of a file written by the deck, one a line, each inside (low, high)."""
+def read_lines(name):
+    """(path, stripped non-empty lines) of a file in the run folder."""
     path = data_path(name)
     try:
         with open(path) as handle:
-            lines = [line.strip() for line in handle if line.strip()]
+            return path, [line.strip() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+
+def read_values(name, count, low, high):
+    """Numbers of a file written by the deck, one a line, each inside (low, high)."""
+    path, lines = read_lines(name)
     try:
         values = [float(line) for line in lines]
     except ValueError:

@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from measure.bus import MeasureError, data_path, run
+from measure.bus import MeasureError, read_lines, run
 
 MINIMUM_WORDS = 64
 LARGEST_WORD = 1023
@@ -11,12 +11,7 @@ LARGEST_WORD = 1023
 
 def read_codes(name, minimum=MINIMUM_WORDS):
     """Integer words of a file, one a line, each inside 0..1023."""
-    path = data_path(name)
-    try:
-        with open(path) as handle:
-            lines = [line.strip() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    path, lines = read_lines(name)
 
     codes = []
     for number, line in enumerate(lines, start=1):

@@ -1,4 +1,11 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
 
 PERIOD = 100e-9
 STEP = 0.25e-9
@@ -28,3 +35,20 @@ def write_bus(path, words, vdd=1.2, hold=30e-9, levels=None, junk=0x155):
         handle.write(" " + " ".join(f"{name:<17}" for name in names) + "\n")
         for row in np.column_stack(columns):
             handle.write(" " + " ".join(f"{value: .10e}" for value in row) + "\n")
+
+
+def run_measure(folder, module, *arguments):
+    """Run a measure module as signoff does, in the given run folder; (exit code, figures, stderr)."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run(
+        [sys.executable, "-m", module, *arguments],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+    )
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr

@@ -1,14 +1,8 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-from busfiles import write_bus
+from busfiles import run_measure, write_bus
 from measure import convert, sweep
 
-ROOT = Path(__file__).resolve().parents[1]
 LEVELS = [-250, -125, -3.9, 3.9, 125, 250]
 SWEEP_LEVELS = [-250 + 31.25 * index for index in range(17)]
 
@@ -18,19 +12,8 @@ def ideal(level):
 
 
 def run(folder, module, *arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run(
-        [sys.executable, "-m", module, *arguments],
-        cwd=ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    status, figures, _ = run_measure(folder, module, *arguments)
+    return status, figures
 
 
 def levels_argument(levels):

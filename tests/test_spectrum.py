@@ -1,15 +1,11 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from busfiles import run_measure
 from measure import spectrum
 
-ROOT = Path(__file__).resolve().parents[1]
 COUNT = 4096
 CYCLES = 127
 MIDDLE = 512
@@ -31,19 +27,7 @@ def noisy_sine(amplitude, sigma, seed=7):
 
 
 def run(folder, *arguments):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run(
-        [sys.executable, "-m", "measure.spectrum", *arguments],
-        cwd=ROOT,
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_measure(folder, "measure.spectrum", *arguments)
 
 
 def measure(codes, cycles=CYCLES):
