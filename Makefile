@@ -3,7 +3,7 @@ MODEL = model/adc_front_model.sv
 MODEL_PARAMS = tests/cases/model_params_tt.txt
 CORNERS = tt,ss_cold,ff_hot
 
-.PHONY: all tables logic gates layout model flow test logic-bench logic-bench-report pytest convert signoff crossed step-down sign-mismatch datasheet-plots ring-period clean
+.PHONY: all tables logic gates layout model flow test logic-bench logic-bench-report pytest convert signoff crossed step-down testmode-low-supply sign-mismatch datasheet-plots ring-period clean
 
 all: tables logic gates layout model
 
@@ -122,6 +122,11 @@ crossed: all
 # the step bench with a 20 mV step down
 step-down: all
 	signoff sim signoff/adc.toml step --corner tt,ss_cold,ff_hot --at vdd_step=-0.02 -j 3 --out build/step_down
+
+# the testmode bench at ss_cold just above the low supply end, where the window count error is a
+# sawtooth of the ring period against the fixed window
+testmode-low-supply: all
+	signoff sim signoff/adc.toml testmode --corner ss_cold --at vdd=1.0805,1.081 -j 2 --out build/testmode_low_supply
 
 # SIGN against the crossing order at -2, 0 and +2 mV over 30 mismatch samples at ff_hot
 sign-mismatch: all

@@ -14,7 +14,8 @@ xdut vdd 0 inp inn iref clk rst_n test dout0 dout1 dout2 dout3 dout4 dout5 dout6
 
 .control
 save clk vdd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 xdut.xfront.ph0 xdut.xfront.en xdut.xfront.iring xdut.xfront.vbp
-tran 0.1n 530n
+* 10 ps step limit, because the window count at ss_cold moves with coarser steps
+tran 10p 530n
 set wr_singlescale
 set wr_vecnames
 wrdata bus.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)

@@ -203,6 +203,7 @@ differential level in mV a line) or `+sine=N +cycles=M +amplitude_mv=A`, with `+
 
 Runs outside CI, each a make target: `make crossed` (block benches at the crossed corners, from
 benches/crossed.toml), `make step-down` (the step bench with a 20 mV step down),
+`make testmode-low-supply` (the testmode bench at ss_cold with VDD at 1.0805 and 1.081 V),
 `make sign-mismatch` (the offset bench over 30 mismatch samples at ff_hot), `make ring-period` (the
 ring period at tt over supply and temperature) and `make datasheet-plots` (the curves of the
 datasheet from a signoff run folder).

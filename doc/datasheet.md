@@ -124,9 +124,11 @@ RING_RST          |_________________________________________________|        |__
 DOUT      == previous word ================================================X== new word ==
 ```
 
-EN is high from the first crossing of TP and TN to the second, and its width is the measured
-interval. In test mode the ramps stay off and EN follows WIN, so the ring runs for the high time of
-CLK.
+EN rises after the first crossing of TP and TN and falls after the second, with the same delay
+from either side. It stays high a little less than half a stage delay longer than the interval, so
+that the count of an interval is the interval over the stage delay, rounded, for either order of the
+crossings and down to zero (row centre). In test mode the ramps stay off and EN follows WIN, so the
+ring runs for the high time of CLK.
 
 ### Test mode
 

@@ -565,6 +565,33 @@ longer EN, so the ring loses more than a fifth of a stage at its start, and the 
 not round the count. The operating point of the testmode deck at ff_hot then failed again. The change
 was not kept. Open.
 
+**Counts lost near zero.** Intervals of up to 1.75 stages at tt, 2.25 at ss_cold and 1.25 at ff_hot
+read 0, in either order of the crossings (centre bench at commit c6a4202, extracted ring). The ring
+made its first step 1.76, 2.11 and 1.43 stage delays after EN rose, and a short EN came out as a runt
+or as a pulse narrower than the interval. The cause was the gate, not the ring. With EN and EN_B
+driven by sources of 30 ps edges through 20 ohm, the same extracted ring stepped 1.17 to 1.25 stages
+after EN and counted a pulse of 0.8 to 1.1 stages as one step, as a long pulse does. The old gate
+drove about 80 fF of ring enables from a 2 um and 4 um inverter, so EN took about 150 ps from 10% to
+90% at tt. Its pulse was formed in conv and then passed run_b, en_int and two driver stages, and for
+intervals of up to 100 ps at tt and 150 ps at ss_cold EN never reached mid-rail. Four variants were
+simulated before the fix, each with the extracted ring and its channel loads:
+
+| Variant | Result |
+|---|---|
+| drivers three times wider | first step 159 ps after EN at tt against 170 ps, but a larger load on en_int and more pulses lost at tt and ss_cold |
+| one NOR3 forming the pulse, a transmission-gate mode select and tapered drivers | pulses still lost in the drivers; sized up, the extension grew to about 1.5 stages at tt |
+| start and stop as levels through chains of their own, the stop through one gate more than the start | no pulse lost, extension 0.64 to 0.94 stage, count errors up to 1.19 codes at ss_cold |
+| as above, a NOR2 with one input held low on the start | extension about -0.1 stage at tt, short pulses lost again |
+
+The gate now carries start and stop as levels through chains of their own, in both polarities, and
+they meet only in the output gates, a NOR2 for EN and a NAND2 for EN_B of 24 um and 12 um devices.
+The stop passes a NOR2 of both and the window's end, and the start passes an always-on transmission
+gate of similar delay. In test mode WIN starts the ring through the first-crossing gate, and its
+half-stage copy, cleared at once by WIN, gives the stop. On the extracted ring the count of every
+interval from 0 to 3 stages then lies within 0.50, 0.50 and 0.51 code of the interval at tt, ss_cold
+and ff_hot, and the ring steps 1.34, 1.29 and 1.27 stage delays after EN rises (centre bench at the
+commit of this entry).
+
 ## clkgen
 
 **LAT and DONE inverted.** Both were buffered through two inverters from their taps, so they rose
