@@ -52,12 +52,13 @@ xnwinh win_m VDD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 xhalfboth VDD VSS IRING VBP both_b both_b both tdc_half
 xhalfwin VDD VSS IRING VBP win_t WIN win_late_b tdc_half
 
-* stop at the later of both and the end of the window; the start passes a gate of equal delay
+* stop at the later of both and the end of the window; the start passes a transmission gate in its
+* place
 xnstopa stop_b both VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ half the series pmos, so the stop is not slower than the start
 xnstopb stop_b win_late_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpstopa stop_m win_late_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ in test mode WIN clears the stop ahead of the start
 xpstopb stop_b both stop_m VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xngo go_b VDD any_b VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches the stop gate
+xngo go_b VDD any_b VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about the stop gate's delay
 xpgo go_b VSS any_b VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * start and stop levels

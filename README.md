@@ -60,67 +60,78 @@ not a thermometer code with one boundary gives 1023 in either mode. The first wo
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 4707908 with an empty HOME, whose
-`signoff run signoff/adc.toml` ended SIGNOFF OPEN (the run of e79e3fb gave the same figures and
-stopped at its faults check). Every whole-channel figure is on the extracted
+The figures below come from `.ci/run` in a fresh clone of commit b9b1e9c with an empty HOME, whose
+`signoff run signoff/adc.toml` ended SIGNOFF OPEN. Every whole-channel figure is on the extracted
 vtc and gro (capacitance only) with clkgen, tdc_gate and the latches as schematics, and no node
 carries a shunt. The model's figures come from block runs of the same corner on the same netlists.
 Rows that are not met stand in signoff/pending with their reason. The datasheet, doc/datasheet.md,
-gives the same rows with their margins, the timing and the integration of the channel, and its
-curves (doc/transfer.png, doc/bow.png, doc/spectrum.png, doc/ring_period.png) were made from the run
-folders of that run by `make datasheet-plots SIGNOFF_RUN=FOLDER` and from `make ring-period`.
+gives the same rows with their margins, the timing and the integration of the channel. Its curves
+(doc/transfer.png, doc/bow.png, doc/spectrum.png, doc/ring_period.png) were made by `make
+datasheet-plots SIGNOFF_RUN=FOLDER` from the run folders of `.ci/run` at commit 4707908, before the
+EN gate of b9b1e9c, and by `make ring-period`; they were not made again for b9b1e9c.
 
 | Row | Limit | Worst | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|
 | function_tt: bad codes, whole channel | at most 0 | 0 codes | tt | 0 | 0 | met |
 | function: bad codes, every corner | at most 0 | 0 codes | tt | 0 | 0 | met |
-| span: codes of the 17-level sweep | at least 256 | 327 codes | ss_cold | 327 | 374 | met |
+| span: codes of the 17-level sweep | at least 256 | 327 codes | ss_cold | 327 | 373 | met |
 | monotonic: steps that do not rise | at most 0 | 0 steps | tt | 0 | 0 | met |
-| supply_step: code shift from a 20 mV step, share of span | at most 1.2 | 1.84 % | ss_cold | 0.80 | 1.84 | missed |
+| supply_step: code shift from a 20 mV step, share of span | at most 1.2 | 1.53 % | ss_cold | 0.82 | 1.53 | missed |
 | noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.656 mV | ff_hot | 0.553 | 0.656 | met |
-| offset: sigma over 30 mismatch samples | at most 7.8 | 4.29 mV | tt | 4.29 | 4.29 | met |
-| power at 10 MS/s, logic as transistors | at most 250 | 234 uW | tt | | | met (analog 175 uW, logic 59 uW) |
-| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 0.72 codes | ss_cold | 0.46 | 0.72 | met |
-| sndr: -1 dBFS sine near 1 MHz (model) | at least 43 | 39.7 dB | ff_hot | 39.7 | 46.6 | missed (43.9 dB at tt, 46.6 dB at ss_cold) |
+| offset: sigma over 30 mismatch samples | at most 7.8 | 4.32 mV | tt | 4.32 | 4.32 | met |
+| power at 10 MS/s, logic as transistors | at most 250 | 239 uW | tt | | | met (analog 181 uW, logic 59 uW) |
+| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 0.933 codes | ss_cold | 0.103 | 0.933 | met |
+| sndr: -1 dBFS sine near 1 MHz (model) | at least 43 | 41.9 dB | ff_hot | 41.9 | 47.1 | missed (45.5 dB at tt, 47.1 dB at ss_cold) |
 | agreement: model against transistors on the 17-level sweep | at most 2 | 2 codes | ff_hot | 1 | 2 | met |
-| sndr_stretch (model, stretch) | at least 46 | 39.7 dB | ff_hot | 39.7 | 46.6 | missed, gates nothing |
-| ripple_sidebands: 20 mVpp at 1.1 MHz (model, stretch) | at most -45 | -42.2 dBc | ss_cold | -56.0 | -42.2 | missed, gates nothing (-50.8 dBc at tt) |
+| sndr_stretch (model, stretch) | at least 46 | 41.9 dB | ff_hot | 41.9 | 47.1 | missed, gates nothing |
+| ripple_sidebands: 20 mVpp at 1.1 MHz (model, stretch) | at most -45 | -42.2 dBc | ss_cold | -55.7 | -42.2 | missed, gates nothing (-50.5 dBc at tt) |
 | logic_bench: failed checks of the logic around the model | at most 0 | 0 | | | | met (105 cases) |
 | logic_reset: unknown output bits after reset | at most 0 | 0 | | | | met |
 | flow_route: routing violations | at most 0 | 0 | | | | met |
 | flow_setup_slow, flow_hold_slow: slack at the slow library corner, 5% derate | at least 0 | 0.247 ns, 0.307 ns | | | | met |
 | flow_setup_fast, flow_hold_fast: slack at the fast library corner, 5% derate | at least 0 | 0.466 ns, 0.101 ns | | | | met |
-| bow: unrounded crossing-time differences from their end-point line (project row) | at most 0.5 | 0.888 codes | ff_hot | 0.602 | 0.888 | missed |
+| bow: unrounded crossing-time differences from their end-point line (project row) | at most 0.5 | 0.899 codes | ff_hot | 0.626 | 0.899 | missed |
 | bias_peaking_iref, bias_peaking_vcas: peaking of the vtc bias lines (project rows) | at most 1.15 | 1.00 | tt | 1.00 | 1.00 | met |
 | gate_sign: SIGN against the crossing order, 20 ps and 3 ps apart (project row) | at most 0 | 0 | tt | 0 | 0 | met |
+| centre: count against the interval over the stage delay, 0 to 3 stages of both orders (project row) | at most 1 | 0.506 codes | ff_hot | 0.501 | 0.506 | met |
 
 The planted faults of the channel are a logic fault (counter A read at a ring stopped in mid-fall of
 PH0), which fails logic_bench, the circuit fault of SIGN read from the dummy half of the
-metastability filter, which fails gate_sign, and a circuit fault in tdc_gate (the PMOS that starts
-conv at the first crossing drawn 1.3 um long), which takes the model's SNDR to 31.8, 31.3 and 34.8 dB
-at tt, ss_cold and ff_hot. The first two are caught. The third cannot show its catch while sndr
-already misses at ff_hot without it, and stands in signoff/pending. The planted layout faults of
+metastability filter, which fails gate_sign, and a circuit fault in tdc_gate (the PMOS of the EN
+output gate that switches at the first crossing drawn 1.3 um long), aimed at sndr. The first two are
+caught. The third cannot show its catch while sndr already misses at ff_hot without it, and stands in
+signoff/pending. The planted layout faults of
 vtc and gro are caught by LVS in their own configurations.
 
-At tt the convert bench gives the words 324, 416, 508, 512, 605 and 698 for -250, -125, -3.9, +3.9,
-+125 and +250 mV, at ss_cold 348, 429, 509, 512, 593 and 675, and at ff_hot 327, 415, 507, 512, 604
+At tt the convert bench gives the words 325, 416, 508, 514, 605 and 697 for -250, -125, -3.9, +3.9,
++125 and +250 mV, at ss_cold 348, 429, 509, 514, 593 and 675, and at ff_hot 328, 416, 507, 513, 604
 and 694. The crossings fall between 15.7 and 42.6 ns after the rising edge of CLK. After the 20 mV
-supply step the code moves by 3, 6 and 3 codes at tt, ss_cold and ff_hot, while the ring's period
-changes by -2.0%, -3.9% and -1.4%. The test-mode words are 502, 395 and 543, and the ring period
-drifts 2.6%, 1.7% and 7.4% across the window at tt, ss_cold and ff_hot.
+supply step the code moves by 4, 5 and 3 codes at tt, ss_cold and ff_hot, while the ring's period
+changes by -2.1%, -3.7% and -1.5%. The test-mode words are 506, 397 and 550, and the ring period
+drifts 2.3%, 0.8% and 8.5% across the window at tt, ss_cold and ff_hot. At ss_cold the test-mode
+count truncates rather than rounds, and its error is a sawtooth of the ring period against the
+window, so 0.933 codes at 1.08 V is close to the largest that the row sees there (0.971 codes at
+1.0815 V, doc/corner_runs.md). With a 5 ps step limit the words stay the same but the mean ring
+period comes out 0.025% shorter, and the error reads 1.034 codes, so the row is at its limit at
+ss_cold.
+
+The centre bench drives tdc_gate and the extracted ring with crossings 0 to 3 stage delays apart in
+both orders. Every count lies within 0.50, 0.50 and 0.51 code of the interval over the stage delay at
+tt, ss_cold and ff_hot, and the ring makes its first step 1.34, 1.29 and 1.27 stage delays after EN
+rises.
 
 The model's sweep lies within 1, 1 and 2 codes of the transistors' at tt, ss_cold and ff_hot. Its
-SNDR is 43.9, 46.6 and 39.7 dB. At ff_hot the ring starts at 0.960 ns and settles to 1.121 ns with a
-time constant of 9.8 ns (front_block), because the start of the ring kicks its bias lines, so small
-counts come out high. The transistors' words at ff_hot lie up to 2.8 codes from their end-point
-line in the same shape, and the model with the start period set to the settled one gives 46.2 dB.
+SNDR is 45.5, 47.1 and 41.9 dB. At ff_hot the ring starts at 0.963 ns and settles to 1.123 ns with a
+time constant of 10.1 ns (front_block), because the start of the ring kicks its bias lines, so small
+counts come out high.
 
 The whole-channel benches give the ring's twelve phases their reset state as the initial condition
 of the operating point (benches/channel_fixture.spice), which is released at t=0 and held by
 RING_RST from there. Design failures, Logic and co-simulation, explains why.
 
 Runs outside CI are recorded in doc/corner_runs.md: the block benches at the crossed corners, the
-step bench with a step down, and SIGN against the crossing order over 30 mismatch samples at ff_hot.
+step bench with a step down, the testmode bench at ss_cold just above 1.08 V, and SIGN against the
+crossing order over 30 mismatch samples at ff_hot.
 
 ## Model
 
@@ -237,31 +248,33 @@ Python 3 with NumPy, pytest and Matplotlib, and signoff.
 
 ## Run times
 
-Wall time of each run of `.ci/run` at commit 4707908, in a fresh clone with an empty HOME, one
-thread a run on 8 cores, taken from the times of each run's deck or command and its log. signoff
-starts at most one run a core, so a run's wall time is close to its CPU time, which is not recorded
-for each run apart. `.ci/run` now prints the CPU time of everything that it ran. Block benches are
-not run by signoff unless a row uses them.
+Wall time of each run of `.ci/run` at commit b9b1e9c, in a fresh clone with an empty HOME, one
+thread a run on 8 cores, taken from the times of the first and last file of each run's folder. Four
+other simulations of this machine (the testmode bench at four supplies, the power bench at -FS and
+the step-halving check of the testmode bench) ran beside it for most of its time, so these times
+are longer than on an idle machine. signoff starts at most one run a core, and the CPU time of each
+run is not recorded apart. Block benches are not run by signoff unless a row uses them.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert (7 conversions) | 447 s | 420 s | 431 s |
-| sweep (18 conversions, then the model's block runs and sweep) | 1320 s | 1197 s | 1264 s |
-| model (block runs, then 2 x 8192 conversions in Icarus) | 294 s | 299 s | 300 s |
-| step (5 conversions) | 385 s | 348 s | 365 s |
-| testmode (4 windows) | 510 s | 392 s | 522 s |
-| power (2 conversions, logic as transistors) | 834 s | | |
-| gate_sign | 22 s | 22 s | 21 s |
-| noise | 5 s | 5 s | 4 s |
-| vtc_bias | 9 s | 9 s | 10 s |
-| offset, 30 samples at tt | 3950 s in all | | |
-| logic (logic bench and reset test in Icarus) | 33 s | | |
-| flow (OpenROAD flow and timing at two corners) | 219 s | | |
-| faults of signoff/adc.toml (logic, gate_sign and the model at three corners) | 533 s of wall time | | |
-| gro_block in signoff/gro.toml | 394 s | 398 s | 386 s |
-| vtc_block in signoff/vtc.toml | 38 s | 38 s | 38 s |
+| convert (7 conversions) | 317 s | 304 s | 289 s |
+| sweep (18 conversions, then the model's block runs and sweep) | 1011 s | 931 s | 1017 s |
+| model (block runs, then 2 x 8192 conversions in Icarus) | 285 s | 299 s | 299 s |
+| step (5 conversions) | 306 s | 294 s | 260 s |
+| testmode (4 windows, 10 ps step limit) | 926 s | 903 s | 887 s |
+| centre (gate and ring, 26 intervals) | 506 s | 489 s | 468 s |
+| power (2 conversions, logic as transistors) | 752 s | | |
+| gate_sign | 27 s | 26 s | 25 s |
+| noise | 3 s | 3 s | 2 s |
+| vtc_bias | 8 s | 8 s | 8 s |
+| offset, 30 samples at tt | 3147 s in all | | |
+| logic (logic bench and reset test in Icarus) | 29 s | | |
+| flow (OpenROAD flow and timing at two corners) | 216 s | | |
+| faults of signoff/adc.toml (logic and gate_sign at three corners) | 442 s of wall time | | |
+| gro_block in signoff/gro.toml | 320 s | 326 s | 318 s |
+| vtc_block in signoff/vtc.toml | 27 s | 31 s | 27 s |
 
 The model's block runs take about 5 minutes a corner, most of it front_block, and the sweep and the
-model benches each make their own. `.ci/run` took 3149 s of wall time and 238 minutes of user CPU
-time (about 4.0 core-hours), against aims of 30 minutes and 2.5 core-hours, which stand under
+model benches each make their own. `.ci/run` took 2752 s of wall time and 227 minutes of user CPU
+time (about 3.8 core-hours), against aims of 30 minutes and 2.5 core-hours, which stand under
 ci-budget in signoff/pending.

@@ -203,8 +203,8 @@ so the count lies between about 400 and 600. Because the time LSB of a conversio
 period over 12, it equals 50 ns divided by the test-mode count. The test_mode row bounds the count
 against the ring period of the same transient.
 
-The ring period drifts across the 50 ns window by 2.6%, 1.7% and 7.4% at tt, ss_cold and ff_hot,
-because the start of the ring kicks its bias lines (CI of e79e3fb). The LSB that test mode reports can therefore differ from the LSB of a conversion, which
+The ring period drifts across the 50 ns window by 2.3%, 0.8% and 8.5% at tt, ss_cold and ff_hot,
+because the start of the ring kicks its bias lines (CI of b9b1e9c). The LSB that test mode reports can therefore differ from the LSB of a conversion, which
 runs the ring for a shorter time.
 
 The mean ring period of a +FS conversion at the typical process is given below over the supply and
@@ -222,8 +222,8 @@ kick of its start on IRING settles.
 
 ## Specification and results
 
-The worst figures, their corners and margins come from `.ci/run` in a fresh clone of commit e79e3fb
-(CI of e79e3fb below), whose `signoff run signoff/adc.toml` ended SIGNOFF OPEN with supply_step,
+The worst figures, their corners and margins come from `.ci/run` in a fresh clone of commit b9b1e9c
+(CI of b9b1e9c below), whose `signoff run signoff/adc.toml` ended SIGNOFF OPEN with supply_step,
 sndr and bow missed. Every row must hold at tt, ss_cold and ff_hot unless its limit names a condition.
 The source is the view of the block that a row judges, where extracted layout means vtc and gro
 extracted (capacitance only) with clkgen, tdc_gate and the latches as schematics.
@@ -236,33 +236,34 @@ extracted (capacitance only) with clkgen, tdc_gate and the latches as schematics
 
 | Row | Limit | Worst | Corner of the worst | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| function_tt, bad codes of back-to-back conversions | at most 0 codes, tt only | 0 codes | tt | 0 | extracted layout | CI of e79e3fb |
-| function, bad codes of back-to-back conversions | at most 0 codes | 0 codes | all | 0 | extracted layout | CI of e79e3fb |
-| span, codes covered by the 17-level sweep over 500 mVpp | at least 256 codes | 327 codes | ss_cold | 71 codes | extracted layout | CI of e79e3fb |
-| monotonic, steps of the sweep whose code does not rise | at most 0 steps | 0 steps | all | 0 | extracted layout | CI of e79e3fb |
-| supply_step, code shift from a 20 mV VDD step in a full-scale conversion, share of span | at most 1.2% | 1.84% | ss_cold | missed by 0.64% | extracted layout | CI of e79e3fb |
-| noise, input-referred rms from .noise | at most 0.8 mV, at 85 C | 0.656 mV | ff_hot | 0.144 mV | extracted layout | CI of e79e3fb |
-| offset, untrimmed input-referred | sigma at most 7.8 mV over 30 samples | 4.29 mV | tt, 30 samples | 3.51 mV | extracted layout | CI of e79e3fb |
-| power at 10 MS/s, logic included | at most 250 uW, tt only | 234 uW | tt | 16 uW | extracted layout | CI of e79e3fb |
-| test_mode, count against 12 x 50 ns over the ring period | at most 1 code | 0.72 codes | ss_cold | 0.28 codes | extracted layout | CI of e79e3fb |
-| sndr, -1 dBFS sine near 1 MHz | at least 43 dB | 39.7 dB | ff_hot | missed by 3.3 dB | model | CI of e79e3fb |
-| agreement, model against transistors on the 17-level sweep | at most 2 codes | 2 codes | ff_hot | 0 | model and extracted layout | CI of e79e3fb |
-| sndr_stretch, -1 dBFS sine near 1 MHz | at least 46 dB, stretch | 39.7 dB | ff_hot | missed by 6.3 dB | model | CI of e79e3fb |
-| ripple_sidebands, 20 mVpp supply ripple at 1.1 MHz | at most -45 dBc, stretch | -42.2 dBc | ss_cold | missed by 2.8 dB | model | CI of e79e3fb |
-| logic_bench, failed checks of the logic around the model | at most 0 checks, tt only | 0 checks | - | 0 | model | CI of e79e3fb |
-| logic_reset, output bits unknown after reset | at most 0 bits, tt only | 0 bits | - | 0 | RTL | CI of e79e3fb |
-| flow_route, routing violations of the logic | at most 0 violations | 0 | - | 0 | routed logic | CI of e79e3fb |
-| flow_setup_slow, setup slack at the slow library corner, 5% derate | at least 0 ns | 0.247 ns | slow | 0.247 ns | routed logic | CI of e79e3fb |
-| flow_hold_slow, hold slack at the slow library corner, 5% derate | at least 0 ns | 0.307 ns | slow | 0.307 ns | routed logic | CI of e79e3fb |
-| flow_setup_fast, setup slack at the fast library corner, 5% derate | at least 0 ns | 0.466 ns | fast | 0.466 ns | routed logic | CI of e79e3fb |
-| flow_hold_fast, hold slack at the fast library corner, 5% derate | at least 0 ns | 0.101 ns | fast | 0.101 ns | routed logic | CI of e79e3fb |
-| bow, crossing-time differences of the sweep from their end-point line, over the ring LSB | at most 0.5 codes | 0.888 codes | ff_hot | missed by 0.39 | extracted layout | CI of e79e3fb |
-| bias_peaking_iref, impedance of the IREF line over its value at 1 kHz | at most 1.15 | 1.00 | all | 0.15 | extracted layout | CI of e79e3fb |
-| bias_peaking_vcas, response of the vcas line to a current at IREF over its value at 1 kHz | at most 1.15 | 1.00 | all | 0.15 | extracted layout | CI of e79e3fb |
-| gate_sign, SIGN against the crossing order 20 ps and 3 ps apart | at most 0 readings | 0 readings | all | 0 | schematic | CI of e79e3fb |
+| function_tt, bad codes of back-to-back conversions | at most 0 codes, tt only | 0 codes | tt | 0 | extracted layout | CI of b9b1e9c |
+| function, bad codes of back-to-back conversions | at most 0 codes | 0 codes | all | 0 | extracted layout | CI of b9b1e9c |
+| span, codes covered by the 17-level sweep over 500 mVpp | at least 256 codes | 327 codes | ss_cold | 71 codes | extracted layout | CI of b9b1e9c |
+| monotonic, steps of the sweep whose code does not rise | at most 0 steps | 0 steps | all | 0 | extracted layout | CI of b9b1e9c |
+| supply_step, code shift from a 20 mV VDD step in a full-scale conversion, share of span | at most 1.2% | 1.53% | ss_cold | missed by 0.33% | extracted layout | CI of b9b1e9c |
+| noise, input-referred rms from .noise | at most 0.8 mV, at 85 C | 0.656 mV | ff_hot | 0.144 mV | extracted layout | CI of b9b1e9c |
+| offset, untrimmed input-referred | sigma at most 7.8 mV over 30 samples | 4.32 mV | tt, 30 samples | 3.48 mV | extracted layout | CI of b9b1e9c |
+| power at 10 MS/s, logic included | at most 250 uW, tt only | 239 uW | tt | 11 uW | extracted layout | CI of b9b1e9c |
+| test_mode, count against 12 x 50 ns over the ring period | at most 1 code | 0.933 codes | ss_cold | 0.067 codes | extracted layout | CI of b9b1e9c |
+| sndr, -1 dBFS sine near 1 MHz | at least 43 dB | 41.9 dB | ff_hot | missed by 1.1 dB | model | CI of b9b1e9c |
+| agreement, model against transistors on the 17-level sweep | at most 2 codes | 2 codes | ff_hot | 0 | model and extracted layout | CI of b9b1e9c |
+| sndr_stretch, -1 dBFS sine near 1 MHz | at least 46 dB, stretch | 41.9 dB | ff_hot | missed by 4.1 dB | model | CI of b9b1e9c |
+| ripple_sidebands, 20 mVpp supply ripple at 1.1 MHz | at most -45 dBc, stretch | -42.2 dBc | ss_cold | missed by 2.8 dB | model | CI of b9b1e9c |
+| logic_bench, failed checks of the logic around the model | at most 0 checks, tt only | 0 checks | - | 0 | model | CI of b9b1e9c |
+| logic_reset, output bits unknown after reset | at most 0 bits, tt only | 0 bits | - | 0 | RTL | CI of b9b1e9c |
+| flow_route, routing violations of the logic | at most 0 violations | 0 | - | 0 | routed logic | CI of b9b1e9c |
+| flow_setup_slow, setup slack at the slow library corner, 5% derate | at least 0 ns | 0.247 ns | slow | 0.247 ns | routed logic | CI of b9b1e9c |
+| flow_hold_slow, hold slack at the slow library corner, 5% derate | at least 0 ns | 0.307 ns | slow | 0.307 ns | routed logic | CI of b9b1e9c |
+| flow_setup_fast, setup slack at the fast library corner, 5% derate | at least 0 ns | 0.466 ns | fast | 0.466 ns | routed logic | CI of b9b1e9c |
+| flow_hold_fast, hold slack at the fast library corner, 5% derate | at least 0 ns | 0.101 ns | fast | 0.101 ns | routed logic | CI of b9b1e9c |
+| bow, crossing-time differences of the sweep from their end-point line, over the ring LSB | at most 0.5 codes | 0.899 codes | ff_hot | missed by 0.40 | extracted layout | CI of b9b1e9c |
+| bias_peaking_iref, impedance of the IREF line over its value at 1 kHz | at most 1.15 | 1.00 | all | 0.15 | extracted layout | CI of b9b1e9c |
+| bias_peaking_vcas, response of the vcas line to a current at IREF over its value at 1 kHz | at most 1.15 | 1.00 | all | 0.15 | extracted layout | CI of b9b1e9c |
+| gate_sign, SIGN against the crossing order 20 ps and 3 ps apart | at most 0 readings | 0 readings | all | 0 | schematic | CI of b9b1e9c |
+| centre, count of intervals of 0 to 3 stage delays in both orders against the interval over the stage delay | at most 1 code | 0.506 codes | ff_hot | 0.494 codes | extracted ring, schematic tdc_gate | CI of b9b1e9c |
 
 Stretch rows are printed and gate nothing. The flow rows come from the OpenROAD flow of the logic,
-which times its own library corners. The last four rows are the project's own.
+which times its own library corners. The last five rows are the project's own.
 
 ## Power
 
@@ -271,23 +272,27 @@ below, filled in from the same sign-off run.
 
 | Part | Power (uW) | Run |
 |---|---|---|
-| analog (clkgen, vtc, tdc_gate, gro, latches, buffers) | 175 | CI of e79e3fb |
-| logic | 59 | CI of e79e3fb |
-| total | 234 | CI of e79e3fb |
+| analog (clkgen, vtc, tdc_gate, gro, latches, buffers) | 181 | CI of b9b1e9c |
+| logic | 59 | CI of b9b1e9c |
+| total | 239 | CI of b9b1e9c |
 
 ## Open items
 
 Three rows are not met on the present design, and signoff/pending holds each with its reason. The
-code moves by 1.84% of span after a 20 mV supply step at ss_cold against 1.2%, because the ring's
-period still follows VDD there. The model's SNDR at ff_hot is 39.7 dB against 43 dB, because the
-ring starts about 17% fast and settles over about 10 ns after the kick of its start on its bias
-lines. The crossing-time differences bow by up to 0.89 code against the project's 0.5. The ring
+code moves by 1.53% of span after a 20 mV supply step at ss_cold against 1.2%, because the ring's
+period still follows VDD there. The model's SNDR at ff_hot is 41.9 dB against 43 dB, because the
+ring starts about 14% fast and settles over about 10 ns after the kick of its start on its bias
+lines. The crossing-time differences bow by up to 0.90 code against the project's 0.5. At ss_cold
+the test-mode count truncates rather than rounds, so its error reaches 0.933 codes at 1.08 V and
+0.971 codes at 1.0815 V against 1 code, and 1.034 codes at 1.08 V with a 5 ps step limit
+(doc/corner_runs.md). The ring
 also misses at some crossed corners (doc/corner_runs.md).
 
 ## Figures
 
 The curves below were made by `make datasheet-plots` from the run folders of `.ci/run` at commit
-4707908, whose figures equal those of the run of e79e3fb, and by `make ring-period`.
+4707908, before the EN gate of b9b1e9c, and by `make ring-period`. They were not made again for
+b9b1e9c.
 
 ![Transfer curve](transfer.png)
 

@@ -592,6 +592,16 @@ interval from 0 to 3 stages then lies within 0.50, 0.50 and 0.51 code of the int
 and ff_hot, and the ring steps 1.34, 1.29 and 1.27 stage delays after EN rises (centre bench at the
 commit of this entry).
 
+**Test-mode count at its limit at ss_cold.** With the gate above, EN outlasts the test window by
+0.22, 0.13 and 0.17 stage at tt, ss_cold and ff_hot against 0.37, 0.32 and 0.29 stage in a conversion
+(gate_block). What makes the two modes differ was not measured. At ss_cold the count then
+truncates: 0.933 codes at 1.08 V in CI, 0.971 codes at 1.0815 V and 1.034 codes at 1.08 V with a
+5 ps step limit (doc/corner_runs.md). An earlier sizing of the same gate, with 1 um nmos in the stop
+gate, gave 0.58 to 0.68 stage in test mode and test-mode errors of 0.10, 0.08 and 0.71 codes, but
+0.57 to 0.66 stage in a conversion, too long for the centre row's rounding. The window's stop needs
+about half a stage more of its own, for example more load on the window's half-stage copy, which
+scales with the ring's starve current. Not made yet (signoff/pending, test-mode-rounding).
+
 ## clkgen
 
 **LAT and DONE inverted.** Both were buffered through two inverters from their taps, so they rose
