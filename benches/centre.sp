@@ -65,7 +65,8 @@ echo "stage_delay_ps = $&stage_ps"
 echo "start_latency_stages = $&start_latency_stages"
 set stage_value = "$&stage"
 
-* 25 intervals, the count read from the held phases 4.5 ns after the slot starts
+* 25 intervals, the count read from the held phases 6.5 ns after the slot starts, about 4 ns after
+* the second crossing
 alterparam long=0
 alterparam lsb=$stage_value
 reset

@@ -16,6 +16,16 @@ cw_bot bot VSS 0.5f
 cw_out OUT VSS 1f
 .ends tdc_half
 
+* two inverters tapered by about three, the end of every start and stop chain
+.subckt tdc_taper VDD VSS IN OUT
+xn1 mid IN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xp1 mid IN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xn2 OUT mid VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ drives an input of both output gates
+xp2 OUT mid VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+cw_mid mid VSS 1f
+cw_out OUT VSS 2f
+.ends tdc_taper
+
 .subckt tdc_gate VDD VSS TP TN WIN TEST_Q IRING VBP EN EN_B SIGN
 
 * first crossing, or WIN in test mode
@@ -67,28 +77,16 @@ xpgo go_b VSS any_b VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68
 * with an always-on transmission gate in place of the first inverter of one of them.
 xntgsx sx0 VDD go_b VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ delay matched to xnss0
 xptgsx sx0 VSS go_b VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnsx1 sx1 sx0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ tapered by about three
-xpsx1 sx1 sx0 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xnsx2 notyet sx1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpsx2 notyet sx1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+xtapersx VDD VSS sx0 notyet tdc_taper
 xnss0 ss0 go_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpss0 ss0 go_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnss1 ss1 ss0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xpss1 ss1 ss0 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xnss2 started ss1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpss2 started ss1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+xtaperss VDD VSS ss0 started tdc_taper
 xntgr ry0 VDD stop_b VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ delay matched to xnrs0
 xptgr ry0 VSS stop_b VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnry1 ry1 ry0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xpry1 ry1 ry0 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xnry2 running ry1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xpry2 running ry1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+xtaperry VDD VSS ry0 running tdc_taper
 xnrs0 rs0 stop_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xprs0 rs0 stop_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnrs1 rs1 rs0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xprs1 rs1 rs0 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xnrs2 stopped rs1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xprs2 stopped rs1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+xtaperrs VDD VSS rs0 stopped tdc_taper
 
 * output gates
 * EN is a nor of notyet and stopped and EN_B a nand of started and running, so neither output lags
@@ -146,17 +144,9 @@ cw_go_b go_b VSS 1f
 cw_stop_b stop_b VSS 1f
 cw_stop_m stop_m VSS 0.5f
 cw_sx0 sx0 VSS 0.5f
-cw_sx1 sx1 VSS 1f
-cw_notyet notyet VSS 2f
 cw_ss0 ss0 VSS 0.5f
-cw_ss1 ss1 VSS 1f
-cw_started started VSS 2f
 cw_ry0 ry0 VSS 0.5f
-cw_ry1 ry1 VSS 1f
-cw_running running VSS 2f
 cw_rs0 rs0 VSS 0.5f
-cw_rs1 rs1 VSS 1f
-cw_stopped stopped VSS 2f
 cw_en_m en_m VSS 1f
 cw_enb_m enb_m VSS 1f
 cw_m_tp m_tp VSS 1f
