@@ -61,6 +61,7 @@ xnwina win_t win_b win_m VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd
 xnwinh win_m VDD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xhalfboth VDD VSS IRING VBP both_b both_b both tdc_half
 xhalfwin VDD VSS IRING VBP win_t WIN win_late_b tdc_half
+xnwclr win_late_b WIN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ with the copy's own, releases the stop before the start arrives in test mode
 
 * stop at the later of both and the end of the window; the start passes a transmission gate in its
 * place
