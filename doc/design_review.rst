@@ -228,8 +228,10 @@ target, the row of signoff/pending that holds it is named.
      - hides a span failure
      - The estimates of PH0 to PH11, EN, EN_B, IRING and VBP are in adc_front. The drawn vtc and
        gro carry only their extracted wire, and their schematics have no estimates of their own.
-     - span and test_mode on the extracted core   * - R35
-     - Intervals under 1.25 to 2.25 stages read 0; slow EN edges and gates after the pulse lost it.
+     - span and test_mode on the extracted core
+   * - R27
+     - Intervals under 1.25 to 2.25 stages read 0, and the test-mode count truncated at ss_cold.
      - missing codes at zero
-     - Start and stop meet only in the EN and EN_B output gates.
-     - row centre
+     - Start and stop meet only in the EN and EN_B output gates; WIN clears the window's stop by
+       itself.
+     - rows centre and test_mode

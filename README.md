@@ -80,7 +80,7 @@ EN gate of b9b1e9c, and by `make ring-period`; they were not made again for b9b1
 | noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.656 mV | ff_hot | 0.553 | 0.656 | met |
 | offset: sigma over 30 mismatch samples | at most 7.8 | 4.32 mV | tt | 4.32 | 4.32 | met |
 | power at 10 MS/s, logic as transistors | at most 250 | 239 uW | tt | | | met (analog 181 uW, logic 59 uW) |
-| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 0.933 codes | ss_cold | 0.103 | 0.933 | met |
+| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 0.076 codes | ff_hot | 0.047 | 0.076 | met (signoff sim at commit 4f5770c; 0.933 codes at ss_cold in the CI of b9b1e9c, whose count truncated) |
 | sndr: -1 dBFS sine near 1 MHz (model) | at least 43 | 41.9 dB | ff_hot | 41.9 | 47.1 | missed (45.5 dB at tt, 47.1 dB at ss_cold) |
 | agreement: model against transistors on the 17-level sweep | at most 2 | 2 codes | ff_hot | 1 | 2 | met |
 | sndr_stretch (model, stretch) | at least 46 | 41.9 dB | ff_hot | 41.9 | 47.1 | missed, gates nothing |
@@ -108,12 +108,10 @@ At tt the convert bench gives the words 325, 416, 508, 514, 605 and 697 for -250
 and 694. The crossings fall between 15.7 and 42.6 ns after the rising edge of CLK. After the 20 mV
 supply step the code moves by 4, 5 and 3 codes at tt, ss_cold and ff_hot, while the ring's period
 changes by -2.1%, -3.7% and -1.5%. The test-mode words are 506, 397 and 550, and the ring period
-drifts 2.3%, 0.8% and 8.5% across the window at tt, ss_cold and ff_hot. At ss_cold the test-mode
-count truncates rather than rounds, and its error is a sawtooth of the ring period against the
-window, so 0.933 codes at 1.08 V is close to the largest that the row sees there (0.971 codes at
-1.0815 V, doc/corner_runs.md). With a 5 ps step limit the words stay the same but the mean ring
-period comes out 0.025% shorter, and the error reads 1.034 codes, so the row is at its limit at
-ss_cold.
+drifts 2.3%, 0.8% and 8.5% across the window at tt, ss_cold and ff_hot. On the design of commit 4f5770c, whose window stop has a clear of
+its own, the testmode bench gives the words 506, 398 and 550 and count errors of 0.047, 0.075 and
+0.076 codes (signoff sim), and at ss_cold the count rounds: 0.29, 0.38 and 0.037 codes at 1.0805,
+1.081 and 1.0815 V, and 0.044 codes at 1.08 V with a 5 ps step limit (doc/corner_runs.md).
 
 The centre bench drives tdc_gate and the extracted ring with crossings 0 to 3 stage delays apart in
 both orders. Every count lies within 0.50, 0.50 and 0.51 code of the interval over the stage delay at

@@ -67,29 +67,27 @@ reason.
 
 `make testmode-low-supply` runs the testmode bench at ss_cold with VDD at 1.0805 and 1.081 V. The
 count error is a sawtooth of the ring period against the fixed window, so 1.08 V alone can pass by
-chance. The same bench was also run at 1.0815 and 1.082 V with `signoff sim signoff/adc.toml
-testmode --corner ss_cold --at vdd=1.0815,1.082`. All four runs are on the design of commit b9b1e9c
+chance. The same bench was also run at 1.08 and 1.0815 V with `signoff sim signoff/adc.toml
+testmode --corner ss_cold --at vdd=1.08,1.0815`. All four runs are on the design of commit 4f5770c
 (extracted gro, 10 ps step limit).
 
-| VDD (V) | Words of the three windows | Ring period (ns) | Count error (codes) |
-|---|---|---|---|
-| 1.0805 | 398, 398, 398 | 1.5065 | 0.279 |
-| 1.081 | 398, 398, 398 | 1.5052 | 0.623 |
-| 1.0815 | 398, 398, 398 | 1.5039 | 0.971 |
-| 1.082 | 399, 399, 399 | 1.5026 | 0.316 |
+| VDD (V) | Words of the three windows | Ring period (ns) | 12 x 50 ns over the period | Count error (codes) |
+|---|---|---|---|---|
+| 1.0800 | 398, 398, 398 | 1.5077 | 397.96 | 0.075 |
+| 1.0805 | 398, 398, 398 | 1.5064 | 398.30 | 0.290 |
+| 1.0810 | 399, 399, 399 | 1.5051 | 398.64 | 0.382 |
+| 1.0815 | 399, 399, 399 | 1.5038 | 398.99 | 0.037 |
 
-The row holds at all four, but at 1.0815 V only by 0.03 code. The word steps up about where 12 x 50 ns
-over the period reaches the next integer, so the test-mode count at ss_cold truncates rather than
-rounds. The EN extension of test mode at ss_cold is 0.13 stage against 0.32 stage in a conversion
-(gate_block at the same commit). A rounded count would need about half a stage more extension in
-test mode. Why test mode needs more than a conversion was not measured. It is listed in
-signoff/pending (test-mode-rounding).
+The word steps up between 12 x 50 ns over the period reaching 0.30 and 0.64 above an integer, so the
+count rounds. The error column is the largest of the three windows; the middle column is from the
+period of the last.
 
-The testmode deck of the CI run of b9b1e9c at ss_cold and 1.08 V was also run once with a 5 ps step
-limit in place of 10 ps, from a copy of its run folder. The words stay at 397, 397 and 397, but the
-mean ring period of the windows comes out 1.50741 ns against 1.50779 ns, so the count error reads
-1.034 codes against 0.933 codes at 10 ps. The test_mode row is therefore at its limit at ss_cold, and
-a finer step would miss it.
+The 1.08 V run was also made once with a 5 ps step limit in place of 10 ps, from a copy of its run
+folder. The words stay at 398, 398 and 398, and the count error reads 0.044 codes.
+
+On the design of commit b9b1e9c, before the window stop had its own clear, the same four supplies
+gave 0.933, 0.279, 0.623 and 0.971 codes, and 1.034 codes at 1.08 V with a 5 ps step limit: the
+count truncated there.
 
 ## SIGN over mismatch at ff_hot
 

@@ -244,7 +244,7 @@ extracted (capacitance only) with clkgen, tdc_gate and the latches as schematics
 | noise, input-referred rms from .noise | at most 0.8 mV, at 85 C | 0.656 mV | ff_hot | 0.144 mV | extracted layout | CI of b9b1e9c |
 | offset, untrimmed input-referred | sigma at most 7.8 mV over 30 samples | 4.32 mV | tt, 30 samples | 3.48 mV | extracted layout | CI of b9b1e9c |
 | power at 10 MS/s, logic included | at most 250 uW, tt only | 239 uW | tt | 11 uW | extracted layout | CI of b9b1e9c |
-| test_mode, count against 12 x 50 ns over the ring period | at most 1 code | 0.933 codes | ss_cold | 0.067 codes | extracted layout | CI of b9b1e9c |
+| test_mode, count against 12 x 50 ns over the ring period | at most 1 code | 0.076 codes | ff_hot | 0.924 codes | extracted layout | signoff sim at commit 4f5770c |
 | sndr, -1 dBFS sine near 1 MHz | at least 43 dB | 41.9 dB | ff_hot | missed by 1.1 dB | model | CI of b9b1e9c |
 | agreement, model against transistors on the 17-level sweep | at most 2 codes | 2 codes | ff_hot | 0 | model and extracted layout | CI of b9b1e9c |
 | sndr_stretch, -1 dBFS sine near 1 MHz | at least 46 dB, stretch | 41.9 dB | ff_hot | missed by 4.1 dB | model | CI of b9b1e9c |
@@ -282,10 +282,7 @@ Three rows are not met on the present design, and signoff/pending holds each wit
 code moves by 1.53% of span after a 20 mV supply step at ss_cold against 1.2%, because the ring's
 period still follows VDD there. The model's SNDR at ff_hot is 41.9 dB against 43 dB, because the
 ring starts about 14% fast and settles over about 10 ns after the kick of its start on its bias
-lines. The crossing-time differences bow by up to 0.90 code against the project's 0.5. At ss_cold
-the test-mode count truncates rather than rounds, so its error reaches 0.933 codes at 1.08 V and
-0.971 codes at 1.0815 V against 1 code, and 1.034 codes at 1.08 V with a 5 ps step limit
-(doc/corner_runs.md). The ring
+lines. The crossing-time differences bow by up to 0.90 code against the project's 0.5. The ring
 also misses at some crossed corners (doc/corner_runs.md).
 
 ## Figures

@@ -592,15 +592,19 @@ interval from 0 to 3 stages then lies within 0.50, 0.50 and 0.51 code of the int
 and ff_hot, and the ring steps 1.34, 1.29 and 1.27 stage delays after EN rises (centre bench at the
 commit of this entry).
 
-**Test-mode count at its limit at ss_cold.** With the gate above, EN outlasts the test window by
+**Test-mode count at its limit at ss_cold.** With the gate above, EN outlasted the test window by
 0.22, 0.13 and 0.17 stage at tt, ss_cold and ff_hot against 0.37, 0.32 and 0.29 stage in a conversion
-(gate_block). What makes the two modes differ was not measured. At ss_cold the count then
-truncates: 0.933 codes at 1.08 V in CI, 0.971 codes at 1.0815 V and 1.034 codes at 1.08 V with a
-5 ps step limit (doc/corner_runs.md). An earlier sizing of the same gate, with 1 um nmos in the stop
-gate, gave 0.58 to 0.68 stage in test mode and test-mode errors of 0.10, 0.08 and 0.71 codes, but
-0.57 to 0.66 stage in a conversion, too long for the centre row's rounding. The window's stop needs
-about half a stage more of its own, for example more load on the window's half-stage copy, which
-scales with the ring's starve current. Not made yet (signoff/pending, test-mode-rounding).
+(gate_block, commit 1edfcde), and at ss_cold the count truncated: 0.933 codes at 1.08 V in CI, 0.971
+codes at 1.0815 V and 1.034 codes at 1.08 V with a 5 ps step limit. Cause: in test mode the start
+comes from WIN through the first-crossing gate while the same edge clears the window's half-stage
+copy, and the copy's 1 um clear device was the slower of the two, so EN rose late and the window's
+stop did not move with it. More load on the copy (dummy gates of 1/2, 2/4 and 3/6 um) gave 0.24 to
+0.40 stage only, because the heavier copy cleared later still. An earlier sizing, with 1 um nmos in
+the stop gate, gave 0.58 to 0.68 stage in test mode but 0.57 to 0.66 stage in a conversion, too long
+for the centre row. Fix: a 2 um nmos driven by WIN clears win_late_b beside the copy's own device, so
+the stop is released before the start arrives. gate_block at commit 4f5770c gives 0.77, 0.79 and 0.57
+stage in test mode and the same conversion extension as before, and the testmode bench gives 0.075,
+0.29, 0.38 and 0.037 codes at ss_cold for 1.08, 1.0805, 1.081 and 1.0815 V (doc/corner_runs.md).
 
 ## clkgen
 
