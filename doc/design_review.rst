@@ -235,3 +235,9 @@ target, the row of signoff/pending that holds it is named.
      - Start and stop meet only in the EN and EN_B output gates; WIN clears the window's stop by
        itself.
      - rows centre and test_mode
+   * - R28
+     - The test-mode count range failed at ff, 0 C, 1.32 V; the supply step had no moment; start-up
+       settling was unstated.
+     - misleads test and integration
+     - Range names its corners, step its moment; Integration says to discard the first words.
+     - datasheet

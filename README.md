@@ -76,7 +76,7 @@ EN gate of b9b1e9c, and by `make ring-period`; they were not made again for b9b1
 | function: bad codes, every corner | at most 0 | 0 codes | tt | 0 | 0 | met |
 | span: codes of the 17-level sweep | at least 256 | 327 codes | ss_cold | 327 | 373 | met |
 | monotonic: steps that do not rise | at most 0 | 0 steps | tt | 0 | 0 | met |
-| supply_step: code shift from a 20 mV step, share of span | at most 1.2 | 1.53 % | ss_cold | 0.82 | 1.53 | missed |
+| supply_step: code shift from a 20 mV step 2 ns after the first crossing, share of span | at most 1.2 | 1.53 % | ss_cold | 0.82 | 1.53 | missed |
 | noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.656 mV | ff_hot | 0.553 | 0.656 | met |
 | offset: sigma over 30 mismatch samples | at most 7.8 | 4.32 mV | tt | 4.32 | 4.32 | met |
 | power at 10 MS/s, logic as transistors | at most 250 | 239 uW | tt | | | met (analog 181 uW, logic 59 uW) |
@@ -106,12 +106,13 @@ vtc and gro are caught by LVS in their own configurations.
 At tt the convert bench gives the words 325, 416, 508, 514, 605 and 697 for -250, -125, -3.9, +3.9,
 +125 and +250 mV, at ss_cold 348, 429, 509, 514, 593 and 675, and at ff_hot 328, 416, 507, 513, 604
 and 694. The crossings fall between 15.7 and 42.6 ns after the rising edge of CLK. After the 20 mV
-supply step the code moves by 4, 5 and 3 codes at tt, ss_cold and ff_hot, while the ring's period
-changes by -2.1%, -3.7% and -1.5%. The test-mode words are 506, 397 and 550, and the ring period
-drifts 2.3%, 0.8% and 8.5% across the window at tt, ss_cold and ff_hot. On the design of commit 4f5770c, whose window stop has a clear of
-its own, the testmode bench gives the words 506, 398 and 550 and count errors of 0.047, 0.075 and
-0.076 codes (signoff sim), and at ss_cold the count rounds: 0.29, 0.38 and 0.037 codes at 1.0805,
-1.081 and 1.0815 V, and 0.044 codes at 1.08 V with a 5 ps step limit (doc/corner_runs.md).
+supply step, 2 ns after the first crossing, the code moves by 4, 5 and 3 codes at tt, ss_cold and
+ff_hot, while the ring's period changes by -2.1%, -3.7% and -1.5%. The test-mode words are 506, 397
+and 550, and the ring period drifts 2.3%, 0.8% and 8.5% across the window at tt, ss_cold and ff_hot.
+On the design of commit 4f5770c, whose window stop has a clear of its own, the testmode bench gives
+the words 506, 398 and 550 and count errors of 0.047, 0.075 and 0.076 codes (signoff sim), and at
+ss_cold the count rounds: 0.29, 0.38 and 0.037 codes at 1.0805, 1.081 and 1.0815 V, and 0.044 codes
+at 1.08 V with a 5 ps step limit (doc/corner_runs.md).
 
 The centre bench drives tdc_gate and the extracted ring with crossings 0 to 3 stage delays apart in
 both orders. Every count lies within 0.50, 0.50 and 0.51 code of the interval over the stage delay at
@@ -128,8 +129,8 @@ of the operating point (benches/channel_fixture.spice), which is released at t=0
 RING_RST from there. Design failures, Logic and co-simulation, explains why.
 
 Runs outside CI are recorded in doc/corner_runs.md: the block benches at the crossed corners, the
-step bench with a step down, the testmode bench at ss_cold just above 1.08 V, and SIGN against the
-crossing order over 30 mismatch samples at ff_hot.
+step bench with a step down and with a step while the ramps run, the testmode bench at ss_cold just
+above 1.08 V, and SIGN against the crossing order over 30 mismatch samples at ff_hot.
 
 ## Model
 

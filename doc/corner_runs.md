@@ -63,6 +63,21 @@ of commit e780fe9 (extracted vtc, no shunt).
 The step down misses the 1.2% of supply_step at ss_cold, as the step up does (1.84%), for the same
 reason.
 
+## Supply step while the ramps run
+
+The step bench places its 20 mV step 2 ns after the first crossing. It was run once with the step
+10 ns after the rising edge of CLK instead, before either crossing, from a copy of the design of
+commit 4f5770c whose step deck had the line `let t_ref = t_clk + 10n` in place of `let t_ref =
+t_clk + t_first + 2n` (`signoff sim signoff/adc.toml step --corner ss_cold,tt`, extracted vtc and
+gro). The first crossing came 15.9 ns and 20.1 ns after the rising edge of CLK.
+
+| Corner | Step 10 ns after CLK rises | Step 2 ns after the first crossing (CI of b9b1e9c) |
+|---|---|---|
+| tt | 3 codes, 0.81% of span | 4 codes, 1.08% |
+| ss_cold | 6 codes, 1.84% of span | 5 codes, 1.53% |
+
+ff_hot was not run with the moved step.
+
 ## Test mode just above the low supply end
 
 `make testmode-low-supply` runs the testmode bench at ss_cold with VDD at 1.0805 and 1.081 V. The

@@ -171,7 +171,8 @@ commit 8ae93c6.
 
 The channel shares VDD (1.08 to 1.32 V) with the logic around it and needs no supply of its own.
 IREF must sink 5 uA from the pin, where a diode-connected PMOS to VDD inside the channel sets the
-pin voltage. CLK is a 10 MHz clock of 50% duty. Because WIN lasts the high time of CLK, the duty
+pin voltage. The words of the first conversions after VDD and IREF come up are wrong until the bias
+lines of the channel have settled, and must be discarded. CLK is a 10 MHz clock of 50% duty. Because WIN lasts the high time of CLK, the duty
 sets both the time that the ramps have to cross and the window of test mode.
 
 VINP and VINN are driven at a common mode of 0.6 V with a differential full scale of 500 mVpp. The
@@ -198,8 +199,11 @@ buffers), which no block run measures.
 
 With TEST high at a rising edge of CLK, the channel counts the ring over the window that this edge
 opens and delivers the count on DOUT at the next rising edge. The count is 12 times 50 ns over the
-ring period. The period row of the gro configuration keeps the ring period between 1.0 and 1.5 ns,
-so the count lies between about 400 and 600. Because the time LSB of a conversion is the ring
+ring period. At tt, ss_cold and ff_hot the period row of the gro configuration keeps the ring period
+between 1.0 and 1.5 ns, and the testmode bench gives counts of 506, 398 and 550 (signoff sim at
+commit 4f5770c), so at those corners the count lies between about 400 and 600. At the ff process,
+0 C and 1.32 V, a crossing of the supply and temperature ranges, the drawn ring stops inside the
+window, so the count there is far below 400 and wrong; this is an open item. Because the time LSB of a conversion is the ring
 period over 12, it equals 50 ns divided by the test-mode count. The test_mode row bounds the count
 against the ring period of the same transient.
 
@@ -240,7 +244,7 @@ extracted (capacitance only) with clkgen, tdc_gate and the latches as schematics
 | function, bad codes of back-to-back conversions | at most 0 codes | 0 codes | all | 0 | extracted layout | CI of b9b1e9c |
 | span, codes covered by the 17-level sweep over 500 mVpp | at least 256 codes | 327 codes | ss_cold | 71 codes | extracted layout | CI of b9b1e9c |
 | monotonic, steps of the sweep whose code does not rise | at most 0 steps | 0 steps | all | 0 | extracted layout | CI of b9b1e9c |
-| supply_step, code shift from a 20 mV VDD step in a full-scale conversion, share of span | at most 1.2% | 1.53% | ss_cold | missed by 0.33% | extracted layout | CI of b9b1e9c |
+| supply_step, code shift from a 20 mV VDD step 2 ns after the first crossing of a full-scale conversion, share of span | at most 1.2% | 1.53% | ss_cold | missed by 0.33% | extracted layout | CI of b9b1e9c |
 | noise, input-referred rms from .noise | at most 0.8 mV, at 85 C | 0.656 mV | ff_hot | 0.144 mV | extracted layout | CI of b9b1e9c |
 | offset, untrimmed input-referred | sigma at most 7.8 mV over 30 samples | 4.32 mV | tt, 30 samples | 3.48 mV | extracted layout | CI of b9b1e9c |
 | power at 10 MS/s, logic included | at most 250 uW, tt only | 239 uW | tt | 11 uW | extracted layout | CI of b9b1e9c |
@@ -279,11 +283,15 @@ below, filled in from the same sign-off run.
 ## Open items
 
 Three rows are not met on the present design, and signoff/pending holds each with its reason. The
-code moves by 1.53% of span after a 20 mV supply step at ss_cold against 1.2%, because the ring's
-period still follows VDD there. The model's SNDR at ff_hot is 41.9 dB against 43 dB, because the
-ring starts about 14% fast and settles over about 10 ns after the kick of its start on its bias
-lines. The crossing-time differences bow by up to 0.90 code against the project's 0.5. The ring
-also misses at some crossed corners (doc/corner_runs.md).
+code moves by 1.53% of span after a 20 mV supply step 2 ns after the first crossing at ss_cold
+against 1.2%, because the ring's period still follows VDD there. The moment matters: a step 10 ns
+after the rising edge of CLK, while the ramps run, moves the code by 1.84% of span at ss_cold and
+0.81% at tt (doc/corner_runs.md), so at ss_cold a step while the ramps run moves the code more. The
+model's SNDR at ff_hot is 41.9 dB against 43 dB, because the ring starts about 14% fast and settles
+over about 10 ns after the kick of its start on its bias lines. The crossing-time differences bow by
+up to 0.90 code against the project's 0.5. At the ff process, 0 C and 1.32 V the drawn ring stops
+inside the test-mode window, so the test-mode count there is wrong. The other misses at crossed
+corners are listed in doc/corner_runs.md.
 
 ## Figures
 
