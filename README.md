@@ -60,7 +60,7 @@ not a thermometer code with one boundary gives 1023 in either mode. The first wo
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit b9b1e9c with an empty HOME, whose
+The figures below come from `.ci/run` in a fresh clone of commit 98be663 with an empty HOME, whose
 `signoff run signoff/adc.toml` ended SIGNOFF OPEN. Every whole-channel figure is on the extracted
 vtc and gro (capacitance only) with clkgen, tdc_gate and the latches as schematics, and no node
 carries a shunt. The model's figures come from block runs of the same corner on the same netlists.
@@ -68,7 +68,7 @@ Rows that are not met stand in signoff/pending with their reason. The datasheet,
 gives the same rows with their margins, the timing and the integration of the channel. Its curves
 (doc/transfer.png, doc/bow.png, doc/spectrum.png, doc/ring_period.png) were made by `make
 datasheet-plots SIGNOFF_RUN=FOLDER` from the run folders of `.ci/run` at commit 4707908, before the
-EN gate of b9b1e9c, and by `make ring-period`; they were not made again for b9b1e9c.
+EN gate of b9b1e9c, and by `make ring-period`; they were not made again since.
 
 | Row | Limit | Worst | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|
@@ -76,24 +76,24 @@ EN gate of b9b1e9c, and by `make ring-period`; they were not made again for b9b1
 | function: bad codes, every corner | at most 0 | 0 codes | tt | 0 | 0 | met |
 | span: codes of the 17-level sweep | at least 256 | 327 codes | ss_cold | 327 | 373 | met |
 | monotonic: steps that do not rise | at most 0 | 0 steps | tt | 0 | 0 | met |
-| supply_step: code shift from a 20 mV step 2 ns after the first crossing, share of span | at most 1.2 | 1.53 % | ss_cold | 0.82 | 1.53 | missed |
+| supply_step: code shift from a 20 mV step 2 ns after the first crossing, share of span | at most 1.2 | 1.53 % | ss_cold | 0.55 | 1.53 | missed |
 | noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.656 mV | ff_hot | 0.553 | 0.656 | met |
 | offset: sigma over 30 mismatch samples | at most 7.8 | 4.32 mV | tt | 4.32 | 4.32 | met |
-| power at 10 MS/s, logic as transistors | at most 250 | 239 uW | tt | | | met (analog 181 uW, logic 59 uW) |
-| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 0.076 codes | ff_hot | 0.047 | 0.076 | met (signoff sim at commit 4f5770c; 0.933 codes at ss_cold in the CI of b9b1e9c, whose count truncated) |
-| sndr: -1 dBFS sine near 1 MHz (model) | at least 43 | 41.9 dB | ff_hot | 41.9 | 47.1 | missed (45.5 dB at tt, 47.1 dB at ss_cold) |
-| agreement: model against transistors on the 17-level sweep | at most 2 | 2 codes | ff_hot | 1 | 2 | met |
-| sndr_stretch (model, stretch) | at least 46 | 41.9 dB | ff_hot | 41.9 | 47.1 | missed, gates nothing |
+| power at 10 MS/s, logic as transistors | at most 250 | 239 uW | tt | | | met (analog 181 uW, logic 58 uW) |
+| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 0.076 codes | ff_hot | 0.047 | 0.076 | met (0.075 codes at ss_cold) |
+| sndr: -1 dBFS sine near 1 MHz (model) | at least 43 | 41.8 dB | ff_hot | 41.8 | 47.1 | missed (45.5 dB at tt, 47.1 dB at ss_cold) |
+| agreement: model against transistors on the 17-level sweep | at most 2 | 2 codes | tt, ff_hot | 1 | 2 | met |
+| sndr_stretch (model, stretch) | at least 46 | 41.8 dB | ff_hot | 41.8 | 47.1 | missed, gates nothing |
 | ripple_sidebands: 20 mVpp at 1.1 MHz (model, stretch) | at most -45 | -42.2 dBc | ss_cold | -55.7 | -42.2 | missed, gates nothing (-50.5 dBc at tt) |
 | logic_bench: failed checks of the logic around the model | at most 0 | 0 | | | | met (105 cases) |
 | logic_reset: unknown output bits after reset | at most 0 | 0 | | | | met |
 | flow_route: routing violations | at most 0 | 0 | | | | met |
 | flow_setup_slow, flow_hold_slow: slack at the slow library corner, 5% derate | at least 0 | 0.247 ns, 0.307 ns | | | | met |
 | flow_setup_fast, flow_hold_fast: slack at the fast library corner, 5% derate | at least 0 | 0.466 ns, 0.101 ns | | | | met |
-| bow: unrounded crossing-time differences from their end-point line (project row) | at most 0.5 | 0.899 codes | ff_hot | 0.626 | 0.899 | missed |
+| bow: unrounded crossing-time differences from their end-point line (project row) | at most 0.5 | 0.902 codes | ff_hot | 0.627 | 0.902 | missed |
 | bias_peaking_iref, bias_peaking_vcas: peaking of the vtc bias lines (project rows) | at most 1.15 | 1.00 | tt | 1.00 | 1.00 | met |
 | gate_sign: SIGN against the crossing order, 20 ps and 3 ps apart (project row) | at most 0 | 0 | tt | 0 | 0 | met |
-| centre: count against the interval over the stage delay, 0 to 3 stages of both orders (project row) | at most 1 | 0.506 codes | ff_hot | 0.501 | 0.506 | met |
+| centre: count against the interval over the stage delay, 0 to 3 stages of both orders (project row) | at most 1 | 0.507 codes | ff_hot | 0.501 | 0.507 | met |
 
 The planted faults of the channel are a logic fault (counter A read at a ring stopped in mid-fall of
 PH0), which fails logic_bench, the circuit fault of SIGN read from the dummy half of the
@@ -106,21 +106,20 @@ vtc and gro are caught by LVS in their own configurations.
 At tt the convert bench gives the words 325, 416, 508, 514, 605 and 697 for -250, -125, -3.9, +3.9,
 +125 and +250 mV, at ss_cold 348, 429, 509, 514, 593 and 675, and at ff_hot 328, 416, 507, 513, 604
 and 694. The crossings fall between 15.7 and 42.6 ns after the rising edge of CLK. After the 20 mV
-supply step, 2 ns after the first crossing, the code moves by 4, 5 and 3 codes at tt, ss_cold and
-ff_hot, while the ring's period changes by -2.1%, -3.7% and -1.5%. The test-mode words are 506, 397
-and 550, and the ring period drifts 2.3%, 0.8% and 8.5% across the window at tt, ss_cold and ff_hot.
-On the design of commit 4f5770c, whose window stop has a clear of its own, the testmode bench gives
-the words 506, 398 and 550 and count errors of 0.047, 0.075 and 0.076 codes (signoff sim), and at
-ss_cold the count rounds: 0.29, 0.38 and 0.037 codes at 1.0805, 1.081 and 1.0815 V, and 0.044 codes
-at 1.08 V with a 5 ps step limit (doc/corner_runs.md).
+supply step, 2 ns after the first crossing, the code moves by 4, 5 and 2 codes at tt, ss_cold and
+ff_hot, while the ring's period changes by -2.0%, -3.8% and -1.5%. The test-mode words are 506, 398
+and 550, their count errors 0.047, 0.075 and 0.076 codes, and the ring period drifts 2.2%, 0.8% and
+7.9% across the window at tt, ss_cold and ff_hot. At ss_cold the count rounds: 0.29, 0.38 and 0.037
+codes at 1.0805, 1.081 and 1.0815 V, and 0.044 codes at 1.08 V with a 5 ps step limit, whose words
+are the same (doc/corner_runs.md, design of 4f5770c).
 
 The centre bench drives tdc_gate and the extracted ring with crossings 0 to 3 stage delays apart in
 both orders. Every count lies within 0.50, 0.50 and 0.51 code of the interval over the stage delay at
 tt, ss_cold and ff_hot, and the ring makes its first step 1.34, 1.29 and 1.27 stage delays after EN
 rises.
 
-The model's sweep lies within 1, 1 and 2 codes of the transistors' at tt, ss_cold and ff_hot. Its
-SNDR is 45.5, 47.1 and 41.9 dB. At ff_hot the ring starts at 0.963 ns and settles to 1.123 ns with a
+The model's sweep lies within 2, 1 and 2 codes of the transistors' at tt, ss_cold and ff_hot. Its
+SNDR is 45.5, 47.1 and 41.8 dB. At ff_hot the ring starts at 0.963 ns and settles to 1.123 ns with a
 time constant of 10.1 ns (front_block), because the start of the ring kicks its bias lines, so small
 counts come out high.
 
@@ -247,33 +246,31 @@ Python 3 with NumPy, pytest and Matplotlib, and signoff.
 
 ## Run times
 
-Wall time of each run of `.ci/run` at commit b9b1e9c, in a fresh clone with an empty HOME, one
-thread a run on 8 cores, taken from the times of the first and last file of each run's folder. Four
-other simulations of this machine (the testmode bench at four supplies, the power bench at -FS and
-the step-halving check of the testmode bench) ran beside it for most of its time, so these times
-are longer than on an idle machine. signoff starts at most one run a core, and the CPU time of each
-run is not recorded apart. Block benches are not run by signoff unless a row uses them.
+Wall time of each run of `.ci/run` at commit 98be663, in a fresh clone with an empty HOME, one
+thread a run on 8 cores of an otherwise idle machine, taken from the times of the first and last
+file of each run's folder. The whole script took 1682 s of wall time and 159 minutes of user CPU
+time. signoff starts at most one run a core, and the CPU time of each run is not recorded apart.
+Block benches are not run by signoff unless a row uses them.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert (7 conversions) | 317 s | 304 s | 289 s |
-| sweep (18 conversions, then the model's block runs and sweep) | 1011 s | 931 s | 1017 s |
-| model (block runs, then 2 x 8192 conversions in Icarus) | 285 s | 299 s | 299 s |
-| step (5 conversions) | 306 s | 294 s | 260 s |
-| testmode (4 windows, 10 ps step limit) | 926 s | 903 s | 887 s |
-| centre (gate and ring, 26 intervals) | 506 s | 489 s | 468 s |
-| power (2 conversions, logic as transistors) | 752 s | | |
-| gate_sign | 27 s | 26 s | 25 s |
-| noise | 3 s | 3 s | 2 s |
-| vtc_bias | 8 s | 8 s | 8 s |
-| offset, 30 samples at tt | 3147 s in all | | |
-| logic (logic bench and reset test in Icarus) | 29 s | | |
-| flow (OpenROAD flow and timing at two corners) | 216 s | | |
-| faults of signoff/adc.toml (logic and gate_sign at three corners) | 442 s of wall time | | |
-| gro_block in signoff/gro.toml | 320 s | 326 s | 318 s |
-| vtc_block in signoff/vtc.toml | 27 s | 31 s | 27 s |
+| convert (7 conversions) | 187 s | 179 s | 180 s |
+| sweep (18 conversions, then the model's block runs and sweep) | 599 s | 566 s | 587 s |
+| model (block runs, then 2 x 8192 conversions in Icarus) | 159 s | 157 s | 158 s |
+| step (5 conversions) | 174 s | 163 s | 160 s |
+| testmode (4 windows, 10 ps step limit) | 551 s | 550 s | 557 s |
+| centre (gate and ring, 26 intervals) | 317 s | 321 s | 312 s |
+| power (2 conversions, logic as transistors) | 457 s | | |
+| gate_sign | 14 s | 14 s | 14 s |
+| noise | 2 s | 2 s | 2 s |
+| vtc_bias | 5 s | 5 s | 5 s |
+| offset, 30 samples at tt | 59 to 62 s each, 1823 s in all | | |
+| logic (logic bench and reset test in Icarus) | 14 s | | |
+| flow (OpenROAD flow and timing at two corners) | 108 s | | |
+| faults of signoff/adc.toml (logic_bench, gate_sign and sndr) | 275 s of wall time | | |
+| gro_block in signoff/gro.toml | 211 s | 214 s | 206 s |
+| vtc_block in signoff/vtc.toml | 17 s | 17 s | 17 s |
 
-The model's block runs take about 5 minutes a corner, most of it front_block, and the sweep and the
-model benches each make their own. `.ci/run` took 2752 s of wall time and 227 minutes of user CPU
-time (about 3.8 core-hours), against aims of 30 minutes and 2.5 core-hours, which stand under
-ci-budget in signoff/pending.
+The sweep and the model benches each make their own block runs of the model. `.ci/run` took 1682 s
+of wall time, within the aim of 30 minutes, and 159 minutes of user CPU time (about 2.7
+core-hours), over the aim of 2.5 core-hours, which stands under ci-budget in signoff/pending.
