@@ -3,7 +3,7 @@ MODEL = model/adc_front_model.sv
 MODEL_PARAMS = tests/cases/model_params_tt.txt
 CORNERS = tt,ss_cold,ff_hot
 
-.PHONY: all tables logic gates layout model flow test logic-bench logic-bench-report pytest convert signoff crossed step-down testmode-low-supply sign-mismatch datasheet-plots ring-period clean
+.PHONY: all tables logic gates layout model flow test logic-bench logic-bench-report pytest convert signoff crossed ring-trials step-down testmode-low-supply sign-mismatch datasheet-plots layout-plots ring-period clean
 
 all: tables logic gates layout model
 
@@ -105,6 +105,11 @@ RING_CSV ?= build/ring_period/ring_period_tt.csv
 datasheet-plots:
 	python3 scripts/datasheet_plots.py --run $(SIGNOFF_RUN) --ring-csv $(RING_CSV) --out doc
 
+# layout plots of the drawn blocks, rendered with the kit's layer colours
+layout-plots: layout
+	/opt/eda/bin/python3 scripts/layout_plot.py build/layout/vtc.gds doc/vtc_layout.png
+	/opt/eda/bin/python3 scripts/layout_plot.py build/layout/gro.gds doc/gro_layout.png
+
 # mean ring period of front_block at tt over supply and temperature, nine runs
 RING_VDD = 1.08,1.2,1.32
 RING_TEMP = 0,27,85
@@ -118,6 +123,10 @@ ring-period: layout
 # block benches at the crossed corners
 crossed: all
 	signoff sim benches/crossed.toml clkgen_block vtc_block gro_block gate_count latch_block -j 4 --out build/crossed
+
+# ring start and hold sweep at the locked and crossed corners
+ring-trials: all
+	signoff sim benches/ring_trials.toml ring_start hold_sweep -j 4 --out build/ring_trials
 
 # the step bench with a 20 mV step down
 step-down: all

@@ -241,3 +241,9 @@ target, the row of signoff/pending that holds it is named.
      - misleads test and integration
      - Range names its corners, step its moment; Integration says to discard the first words.
      - datasheet
+   * - R29
+     - The ring's twelve inverters form one even loop, which falls into its static state at ff, 0 C,
+       1.32 V; some stops stay unresolved for over 2 ns.
+     - wrong words at a crossed corner
+     - Open: wider running tails run the ring but wait for a hold that resolves every stop.
+     - ring_start and hold_sweep (make ring-trials); pending crossed-corners and hold-resolution

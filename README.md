@@ -116,7 +116,9 @@ are the same (doc/corner_runs.md, design of 4f5770c).
 The centre bench drives tdc_gate and the extracted ring with crossings 0 to 3 stage delays apart in
 both orders. Every count lies within 0.50, 0.50 and 0.51 code of the interval over the stage delay at
 tt, ss_cold and ff_hot, and the ring makes its first step 1.34, 1.29 and 1.27 stage delays after EN
-rises.
+rises. The first step is late because during the hold the input PMOS of stage 0 drains its ptop
+into its held-low output, so the first rising edge of PH0 starts with a weak pull-up (design
+failures, gro); the EN extension makes up the difference.
 
 The model's sweep lies within 2, 1 and 2 codes of the transistors' at tt, ss_cold and ff_hot. Its
 SNDR is 45.5, 47.1 and 41.8 dB. At ff_hot the ring starts at 0.963 ns and settles to 1.123 ns with a
@@ -129,7 +131,11 @@ RING_RST from there. Design failures, Logic and co-simulation, explains why.
 
 Runs outside CI are recorded in doc/corner_runs.md: the block benches at the crossed corners, the
 step bench with a step down and with a step while the ramps run, the testmode bench at ss_cold just
-above 1.08 V, and SIGN against the crossing order over 30 mismatch samples at ff_hot.
+above 1.08 V, SIGN against the crossing order over 30 mismatch samples at ff_hot, and the ring's
+start and its hold over stops stepped across one stage delay at the locked and crossed corners. At
+the ff process, 0 C and 1.32 V, inside the supply and temperature ranges, the drawn ring stops about
+9 ns after EN rises, so the test-mode count and the count of any longer interval are wrong there; no
+conversion was run there. It is the gravest of the open items (signoff/pending, crossed-corners).
 
 ## Model
 
@@ -213,9 +219,11 @@ differential level in mV a line) or `+sine=N +cycles=M +amplitude_mv=A`, with `+
 Runs outside CI, each a make target: `make crossed` (block benches at the crossed corners, from
 benches/crossed.toml), `make step-down` (the step bench with a 20 mV step down),
 `make testmode-low-supply` (the testmode bench at ss_cold with VDD at 1.0805 and 1.081 V),
-`make sign-mismatch` (the offset bench over 30 mismatch samples at ff_hot), `make ring-period` (the
-ring period at tt over supply and temperature) and `make datasheet-plots` (the curves of the
-datasheet from a signoff run folder).
+`make sign-mismatch` (the offset bench over 30 mismatch samples at ff_hot), `make ring-trials` (the
+ring_start and hold_sweep benches at the locked and crossed corners, from benches/ring_trials.toml),
+`make ring-period` (the ring period at tt over supply and temperature), `make datasheet-plots` (the
+curves of the datasheet from a signoff run folder) and `make layout-plots` (doc/vtc_layout.png and
+doc/gro_layout.png from the built layouts, drawn by KLayout with the kit's layer colours).
 
 Sign-off is `signoff run signoff/adc.toml` (or `make signoff`). It needs the signoff command, which
 is a tool of this project's flow and is not part of the repository. Its last line is the verdict,

@@ -202,8 +202,8 @@ opens and delivers the count on DOUT at the next rising edge. The count is 12 ti
 ring period. At tt, ss_cold and ff_hot the period row of the gro configuration keeps the ring period
 between 1.0 and 1.5 ns, and the testmode bench gives counts of 506, 398 and 550 (CI of 98be663), so
 at those corners the count lies between about 400 and 600. At the ff process, 0 C and 1.32 V, a
-crossing of the supply and temperature ranges, the drawn ring stops inside the window, so the count
-there is far below 400 and wrong; this is an open item. Because the time LSB of a conversion is the
+crossing of the supply and temperature ranges, the drawn ring stops about 9 ns after EN rises, inside
+the window, so the count there is far below 400 and wrong; this is an open item. Because the time LSB of a conversion is the
 ring period over 12, it equals 50 ns divided by the test-mode count. The test_mode row bounds the
 count against the ring period of the same transient.
 
@@ -290,8 +290,10 @@ after the rising edge of CLK, while the ramps run, moves the code by 1.84% of sp
 model's SNDR at ff_hot is 41.8 dB against 43 dB, because the ring starts about 14% fast and settles
 over about 10 ns after the kick of its start on its bias lines. The crossing-time differences bow by
 up to 0.90 code against the project's 0.5. At the ff process, 0 C and 1.32 V the drawn ring stops
-inside the test-mode window, so the test-mode count there is wrong. The other misses at crossed
-corners are listed in doc/corner_runs.md.
+about 9 ns after EN rises (gro_block and ring_start, doc/corner_runs.md), so the test-mode count
+there is wrong, and so is the count of any interval longer than that; no conversion was run there.
+Some stops of the ring leave a held phase unresolved for more than 2 ns, most at ss_cold (hold
+sweep, doc/corner_runs.md). The other misses at crossed corners are listed in doc/corner_runs.md.
 
 ## Figures
 

@@ -475,11 +475,58 @@ charge on the line at the start, and the diode that takes it back is unchanged. 
 entry on the ring being fast for the first nanoseconds of a run.
 
 **Drawn ring stops at ff, 0 C, 1.32 V.** In `make crossed` at commit 8ae93c6 the extracted ring in
-gro_block stops about 7 ns after EN rises (last rising edge of PH0 at 11.9 ns, EN high until 23 ns),
-and gate_count finds too few edges at the same corner. The held phase also drifts by 251 mV at ss,
-85 C, 1.08 V and by 504 mV with bcs passives at tt. At its former sizes the ring ran at that corner
-(commit e780fe9, schematic), so both came with the wider inputs, enables and starve devices of the
-resize for the drawn wire. The cause is not found yet. Open (signoff/pending, crossed-corners).
+gro_block stops about 9 ns after EN rises (last rising edge of PH0 at 11.9 ns, EN high until 23 ns),
+and gate_count finds too few edges at the same corner. It still does on the design of commit
+7c411d5 (doc/corner_runs.md). Cause: the six pseudo-differential stages make one loop of twelve
+inverters (PH0, PH7, PH2, PH9, PH4, PH11, PH6, PH1, PH8, PH3, PH10, PH5 and back to PH0). An even
+loop has a static state beside the oscillation with two edges half a loop apart, and only the hold
+pairs keep PHk and PH(k+6) complementary while the ring runs, on running tails of about 6 uA. In a
+trial run of the ring_start deck at that corner the tail node xn of stage 0 rose cycle by cycle, the
+PH0 period fell from 1.00 to 0.66 ns over ten cycles, and the loop fell into its static state with
+PH0 and PH6 both high. Tail widths scaled in trial copies of the extracted netlist:
+
+| Tails | At ff, 0 C, 1.32 V |
+|---|---|
+| 1.25 times | stops after about 16 cycles |
+| 1.5 times | runs, but the period falls to 0.69 ns by 40 ns |
+| 2 times | runs, period 1.04 ns rising to 1.19 ns |
+| 3 times | runs, period 1.11 ns rising to 1.22 ns (drawn) |
+
+Drawn with tails twice as wide (DRC and LVS pass), the ring ran at every crossed corner, its phase
+spacing at ff_hot was 82 to 94 ps against 68 to 101 ps, and gro_block at ff, 0 C, 1.32 V gave a
+period of 1.08 ns and a step change of 0.47%. But gro_block at ss_cold then read a hold drift of
+47 mV, and 463 mV with tails three times as wide, against the 20 mV of the hold_drift row that the
+present ring meets. The gro_block stop then falls where a stage is caught in mid-edge (next entry).
+The wider tails are not kept until a held phase resolves at every stop. Open (signoff/pending,
+crossed-corners).
+
+**Held phase unresolved after some stops.** gro_block judges the hold after one stop, at 23 ns. The
+hold_sweep bench steps the stop over one stage delay in twelve steps of 11 ps. On the present ring
+(`make ring-trials`, doc/corner_runs.md) some stops leave a phase moving by hundreds of millivolts
+2 to 4.9 ns after EN falls, most at ss_cold. A stage caught in mid-edge keeps its rising output tied
+to ptop through its input PMOS and its falling output tied to nbot through its input NMOS, so the
+hold pair, a 0.3 um PMOS and a 0.15 um NMOS near mid-rail at 1.08 V, must move ptop and nbot with
+the outputs; in gro_block at ss_cold with the wider tails it took about 2 ns. Trials on copies of the extracted
+netlist of the ring with tails twice as wide, at ss_cold and at ss, 85 C, 1.08 V: hold pairs 1.5
+times as wide left 5 and 4 of the 12 stops over 20 mV (worst 479 and 451 mV), and twice as wide 3
+and 2 (worst 512 and 492 mV), and a hold pair twice as wide slowed the ring by about 6% at tt. Weak
+devices that pull ptop to VDD and nbot to VSS while EN is low left 6 stops over 20 mV at both
+corners and raised the drift of the others to 8 to 16 mV. Open (signoff/pending, hold-resolution).
+
+**First ring step later than one stage.** The ring makes its first step 1.27 to 1.34 stage delays
+after EN rises (centre). Cause: after reset, stage 0 is the stage whose input has changed and whose
+outputs have not. Its A inverter has its input low and its output held low, so the input PMOS drains
+ptop to about 0.4 V during the hold, and its B inverter charges nbot to about 1.1 V. When EN rises,
+ptop shares its charge with top and starts from about 0.85 V, so the first rising edge of PH0 has a
+weak pull-up (trial run of the ring_start deck, extracted ring, ff, 0 C, 1.32 V). At tt the first
+step comes 1.28 stages after EN (ring_start, `make ring-trials`). Trials on copies of the extracted
+netlist at tt, in stage delays at the end of each 40 ns run: 50 fF and 200 fF from each top to VDD
+brought the first step to 1.00 and 0.81 stages from 1.26, but the ring ran 5% and 9% faster, its starving weakened, and it stopped sooner at
+ff, 0 C, 1.32 V; 100 fF on each bot left the first step at 124 ps and ran the ring 21% faster;
+hold-pair tails 2 and 3 times as wide and switched fully on left it at 1.28 to 1.33 stages; a hold
+pair twice as wide left it at 1.21 stages. The EN extension of tdc_gate, on the ring's own bias,
+makes up the difference, so the count of short intervals rounds (row centre). Open (signoff/pending,
+ring-first-step).
 
 ## tdc_gate
 
