@@ -1,4 +1,4 @@
-hold sweep testbench: drift of the held phases for stops stepped over one stage delay
+hold sweep testbench: drift of the held phases for stops stepped over 132 ps
 
 .include cells/gro.spice
 .include cells/latch.spice
@@ -32,8 +32,8 @@ xload vdd vss en enb iring vbp lat p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 ring_lo
 set num_threads=1
 option method=gear reltol=1e-4
 
-* twelve stops 11 ps apart, about one stage at tt; the drift is read as in gro_block, from 2 ns to
-* 4.9 ns after the stop
+* twelve stops 11 ps apart, 132 ps in all, 1.1 to 1.6 stage delays at the corners run; the drift
+* is read as in gro_block, from 2 ns to 4.9 ns after the stop
 let worst = 0
 let over = 0
 let k = 0

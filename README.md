@@ -132,7 +132,7 @@ RING_RST from there. Design failures, Logic and co-simulation, explains why.
 Runs outside CI are recorded in doc/corner_runs.md: the block benches at the crossed corners, the
 step bench with a step down and with a step while the ramps run, the testmode bench at ss_cold just
 above 1.08 V, SIGN against the crossing order over 30 mismatch samples at ff_hot, and the ring's
-start and its hold over stops stepped across one stage delay at the locked and crossed corners. At
+start and its hold over stops stepped across more than one stage delay at the locked and crossed corners. At
 the ff process, 0 C and 1.32 V, inside the supply and temperature ranges, the drawn ring stops about
 9 ns after EN rises, so the test-mode count and the count of any longer interval are wrong there; no
 conversion was run there. It is the gravest of the open items (signoff/pending, crossed-corners).

@@ -59,8 +59,9 @@ yet, so they are listed together, with their figures, under crossed-corners in s
 corners, on the extracted ring with its channel loads. ring_start holds EN high from 3 ns to the end
 of a 40 ns run and prints the PH0 period and high time of every cycle; the first step is taken over
 the stage delay of cycles 2 to 12, as in the centre bench. hold_sweep stops the ring at twelve
-moments 11 ps apart and reads the drift of the held phases from 2 to 4.9 ns after each stop, as
-gro_block does after its one stop. The run below is on the design of commit 7c411d5.
+moments 11 ps apart (132 ps, 1.1 to 1.6 stage delays) and reads the drift of the held phases from 2
+to 4.9 ns after each stop, as gro_block does after its one stop. The run below is on the design of
+commit 7c411d5.
 
 | Corner | PH0 period, cycles 2 to 12 (ps) | PH0 period, cycles 20 to 24 (ps) | First step after EN (stages) |
 |---|---|---|---|

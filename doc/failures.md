@@ -501,7 +501,7 @@ The wider tails are not kept until a held phase resolves at every stop. Open (si
 crossed-corners).
 
 **Held phase unresolved after some stops.** gro_block judges the hold after one stop, at 23 ns. The
-hold_sweep bench steps the stop over one stage delay in twelve steps of 11 ps. On the present ring
+hold_sweep bench steps the stop in twelve steps of 11 ps, over 1.1 to 1.6 stage delays. On the present ring
 (`make ring-trials`, doc/corner_runs.md) some stops leave a phase moving by hundreds of millivolts
 2 to 4.9 ns after EN falls, most at ss_cold. A stage caught in mid-edge keeps its rising output tied
 to ptop through its input PMOS and its falling output tied to nbot through its input NMOS, so the
