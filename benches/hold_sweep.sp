@@ -5,26 +5,9 @@ hold sweep testbench: drift of the held phases for stops stepped over 132 ps
 
 .include benches/ring_load.spice
 
-* supplies
+* EN falls at tstop, stepped in the control block
 .param tstop=8n
-vgro vdd_ring 0 {vdd}
-vload vdd 0 {vdd}
-vbias vdd_bias 0 {vdd}
-vss vss 0 0
-iring vdd_bias iring 10u
-
-* ring reset released at 2 ns, EN from 3 ns to tstop
-vrst rst_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-rrst rst_s rst 100
-ven en_s 0 pwl(0 0 3n 0 3.1n {vdd} {tstop} {vdd} {tstop+0.1n} 0)
-ren en_s en 100
-venb enb_s 0 pwl(0 {vdd} 3n {vdd} 3.1n 0 {tstop} 0 {tstop+0.1n} {vdd})
-renb enb_s enb 100
-vlat lat 0 0
-
-* ring under test with its channel loads
-xring vdd_ring vss en enb rst iring vbp p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 gro
-xload vdd vss en enb iring vbp lat p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 ring_load
+.include benches/ring_fixture.spice
 
 .save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(vdd)
 

@@ -5,25 +5,9 @@ ring start testbench: first step after EN, and the PH0 period and high time cycl
 
 .include benches/ring_load.spice
 
-* supplies
-vgro vdd_ring 0 {vdd}
-vload vdd 0 {vdd}
-vbias vdd_bias 0 {vdd}
-vss vss 0 0
-iring vdd_bias iring 10u
-
-* ring reset released at 2 ns, EN from 3 ns to the end of the run
-vrst rst_s 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-rrst rst_s rst 100
-ven en_s 0 pwl(0 0 3n 0 3.1n {vdd})
-ren en_s en 100
-venb enb_s 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
-renb enb_s enb 100
-vlat lat 0 0
-
-* ring under test with its channel loads
-xring vdd_ring vss en enb rst iring vbp p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 gro
-xload vdd vss en enb iring vbp lat p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 ring_load
+* EN stays high to the end of the 40 ns run
+.param tstop=100n
+.include benches/ring_fixture.spice
 
 .save v(p0) v(p6) v(en) v(vdd) v(vbp) v(iring)
 

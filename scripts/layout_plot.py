@@ -15,10 +15,11 @@ def main(argv):
     width, height = (int(argv[3]), int(argv[4])) if len(argv) == 5 else (900, 600)
     if not os.path.isfile(gds):
         sys.exit(f"layout_plot: no layout {gds}")
+    if not os.path.isfile(LYP):
+        sys.exit(f"layout_plot: no layer properties {LYP}")
     view = lay.LayoutView()
     view.load_layout(gds, 0)
-    if os.path.isfile(LYP):
-        view.load_layer_props(LYP)
+    view.load_layer_props(LYP)
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, width, height)
