@@ -17,20 +17,27 @@ xpreoutp outp LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p p
 xpresidep sidep LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ clears the memory of the last decision
 xpresiden siden LAT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum
 
-* nand sr latch
-xnq1 Q outn nq VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ stacked pair drives one buf_1
-xnq2 nq QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
-xpq1 Q outn VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ about equal rise and fall
-xpq2 Q QB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
-xnqb1 QB outp nqb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ mirror of the q side
-xnqb2 nqb Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
-xpqb1 QB outp VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
-xpqb2 QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
+* inverters between the regeneration nodes and the sr latch: each regeneration node sees the same
+* gate load whatever the latch holds, so the last decision does not tip the next one
+xninvn outn_b outn VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, about 1 fF on outn
+xpinvn outn_b outn VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ rises once outn has fallen
+xninvp outp_b outp VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ equal to xninvn
+xpinvp outp_b outp VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ equal to xpinvn
+
+* nor sr latch: a falling outn sets Q, a falling outp clears it
+xnq1 Q outp_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ drives one buf_1
+xnq2 Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
+xpq1 pq QB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked pair, twice the nmos width to offset the stack
+xpq2 Q outp_b pq VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same
+xnqb1 QB outn_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ mirror of the q side
+xnqb2 QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same
+xpqb1 pqb Q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same
+xpqb2 QB outn_b pqb VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same
 
 * reset
 * Q is cleared while the ring is reset and LAT is low, so the latch never rests in a state
 * that the circuit does not set
-xnrst Q RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ twice the strength of xpq2, which holds a high Q
+xnrst Q RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ beats the stacked xpq1 and xpq2, which hold a high Q
 
 * wire loads
 cw_tail tail VSS 1f
@@ -40,6 +47,8 @@ cw_outp outp VSS 1.5f
 cw_outn outn VSS 1.5f
 cw_q Q VSS 2f
 cw_qb QB VSS 2f
-cw_nq nq VSS 1f
-cw_nqb nqb VSS 1f
+cw_outn_b outn_b VSS 1f
+cw_outp_b outp_b VSS 1f
+cw_pq pq VSS 0.5f
+cw_pqb pqb VSS 0.5f
 .ends

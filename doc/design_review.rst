@@ -247,3 +247,9 @@ target, the row of signoff/pending that holds it is named.
      - wrong words at a crossed corner
      - Open: wider running tails run the ring but wait for a hold that resolves every stop.
      - ring_start and hold_sweep (make ring-trials); pending crossed-corners and hold-resolution
+   * - R30
+     - The SR latch loaded the latch's regeneration nodes according to the state it held, so at
+       ff_hot and at ff, 0 C, 1.32 V the latch repeated its last decision on 5 mV.
+     - misreads a phase held near mid-rail
+     - An inverter on each regeneration node ahead of a NOR SR latch.
+     - latch_block at the locked and the crossed corners; pending latch-mid-supply

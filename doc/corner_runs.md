@@ -42,16 +42,34 @@ What failed:
   here and the 1 code of the test_mode row. The run does not separate the ring's drift across the
   window from the test-mode extension.
 - The WIN width is 11.3 ps off at ff, 85 C, 1.08 V, over its 10 ps target.
-- The latch takes 3.5 ns to decide 5 mV at mid-supply at ss, 85 C, and decides nothing within its
-  10 ns strobe at ff, 0 C, with a common mode of VDD/2. A held ring phase is at the rails once the
-  hold pair has resolved it, so this matters only for a stop in mid-edge that is still unresolved at
-  LAT; it is entered under latch in the design failures.
+- The latch takes 3.5 ns to decide 5 mV at mid-supply at ss, 85 C, and at ff, 0 C its Q does not
+  fall for -5 mV, with a common mode of VDD/2: there it read +5 mV at every strobe (mended, below).
+  A held ring phase is at the rails once the hold pair has resolved it, so this matters only for a
+  stop in mid-edge that is still unresolved at LAT; it is entered under latch in the design
+  failures.
 
 Against the run on commit 8ae93c6, the window count moved from 0.34, 0.16, 0.27, 0.95 and 0.74 codes
 to 1.38, 0.10, 1.14, 0.08 and 0.24 codes at ss, 85 C, sf, fs and tt with wcs and bcs passives (0.26
 to 0.27 at ff, 85 C, 1.08 V), with
 the EN extension of the later gates; every other figure is the same. None of the misses is mended
 yet, so they are listed together, with their figures, under crossed-corners in signoff/pending.
+
+The latch_block of the same configuration, rerun on the latch with an inverter on each regeneration
+node ahead of a NOR SR latch (design failures, latch), gives the time from LAT to Q for +5 mV and
+-5 mV:
+
+| Corner | +5 mV (ps) | -5 mV (ps) |
+|---|---|---|
+| ss, 85 C, 1.08 V | 3466 | 3266 |
+| ff, 0 C, 1.32 V | 628 | 560 |
+| ff, 85 C, 1.08 V | 1031 | 929 |
+| sf, 27 C, 1.2 V | 1656 | 1553 |
+| fs, 27 C, 1.2 V | 1103 | 986 |
+| tt, wcs passives | 1329 | 1220 |
+| tt, bcs passives | 1329 | 1220 |
+
+The latch now decides at ff, 0 C, 1.32 V, where before it read +5 mV at every strobe. It still
+takes 3.5 ns at ss, 85 C, 1.08 V against 2 ns (signoff/pending, latch-mid-supply).
 
 ## Ring start and hold sweep
 

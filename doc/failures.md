@@ -500,6 +500,38 @@ present ring meets. The gro_block stop then falls where a stage is caught in mid
 The wider tails are not kept until a held phase resolves at every stop. Open (signoff/pending,
 crossed-corners).
 
+The same stop is in the schematic ring at the locked corner ff_hot, where only the drawn wire keeps
+the ring running: ring_start on the schematic (commit 0b93778) gives a PH0 period that falls from
+933 ps in cycle 9 to 589 ps in cycle 20, after which the ring stops, and it stops after 9 cycles at
+ff, 0 C, 1.32 V. There xn of stage 0 rises to 0.55 V by 8 ns and 0.75 V by 10 ns, while xp stays
+within 0.1 V of VDD; at ss_cold xn stays under 0.07 V and at tt under 0.14 V over 20 ns. Trials on
+copies of the schematic, with the PH0 period of cycles 2 to 12 and of cycles 20 to 24:
+
+| Change | ff_hot | ff, 0 C, 1.32 V | Period at ss_cold |
+|---|---|---|---|
+| none | stops after 20 cycles | stops after 9 cycles | 1286 ps |
+| diode-connected 0.3 um NMOS from xn to VSS | period falls from 954 to 749 ps by cycle 23 | stops after 9 cycles | 1286 ps |
+| NMOS tail twice as wide | runs, 921 to 990 ps | stops | 1282 ps |
+| NMOS tail three times as wide | runs, 920 to 988 ps | runs, 953 to 1027 ps | 1280 ps |
+| both tails twice as wide | runs, 931 to 1002 ps | runs, 967 to 1043 ps | 1280 ps |
+| both tails three times as wide | runs, 936 to 1007 ps | runs, 971 to 1048 ps | not run |
+
+Drawn again with both tails twice as wide on commit 0b93778, `signoff run signoff/gro.toml` passes
+DRC, LVS and extraction (3302 um2) and gives, against the present ring:
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Period | 1.481 ns (1.479) | 1.174 ns (1.170) | 1.040 ns (1.019) |
+| Phase spacing | 118 to 126 ps (112 to 133) | 93 to 102 ps (88 to 104) | 82 to 94 ps (68 to 101) |
+| Period change after +20 mV | 3.26% (3.27%) | 1.38% (1.42%) | 0.50% (0.94%) |
+| Running current | 239 uA (238) | 344 uA (341) | 428 uA (425) |
+| Hold drift | 47.0 mV (7.7) | 1.0 mV (1.1) | 2.7 mV (0.6) |
+
+The period at ff_hot moves away from its 1.0 ns limit, the phase spacing evens out and the period
+change at ff_hot halves; the period at ss_cold moves 2 ps nearer its 1.5 ns limit and the running
+current rises by about 1%. The hold drift at ss_cold misses because the stop of gro_block moves into
+the run-on window of the entry below, which holds 7 of 12 stops at ss_cold with either tail width. Open (signoff/pending, crossed-corners).
+
 **Held phase unresolved after some stops.** gro_block judges the hold after one stop, at 23 ns. The
 hold_sweep bench steps the stop in twelve steps of 11 ps, over 1.1 to 1.6 stage delays. On the present ring
 (`make ring-trials`, doc/corner_runs.md) some stops leave a phase moving by hundreds of millivolts
@@ -512,6 +544,41 @@ times as wide left 5 and 4 of the 12 stops over 20 mV (worst 479 and 451 mV), an
 and 2 (worst 512 and 492 mV), and a hold pair twice as wide slowed the ring by about 6% at tt. Weak
 devices that pull ptop to VDD and nbot to VSS while EN is low left 6 stops over 20 mV at both
 corners and raised the drift of the others to 8 to 16 mV. Open (signoff/pending, hold-resolution).
+
+**Stage after the stop runs on.** Trace of the first stop of hold_sweep (8.000 ns) on the extracted
+ring at ss_cold, commit 0b93778, 452 mV of drift: at the stop PH3 was rising through 0.62 V and PH9
+falling through 0.53 V. Stage 3 finishes its edge within 100 ps on the charge of its own floating
+ptop and nbot. Stage 4, whose inputs have now changed, starts its edge on the same kind of charge:
+within 0.4 ns PH4 rises from 0 to 0.59 V while its ptop falls from 1.08 to 0.62 V, and PH10 falls
+from 1.11 to 0.70 V while its nbot rises from 0 to 0.50 V. The floating ptop holds about as much
+charge as a phase needs, so the stage that runs on stops near mid-rail, where the hold pair at
+1.08 V resolves it slowly: PH4 is still at 0.28 V 3 ns after the stop. Every stop that leaves the
+stage before it in mid-edge does this, and these span more than half of a stage delay at ss_cold.
+
+Trials on copies of the schematic ring (ring_start and hold_sweep at ss_cold from
+benches/ring_trials.toml with the schematic, commit 0b93778). The schematic ring leaves 3 of 12
+stops over 20 mV and runs at 1286 ps (cycles 2 to 12):
+
+| Change | Stops over 20 mV, of 12 | Period at ss_cold |
+|---|---|---|
+| tails twice as wide | 3 | 1280 ps |
+| tails twice as wide, hold pair twice as wide | 2 | 1386 ps |
+| tails twice as wide, hold NMOS four times as wide | 1 | 1398 ps |
+| tails twice as wide, hold pair four times as wide | 1 (117 mV) | 1606 ps |
+| ptop and nbot split between the two inverters, tails twice as wide | 2 | 1413 ps |
+| EN switches between the input devices and the outputs, 7.2 and 2.7 um a side, tails twice as wide | 1 (80 mV) | 2428 ps |
+| the same with switches as wide as the inputs, their shared diffusion small | 0 (0.2 mV) | 2102 ps |
+| only the NMOS EN switches on the output side, 5.4 um a side | 2 (495 mV) | 1810 ps |
+| the same, tails twice as wide | 2 (126 mV) | 1807 ps |
+
+On copies of the extracted ring at ss_cold (7 of 12 as drawn): the wire capacitance of ptop taken
+out left 3, that of ptop and nbot 6, the input PMOS wells on VDD 5, and with tails twice as wide 7,
+5 and 6. EN switches on the output side of both pulls end the run-on, because the output keeps
+its own charge when EN falls, but such switches slow the ring by 41 to 89% (at tt 1783 ps with both
+sides moved and 1584 ps with the NMOS side alone, against 1011 ps): the channel of the switch and
+the node between the two devices now swing with the output. The period row leaves 1.4% at ss_cold
+(1.479 ns against 1.5 ns) and 2% at ff_hot. Most of the floating charge sits in the junctions of
+the 14.4 um EN switch and of the input devices, so shorter wire alone does not end it. Open (signoff/pending, hold-resolution).
 
 **First ring step later than one stage.** The ring makes its first step 1.27 to 1.34 stage delays
 after EN rises (centre). Cause: after reset, stage 0 is the stage whose input has changed and whose
@@ -686,11 +753,40 @@ because with the default of 7 the error at ff_hot was 17 ps.
 
 ## latch
 
-**No decision on 5 mV at mid-supply at ss_cold.** latch_block strobes a pair 5 mV apart around
-VDD/2. At tt the latch decides in 1.4 to 1.5 ns, but at ss_cold and ff_hot Q did not change within
-the 10 ns strobe, because the input pair at 0.54 V of common mode is barely on at 0 C. A held ring
-phase sits at the rails once the hold pair has resolved it, so the case only arises when a stop in
-mid-edge is still unresolved at LAT. Open.
+**Last decision kept at ff_hot.** latch_block strobes a pair 5 mV apart around VDD/2, first -5 mV,
+then +5 mV, then -5 mV. With the NAND SR latch driven straight from the regeneration nodes outn and
+outp, Q stayed high through all three strobes at ff_hot and at ff, 0 C, 1.32 V (latch_block at
+commit 0b93778, `make crossed` for the crossed corner); the waveforms at ff, 0 C, 1.32 V show outn
+low after every strobe, that is +5 mV each time. Cause: each regeneration node carried two gates of the SR latch, whose load
+depends on the state that the SR latch holds. With Q high and QB low, the NMOS on outp has its
+stack on and its channel at 0 V, so outp carries its whole gate capacitance while outn carries
+less, and the last decision tips the next one by more than 5 mV. Fix: a small inverter on each
+regeneration node ahead of a NOR SR latch, so that both nodes carry the same load whatever Q
+holds. latch_block gives, for +5 mV and -5 mV, the time from LAT to Q:
+
+| Corner | Before | After |
+|---|---|---|
+| tt | 1373 and 1537 ps | 1329 and 1220 ps |
+| ff_hot | Q stays high | 572 and 502 ps |
+| ss_cold | Q stays high | Q stays high (next entry) |
+| ff, 0 C, 1.32 V | Q stays high | 628 and 560 ps |
+| ff, 85 C, 1.08 V | 1113 and 1257 ps | 1031 and 929 ps |
+| ss, 85 C, 1.08 V | 3501 and 3863 ps | 3466 and 3266 ps |
+| sf | 1691 and 1882 ps | 1656 and 1553 ps |
+| fs | 1180 and 1322 ps | 1103 and 986 ps |
+| tt, wcs or bcs passives | 1373 and 1537 ps | 1329 and 1220 ps |
+
+The input capacitance is unchanged (0.47 to 0.60 fF). The locked corners come from
+`signoff sim signoff/adc.toml latch_block` and the crossed ones from the latch_block of
+benches/crossed.toml, both on the schematic latch.
+
+**No decision on 5 mV at mid-supply at ss_cold.** At ss_cold the latch does not decide 5 mV around
+0.54 V within the 4.9 ns of the strobe, with either SR latch: the input pair is barely on at 0 C,
+so outp and outn droop together to 0.60 and 0.68 V, where neither cross-coupled pair has the
+gain to regenerate (latch_block with the NOR SR latch). At ss, 85 C, 1.08 V it takes 3.3 to 3.5 ns.
+A held ring phase sits at the rails once the hold pair has resolved it, so the case only arises
+when a stop in mid-edge is still unresolved at LAT (gro entries above). Open (signoff/pending,
+latch-mid-supply).
 
 **Latch state at the operating point.** With LAT high while CLK is low, the StrongARM was evaluating
 at the operating point with the off side's node floating, and the SR latch had no state of its own.
