@@ -231,6 +231,9 @@ The worst figures, their corners and margins come from `.ci/run` in a fresh clon
 sndr and bow missed. Every row must hold at tt, ss_cold and ff_hot unless its limit names a condition.
 The source is the view of the block that a row judges, where extracted layout means vtc and gro
 extracted (capacitance only) with clkgen, tdc_gate and the latches as schematics.
+`.ci/run` of commit 7079f22, whose latches carry an inverter on each regeneration node ahead of a
+NOR SR latch, gave the same worst figures and corners to the digits of the table, except bow, 0.900
+codes against 0.902.
 
 | Corner | Process | VDD (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
