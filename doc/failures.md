@@ -502,16 +502,16 @@ crossed-corners).
 
 The same stop is in the schematic ring at the locked corner ff_hot, where only the drawn wire keeps
 the ring running: ring_start on the schematic (commit 0b93778) gives a PH0 period that falls from
-933 ps in cycle 9 to 589 ps in cycle 20, after which the ring stops, and it stops after 9 cycles at
+933 ps in cycle 9 to 589 ps in cycle 20, after which the ring stops, and it stops after 8 cycles at
 ff, 0 C, 1.32 V. There xn of stage 0 rises to 0.55 V by 8 ns and 0.75 V by 10 ns, while xp stays
 within 0.1 V of VDD; at ss_cold xn stays under 0.07 V and at tt under 0.14 V over 20 ns. Trials on
 copies of the schematic, with the PH0 period of cycles 2 to 12 and of cycles 20 to 24:
 
 | Change | ff_hot | ff, 0 C, 1.32 V | Period at ss_cold |
 |---|---|---|---|
-| none | stops after 20 cycles | stops after 9 cycles | 1286 ps |
+| none | stops after 20 cycles | stops after 8 cycles | 1286 ps |
 | diode-connected 0.3 um NMOS from xn to VSS | period falls from 954 to 749 ps by cycle 23 | stops after 9 cycles | 1286 ps |
-| NMOS tail twice as wide | runs, 921 to 990 ps | stops | 1282 ps |
+| NMOS tail twice as wide | runs, 921 to 990 ps | stops after 15 cycles | 1282 ps |
 | NMOS tail three times as wide | runs, 920 to 988 ps | runs, 953 to 1027 ps | 1280 ps |
 | both tails twice as wide | runs, 931 to 1002 ps | runs, 967 to 1043 ps | 1280 ps |
 | both tails three times as wide | runs, 936 to 1007 ps | runs, 971 to 1048 ps | not run |
