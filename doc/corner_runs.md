@@ -54,9 +54,9 @@ to 0.27 at ff, 85 C, 1.08 V), with
 the EN extension of the later gates; every other figure is the same. None of the misses is mended
 yet, so they are listed together, with their figures, under crossed-corners in signoff/pending.
 
-The latch_block of the same configuration, rerun on the latch with an inverter on each regeneration
-node ahead of a NOR SR latch (design failures, latch), gives the time from LAT to Q for +5 mV and
--5 mV:
+The latch_block of the same configuration, rerun on the latch of commit 7079f22, with an inverter on
+each regeneration node ahead of a NOR SR latch (design failures, latch), gives the time from LAT to
+Q for +5 mV and -5 mV:
 
 | Corner | +5 mV (ps) | -5 mV (ps) |
 |---|---|---|

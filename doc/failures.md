@@ -762,7 +762,7 @@ depends on the state that the SR latch holds. With Q high and QB low, the NMOS o
 stack on and its channel at 0 V, so outp carries its whole gate capacitance while outn carries
 less, and the last decision tips the next one by more than 5 mV. Fix: a small inverter on each
 regeneration node ahead of a NOR SR latch, so that both nodes carry the same load whatever Q
-holds. latch_block gives, for +5 mV and -5 mV, the time from LAT to Q:
+holds (commit 7079f22). latch_block gives, for +5 mV and -5 mV, the time from LAT to Q:
 
 | Corner | Before | After |
 |---|---|---|
