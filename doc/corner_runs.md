@@ -54,22 +54,11 @@ to 0.27 at ff, 85 C, 1.08 V), with
 the EN extension of the later gates; every other figure is the same. None of the misses is mended
 yet, so they are listed together, with their figures, under crossed-corners in signoff/pending.
 
-The latch_block of the same configuration, rerun on the latch of commit 7079f22, with an inverter on
-each regeneration node ahead of a NOR SR latch (design failures, latch), gives the time from LAT to
-Q for +5 mV and -5 mV:
-
-| Corner | +5 mV (ps) | -5 mV (ps) |
-|---|---|---|
-| ss, 85 C, 1.08 V | 3466 | 3266 |
-| ff, 0 C, 1.32 V | 628 | 560 |
-| ff, 85 C, 1.08 V | 1031 | 929 |
-| sf, 27 C, 1.2 V | 1656 | 1553 |
-| fs, 27 C, 1.2 V | 1103 | 986 |
-| tt, wcs passives | 1329 | 1220 |
-| tt, bcs passives | 1329 | 1220 |
-
-The latch now decides at ff, 0 C, 1.32 V, where before it read +5 mV at every strobe. It still
-takes 3.5 ns at ss, 85 C, 1.08 V against 2 ns (signoff/pending, latch-mid-supply).
+The latch_block of the same configuration, rerun at every crossed corner on the latch of commit
+7079f22, with an inverter on each regeneration node ahead of a NOR SR latch, decides at ff, 0 C,
+1.32 V, where before it read +5 mV at every strobe, and still takes 3.5 ns at ss, 85 C, 1.08 V
+against 2 ns; its times at each corner are in the design failures under latch (signoff/pending,
+latch-mid-supply).
 
 ## Ring start and hold sweep
 
