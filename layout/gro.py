@@ -236,7 +236,8 @@ def stage_rows():
     rows["out"] = (rows["n2"] + height("nmos", NIN) - 0.05, rows["p_in"] + 0.05)
     rows["ptop"] = (p_in_top + 0.2, p_in_top + 0.52)
     rows["ptop_well"] = (rows["p_in"] - 0.31, p_in_top + 0.31)
-    rows["vss"] = (rows["ptop"][1] + 0.18, rows["ptop"][1] + 0.5)
+    # vss and vdd are 0.28 um wide, 0.22 um from the 0.32 um ptop and pen_drain bars beside them (M1.e)
+    rows["vss"] = (rows["ptop"][1] + 0.22, rows["ptop"][1] + 0.5)
     rows["mid"] = rows["vss"][1] + 0.35
     mid_top = rows["mid"] + max(height("nmos", s) for s in (NCROSS, NDUMMY, NTAIL, NHOLD))
     rows["well"] = mid_top + 0.33
@@ -247,8 +248,8 @@ def stage_rows():
     rows["riser"] = rows["vss"][1] + 0.38
     rows["xn"] = rows["riser"] + 0.5
     p_top = rows["p"] + max(height("pmos", s) for s in (PCROSS, PDUMMY, PTAIL, PHOLD))
-    rows["vdd"] = (p_top + 0.65, p_top + 0.97)
-    rows["pen_drain"] = (rows["vdd"][1] + 0.18, rows["vdd"][1] + 0.5)
+    rows["vdd"] = (p_top + 0.65, p_top + 0.93)
+    rows["pen_drain"] = (rows["vdd"][1] + 0.22, rows["vdd"][1] + 0.54)
     rows["pen"] = rows["pen_drain"][1] + 0.18
     pen_top = rows["pen"] + height("pmos", PEN)
     rows["EN_B"] = pen_top + 0.27
@@ -280,9 +281,10 @@ def draw_stage():
     rect(cell, PSD, 0, -0.06, width, 0.66)
     tap(cell, 0.3, VDD_RAIL[0] + 0.12, width - 0.3, VDD_RAIL[1] - 0.12, False)
     rect(cell, NWELL, 0, rows["well"], width, VDD_RAIL[1] + 0.2)
-    rect(cell, M1, STRAP_X - 0.2, VSS_RAIL[1], STRAP_X + 0.2, rows["vss"][1])
+    # the straps run to the stage's edge, where they merge with the mirrored neighbour's (M1.e)
+    rect(cell, M1, STRAP_X - 0.2, VSS_RAIL[1], width, rows["vss"][1])
     rect(cell, M1, PTOP_X - 0.15, rows["vss"][0], STRAP_X + 0.2, rows["vss"][1])
-    rect(cell, M1, STRAP_X - 0.2, rows["vdd"][0], STRAP_X + 0.2, VDD_RAIL[0])
+    rect(cell, M1, STRAP_X - 0.2, rows["vdd"][0], width, VDD_RAIL[0])
     rect(cell, M1, PTOP_X - 0.15, rows["vdd"][0], STRAP_X + 0.2, rows["vdd"][1])
 
     # footer and enable nmos
