@@ -174,14 +174,17 @@ are in adc_front, and clkgen, tdc_gate and the latches are schematics with their
 | Block | Area | Extracted wire | DRC, LVS | Own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | vtc | 32,228 um2 | 815 fF | pass | ramp_slope, 11 to 17 mV/ns | 13.77 | 12.20 | 15.58 |
-| gro | 3,156 um2 | 245 fF, 5.1 to 6.8 fF a phase | pass | period, 1.0 to 1.5 ns | 1.170 | 1.479 | 1.019 |
+| gro | 3,156 um2 | 242 fF, 5.1 to 6.8 fF a phase | pass | period, 1.0 to 1.5 ns | 1.170 | 1.480 | 1.020 |
 
 The figures come from `signoff run signoff/vtc.toml` at commit e780fe9 and `signoff run
-signoff/gro.toml` at commit b744407, each SIGNOFF PASS with its planted fault caught by LVS. The
-vtc's sampling capacitors are four units a side in a common-centroid array inside a ring of dummies,
-and both ramp sources and the master share one common-centroid row. The ring places one stage cell
-in the order 0, 5, 1, 4, 2, 3 with every other cell mirrored, each phase's dummy load inside its
-stage, and the hops on Metal4.
+signoff/gro.toml` at commit 9d10051, each SIGNOFF PASS with its planted fault caught by LVS. A
+KLayout space check of Metal1 with a projection of more than 1.0 um, run once outside CI on the vtc
+and gro GDS of commit 9d10051, finds no space under the 0.22 um of the kit's rule M1.e (beside a
+line wider than 0.3 um), which the kit deck in these runs does not flag. The vtc's sampling
+capacitors are four units a side in a common-centroid array inside a ring of dummies, and both ramp
+sources and the master share one common-centroid row. The ring places one stage cell in the order 0,
+5, 1, 4, 2, 3 with every other cell mirrored, each phase's dummy load inside its stage, and the hops
+on Metal4.
 
 ![vtc layout](doc/vtc_layout.png)
 
