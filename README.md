@@ -60,7 +60,7 @@ not a thermometer code with one boundary gives 1023 in either mode. The first wo
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 98be663 with an empty HOME, whose
+The figures below come from `.ci/run` in a fresh clone of commit 1b3fd19 with an empty HOME, whose
 `signoff run signoff/adc.toml` ended SIGNOFF OPEN. Every whole-channel figure is on the extracted
 vtc and gro (capacitance only) with clkgen, tdc_gate and the latches as schematics, and no node
 carries a shunt. The model's figures come from block runs of the same corner on the same netlists.
@@ -76,24 +76,24 @@ EN gate of b9b1e9c, and by `make ring-period`; they were not made again since.
 | function: bad codes, every corner | at most 0 | 0 codes | tt | 0 | 0 | met |
 | span: codes of the 17-level sweep | at least 256 | 327 codes | ss_cold | 327 | 373 | met |
 | monotonic: steps that do not rise | at most 0 | 0 steps | tt | 0 | 0 | met |
-| supply_step: code shift from a 20 mV step 2 ns after the first crossing, share of span | at most 1.2 | 1.53 % | ss_cold | 0.55 | 1.53 | missed |
+| supply_step: code shift from a 20 mV step 2 ns after the first crossing, share of span | at most 1.2 | 1.53 % | ss_cold | 0.82 | 1.53 | missed |
 | noise: input-referred, estimate from .noise at 85 C | at most 0.8 | 0.656 mV | ff_hot | 0.553 | 0.656 | met |
 | offset: sigma over 30 mismatch samples | at most 7.8 | 4.32 mV | tt | 4.32 | 4.32 | met |
 | power at 10 MS/s, logic as transistors | at most 250 | 239 uW | tt | | | met (analog 181 uW, logic 58 uW) |
-| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 0.076 codes | ff_hot | 0.047 | 0.076 | met (0.075 codes at ss_cold) |
-| sndr: -1 dBFS sine near 1 MHz (model) | at least 43 | 41.8 dB | ff_hot | 41.8 | 47.1 | missed (45.5 dB at tt, 47.1 dB at ss_cold) |
-| agreement: model against transistors on the 17-level sweep | at most 2 | 2 codes | tt, ff_hot | 1 | 2 | met |
-| sndr_stretch (model, stretch) | at least 46 | 41.8 dB | ff_hot | 41.8 | 47.1 | missed, gates nothing |
-| ripple_sidebands: 20 mVpp at 1.1 MHz (model, stretch) | at most -45 | -42.2 dBc | ss_cold | -55.7 | -42.2 | missed, gates nothing (-50.5 dBc at tt) |
+| test_mode: count against 12 x 50 ns over the ring period | at most 1 | 0.635 codes | ff_hot | 0.275 | 0.635 | met (0.332 codes at tt) |
+| sndr: -1 dBFS sine near 1 MHz (model) | at least 43 | 41.6 dB | ff_hot | 41.6 | 47.1 | missed (45.5 dB at tt, 47.1 dB at ss_cold) |
+| agreement: model against transistors on the 17-level sweep | at most 2 | 2 codes | ff_hot | 1 | 2 | met |
+| sndr_stretch (model, stretch) | at least 46 | 41.6 dB | ff_hot | 41.6 | 47.1 | missed, gates nothing |
+| ripple_sidebands: 20 mVpp at 1.1 MHz (model, stretch) | at most -45 | -42.2 dBc | ss_cold | -55.5 | -42.2 | missed, gates nothing (-50.5 dBc at tt) |
 | logic_bench: failed checks of the logic around the model | at most 0 | 0 | | | | met (105 cases) |
 | logic_reset: unknown output bits after reset | at most 0 | 0 | | | | met |
 | flow_route: routing violations | at most 0 | 0 | | | | met |
 | flow_setup_slow, flow_hold_slow: slack at the slow library corner, 5% derate | at least 0 | 0.247 ns, 0.307 ns | | | | met |
 | flow_setup_fast, flow_hold_fast: slack at the fast library corner, 5% derate | at least 0 | 0.466 ns, 0.101 ns | | | | met |
-| bow: unrounded crossing-time differences from their end-point line (project row) | at most 0.5 | 0.902 codes | ff_hot | 0.627 | 0.902 | missed |
+| bow: unrounded crossing-time differences from their end-point line (project row) | at most 0.5 | 0.897 codes | ff_hot | 0.625 | 0.897 | missed |
 | bias_peaking_iref, bias_peaking_vcas: peaking of the vtc bias lines (project rows) | at most 1.15 | 1.00 | tt | 1.00 | 1.00 | met |
 | gate_sign: SIGN against the crossing order, 20 ps and 3 ps apart (project row) | at most 0 | 0 | tt | 0 | 0 | met |
-| centre: count against the interval over the stage delay, 0 to 3 stages of both orders (project row) | at most 1 | 0.507 codes | ff_hot | 0.501 | 0.507 | met |
+| centre: count against the interval over the stage delay, 0 to 3 stages of both orders (project row) | at most 1 | 0.506 codes | ff_hot | 0.502 | 0.506 | met |
 
 The planted faults of the channel are a logic fault (counter A read at a ring stopped in mid-fall of
 PH0), which fails logic_bench, the circuit fault of SIGN read from the dummy half of the
@@ -106,23 +106,23 @@ vtc and gro are caught by LVS in their own configurations.
 At tt the convert bench gives the words 325, 416, 508, 514, 605 and 697 for -250, -125, -3.9, +3.9,
 +125 and +250 mV, at ss_cold 348, 429, 509, 514, 593 and 675, and at ff_hot 328, 416, 507, 513, 604
 and 694. The crossings fall between 15.7 and 42.6 ns after the rising edge of CLK. After the 20 mV
-supply step, 2 ns after the first crossing, the code moves by 4, 5 and 2 codes at tt, ss_cold and
-ff_hot, while the ring's period changes by -2.0%, -3.8% and -1.5%. The test-mode words are 506, 398
-and 550, their count errors 0.047, 0.075 and 0.076 codes, and the ring period drifts 2.2%, 0.8% and
-7.9% across the window at tt, ss_cold and ff_hot. At ss_cold the count rounds: 0.29, 0.38 and 0.037
+supply step, 2 ns after the first crossing, the code moves by 4, 5 and 3 codes at tt, ss_cold and
+ff_hot, while the ring's period changes by -2.1%, -3.8% and -1.4%. The test-mode words are 506, 398
+and 550, their count errors 0.332, 0.275 and 0.635 codes, and the ring period drifts 2.2%, 0.8% and
+8.0% across the window at tt, ss_cold and ff_hot. At ss_cold the count rounds: 0.29, 0.38 and 0.037
 codes at 1.0805, 1.081 and 1.0815 V, and 0.044 codes at 1.08 V with a 5 ps step limit, whose words
 are the same (doc/corner_runs.md, design of 4f5770c).
 
 The centre bench drives tdc_gate and the extracted ring with crossings 0 to 3 stage delays apart in
 both orders. Every count lies within 0.50, 0.50 and 0.51 code of the interval over the stage delay at
-tt, ss_cold and ff_hot, and the ring makes its first step 1.34, 1.29 and 1.27 stage delays after EN
+tt, ss_cold and ff_hot, and the ring makes its first step 1.33, 1.28 and 1.25 stage delays after EN
 rises. The first step is late because during the hold the input PMOS of stage 0 drains its ptop
 into its held-low output, so the first rising edge of PH0 starts with a weak pull-up (design
 failures, gro); the EN extension makes up the difference.
 
-The model's sweep lies within 2, 1 and 2 codes of the transistors' at tt, ss_cold and ff_hot. Its
-SNDR is 45.5, 47.1 and 41.8 dB. At ff_hot the ring starts at 0.963 ns and settles to 1.123 ns with a
-time constant of 10.1 ns (front_block), because the start of the ring kicks its bias lines, so small
+The model's sweep lies within 1, 1 and 2 codes of the transistors' at tt, ss_cold and ff_hot. Its
+SNDR is 45.5, 47.1 and 41.6 dB. At ff_hot the ring starts at 0.964 ns and settles to 1.124 ns with a
+time constant of 10.2 ns (front_block), because the start of the ring kicks its bias lines, so small
 counts come out high.
 
 The whole-channel benches give the ring's twelve phases their reset state as the initial condition

@@ -200,15 +200,15 @@ buffers), which no block run measures.
 With TEST high at a rising edge of CLK, the channel counts the ring over the window that this edge
 opens and delivers the count on DOUT at the next rising edge. The count is 12 times 50 ns over the
 ring period. At tt, ss_cold and ff_hot the period row of the gro configuration keeps the ring period
-between 1.0 and 1.5 ns, and the testmode bench gives counts of 506, 398 and 550 (CI of 98be663), so
+between 1.0 and 1.5 ns, and the testmode bench gives counts of 506, 398 and 550 (CI of 1b3fd19), so
 at those corners the count lies between about 400 and 600. At the ff process, 0 C and 1.32 V, a
 crossing of the supply and temperature ranges, the drawn ring stops about 9 ns after EN rises, inside
 the window, so the count there is far below 400 and wrong; this is an open item. Because the time LSB of a conversion is the
 ring period over 12, it equals 50 ns divided by the test-mode count. The test_mode row bounds the
 count against the ring period of the same transient.
 
-The ring period drifts across the 50 ns window by 2.2%, 0.8% and 7.9% at tt, ss_cold and ff_hot,
-because the start of the ring kicks its bias lines (CI of 98be663). The LSB that test mode reports
+The ring period drifts across the 50 ns window by 2.2%, 0.8% and 8.0% at tt, ss_cold and ff_hot,
+because the start of the ring kicks its bias lines (CI of 1b3fd19). The LSB that test mode reports
 can therefore differ from the LSB of a conversion, which runs the ring for a shorter time.
 
 The mean ring period of a +FS conversion at the typical process is given below over the supply and
@@ -226,14 +226,11 @@ kick of its start on IRING settles.
 
 ## Specification and results
 
-The worst figures, their corners and margins come from `.ci/run` in a fresh clone of commit 98be663
-(CI of 98be663 below), whose `signoff run signoff/adc.toml` ended SIGNOFF OPEN with supply_step,
+The worst figures, their corners and margins come from `.ci/run` in a fresh clone of commit 1b3fd19
+(CI of 1b3fd19 below), whose `signoff run signoff/adc.toml` ended SIGNOFF OPEN with supply_step,
 sndr and bow missed. Every row must hold at tt, ss_cold and ff_hot unless its limit names a condition.
 The source is the view of the block that a row judges, where extracted layout means vtc and gro
 extracted (capacitance only) with clkgen, tdc_gate and the latches as schematics.
-`.ci/run` of commit 7079f22, whose latches carry an inverter on each regeneration node ahead of a
-NOR SR latch, gave the same worst figures and corners to the digits of the table, except bow, 0.900
-codes against 0.902.
 
 | Corner | Process | VDD (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -243,31 +240,31 @@ codes against 0.902.
 
 | Row | Limit | Worst | Corner of the worst | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| function_tt, bad codes of back-to-back conversions | at most 0 codes, tt only | 0 codes | tt | 0 | extracted layout | CI of 98be663 |
-| function, bad codes of back-to-back conversions | at most 0 codes | 0 codes | all | 0 | extracted layout | CI of 98be663 |
-| span, codes covered by the 17-level sweep over 500 mVpp | at least 256 codes | 327 codes | ss_cold | 71 codes | extracted layout | CI of 98be663 |
-| monotonic, steps of the sweep whose code does not rise | at most 0 steps | 0 steps | all | 0 | extracted layout | CI of 98be663 |
-| supply_step, code shift from a 20 mV VDD step 2 ns after the first crossing of a full-scale conversion, share of span | at most 1.2% | 1.53% | ss_cold | missed by 0.33% | extracted layout | CI of 98be663 |
-| noise, input-referred rms from .noise | at most 0.8 mV, at 85 C | 0.656 mV | ff_hot | 0.144 mV | extracted layout | CI of 98be663 |
-| offset, untrimmed input-referred | sigma at most 7.8 mV over 30 samples | 4.32 mV | tt, 30 samples | 3.48 mV | extracted layout | CI of 98be663 |
-| power at 10 MS/s, logic included | at most 250 uW, tt only | 239 uW | tt | 11 uW | extracted layout | CI of 98be663 |
-| test_mode, count against 12 x 50 ns over the ring period | at most 1 code | 0.076 codes | ff_hot | 0.924 codes | extracted layout | CI of 98be663 |
-| sndr, -1 dBFS sine near 1 MHz | at least 43 dB | 41.8 dB | ff_hot | missed by 1.2 dB | model | CI of 98be663 |
-| agreement, model against transistors on the 17-level sweep | at most 2 codes | 2 codes | tt, ff_hot | 0 | model and extracted layout | CI of 98be663 |
-| sndr_stretch, -1 dBFS sine near 1 MHz | at least 46 dB, stretch | 41.8 dB | ff_hot | missed by 4.2 dB | model | CI of 98be663 |
-| ripple_sidebands, 20 mVpp supply ripple at 1.1 MHz | at most -45 dBc, stretch | -42.2 dBc | ss_cold | missed by 2.8 dB | model | CI of 98be663 |
-| logic_bench, failed checks of the logic around the model | at most 0 checks, tt only | 0 checks | - | 0 | model | CI of 98be663 |
-| logic_reset, output bits unknown after reset | at most 0 bits, tt only | 0 bits | - | 0 | RTL | CI of 98be663 |
-| flow_route, routing violations of the logic | at most 0 violations | 0 | - | 0 | routed logic | CI of 98be663 |
-| flow_setup_slow, setup slack at the slow library corner, 5% derate | at least 0 ns | 0.247 ns | slow | 0.247 ns | routed logic | CI of 98be663 |
-| flow_hold_slow, hold slack at the slow library corner, 5% derate | at least 0 ns | 0.307 ns | slow | 0.307 ns | routed logic | CI of 98be663 |
-| flow_setup_fast, setup slack at the fast library corner, 5% derate | at least 0 ns | 0.466 ns | fast | 0.466 ns | routed logic | CI of 98be663 |
-| flow_hold_fast, hold slack at the fast library corner, 5% derate | at least 0 ns | 0.101 ns | fast | 0.101 ns | routed logic | CI of 98be663 |
-| bow, crossing-time differences of the sweep from their end-point line, over the ring LSB | at most 0.5 codes | 0.902 codes | ff_hot | missed by 0.40 | extracted layout | CI of 98be663 |
-| bias_peaking_iref, impedance of the IREF line over its value at 1 kHz | at most 1.15 | 1.00 | all | 0.15 | extracted layout | CI of 98be663 |
-| bias_peaking_vcas, response of the vcas line to a current at IREF over its value at 1 kHz | at most 1.15 | 1.00 | all | 0.15 | extracted layout | CI of 98be663 |
-| gate_sign, SIGN against the crossing order 20 ps and 3 ps apart | at most 0 readings | 0 readings | all | 0 | schematic | CI of 98be663 |
-| centre, count of intervals of 0 to 3 stage delays in both orders against the interval over the stage delay | at most 1 code | 0.507 codes | ff_hot | 0.493 codes | extracted ring, schematic tdc_gate | CI of 98be663 |
+| function_tt, bad codes of back-to-back conversions | at most 0 codes, tt only | 0 codes | tt | 0 | extracted layout | CI of 1b3fd19 |
+| function, bad codes of back-to-back conversions | at most 0 codes | 0 codes | all | 0 | extracted layout | CI of 1b3fd19 |
+| span, codes covered by the 17-level sweep over 500 mVpp | at least 256 codes | 327 codes | ss_cold | 71 codes | extracted layout | CI of 1b3fd19 |
+| monotonic, steps of the sweep whose code does not rise | at most 0 steps | 0 steps | all | 0 | extracted layout | CI of 1b3fd19 |
+| supply_step, code shift from a 20 mV VDD step 2 ns after the first crossing of a full-scale conversion, share of span | at most 1.2% | 1.53% | ss_cold | missed by 0.33% | extracted layout | CI of 1b3fd19 |
+| noise, input-referred rms from .noise | at most 0.8 mV, at 85 C | 0.656 mV | ff_hot | 0.144 mV | extracted layout | CI of 1b3fd19 |
+| offset, untrimmed input-referred | sigma at most 7.8 mV over 30 samples | 4.32 mV | tt, 30 samples | 3.48 mV | extracted layout | CI of 1b3fd19 |
+| power at 10 MS/s, logic included | at most 250 uW, tt only | 239 uW | tt | 11 uW | extracted layout | CI of 1b3fd19 |
+| test_mode, count against 12 x 50 ns over the ring period | at most 1 code | 0.635 codes | ff_hot | 0.365 codes | extracted layout | CI of 1b3fd19 |
+| sndr, -1 dBFS sine near 1 MHz | at least 43 dB | 41.6 dB | ff_hot | missed by 1.4 dB | model | CI of 1b3fd19 |
+| agreement, model against transistors on the 17-level sweep | at most 2 codes | 2 codes | ff_hot | 0 | model and extracted layout | CI of 1b3fd19 |
+| sndr_stretch, -1 dBFS sine near 1 MHz | at least 46 dB, stretch | 41.6 dB | ff_hot | missed by 4.4 dB | model | CI of 1b3fd19 |
+| ripple_sidebands, 20 mVpp supply ripple at 1.1 MHz | at most -45 dBc, stretch | -42.2 dBc | ss_cold | missed by 2.8 dB | model | CI of 1b3fd19 |
+| logic_bench, failed checks of the logic around the model | at most 0 checks, tt only | 0 checks | - | 0 | model | CI of 1b3fd19 |
+| logic_reset, output bits unknown after reset | at most 0 bits, tt only | 0 bits | - | 0 | RTL | CI of 1b3fd19 |
+| flow_route, routing violations of the logic | at most 0 violations | 0 | - | 0 | routed logic | CI of 1b3fd19 |
+| flow_setup_slow, setup slack at the slow library corner, 5% derate | at least 0 ns | 0.247 ns | slow | 0.247 ns | routed logic | CI of 1b3fd19 |
+| flow_hold_slow, hold slack at the slow library corner, 5% derate | at least 0 ns | 0.307 ns | slow | 0.307 ns | routed logic | CI of 1b3fd19 |
+| flow_setup_fast, setup slack at the fast library corner, 5% derate | at least 0 ns | 0.466 ns | fast | 0.466 ns | routed logic | CI of 1b3fd19 |
+| flow_hold_fast, hold slack at the fast library corner, 5% derate | at least 0 ns | 0.101 ns | fast | 0.101 ns | routed logic | CI of 1b3fd19 |
+| bow, crossing-time differences of the sweep from their end-point line, over the ring LSB | at most 0.5 codes | 0.897 codes | ff_hot | missed by 0.40 | extracted layout | CI of 1b3fd19 |
+| bias_peaking_iref, impedance of the IREF line over its value at 1 kHz | at most 1.15 | 1.00 | all | 0.15 | extracted layout | CI of 1b3fd19 |
+| bias_peaking_vcas, response of the vcas line to a current at IREF over its value at 1 kHz | at most 1.15 | 1.00 | all | 0.15 | extracted layout | CI of 1b3fd19 |
+| gate_sign, SIGN against the crossing order 20 ps and 3 ps apart | at most 0 readings | 0 readings | all | 0 | schematic | CI of 1b3fd19 |
+| centre, count of intervals of 0 to 3 stage delays in both orders against the interval over the stage delay | at most 1 code | 0.506 codes | ff_hot | 0.494 codes | extracted ring, schematic tdc_gate | CI of 1b3fd19 |
 
 Stretch rows are printed and gate nothing. The flow rows come from the OpenROAD flow of the logic,
 which times its own library corners. The last five rows are the project's own.
@@ -279,9 +276,9 @@ below, filled in from the same sign-off run.
 
 | Part | Power (uW) | Run |
 |---|---|---|
-| analog (clkgen, vtc, tdc_gate, gro, latches, buffers) | 181 | CI of 98be663 |
-| logic | 58 | CI of 98be663 |
-| total | 239 | CI of 98be663 |
+| analog (clkgen, vtc, tdc_gate, gro, latches, buffers) | 181 | CI of 1b3fd19 |
+| logic | 58 | CI of 1b3fd19 |
+| total | 239 | CI of 1b3fd19 |
 
 ## Open items
 
@@ -290,7 +287,7 @@ code moves by 1.53% of span after a 20 mV supply step 2 ns after the first cross
 against 1.2%, because the ring's period still follows VDD there. The moment matters: a step 10 ns
 after the rising edge of CLK, while the ramps run, moves the code by 1.84% of span at ss_cold and
 0.81% at tt (doc/corner_runs.md), so at ss_cold a step while the ramps run moves the code more. The
-model's SNDR at ff_hot is 41.8 dB against 43 dB, because the ring starts about 14% fast and settles
+model's SNDR at ff_hot is 41.6 dB against 43 dB, because the ring starts about 14% fast and settles
 over about 10 ns after the kick of its start on its bias lines. The crossing-time differences bow by
 up to 0.90 code against the project's 0.5. At the ff process, 0 C and 1.32 V the drawn ring stops
 about 9 ns after EN rises (gro_block and ring_start, doc/corner_runs.md), so the test-mode count
